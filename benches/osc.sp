@@ -1,14 +1,50 @@
-* osc test
+* osc: the whole oscillator at code {code}. Standby (BIAS_EN high, OSC_EN low) until 10 us, then
+* OSC_EN rises; the run ends 100 cycles of the lowest frequency later. The coil network and the
+* PTAT reference are those of the datasheet's application: COIL pin 5 pF, C_DC 100 nF (its initial
+* charge vdd/2, the standby state), 22 uH with 18.43 ohm, 5 pF across the coil.
+* meas/osc_post.py reads osc.dat and prints f_mhz, thd_pct, coil_mv, t90_us, idd_ma, osc_ok.
 .include cells/vsine_core.sp
-.param code=0
-vdd avdd 0 {vdd+0*code}
-xk avdd 0 vsine_core
+.include cells/vsine.sp
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+* the 10 uA PTAT bench reference, sunk by the IP
+Biref avdd iref i=10u*(temper+273.15)/300.15
+Rirefp avdd iref 10Meg
+Cirefp avdd iref 1p
+* controls at DVDD levels through 1 kohm, 2 ns edges; the code bits are static
+Vb0 c0s 0 {dvdd*(code-2*floor(code/2))}
+Vb1 c1s 0 {dvdd*(floor(code/2)-2*floor(code/4))}
+Vb2 c2s 0 {dvdd*(floor(code/4)-2*floor(code/8))}
+Vb3 c3s 0 {dvdd*floor(code/8)}
+Vbe bes 0 pwl(0 0 0.2u 0 0.202u {dvdd})
+Voe oes 0 pwl(0 0 10u 0 10.002u {dvdd})
+Rc0 c0s c0 1k
+Rc1 c1s c1 1k
+Rc2 c2s c2 1k
+Rc3 c3s c3 1k
+Rbe bes be 1k
+Roe oes oe 1k
+
+xip avdd 0 dvdd iref c0 c1 c2 c3 be oe coil vsine
+
+* coil network
+Cpin coil 0 5p
+Cdc coil lc 100n ic={vdd/2}
+Lcoil lc lr 22u
+Rcoil lr 0 18.43
+Ccoil lc 0 5p
+
 .control
-op
-print -i(vdd)
-shell pwd > where.txt
-shell echo $SIGNOFF_DIR >> where.txt
-echo "f_mhz = 1.0"
-echo "code_is = {code}"
+set wr_singlescale
+set wr_vecnames
+save v(coil) v(lc) i(vavdd) i(vdvdd) i(v.xip.vi3) v(oe)
+tran 10n 120u
+let i3 = i(v.xip.vi3)
+let vcoil = v(lc)
+let iavdd = -i(vavdd)
+let idvdd = -i(vdvdd)
+let ven = v(oe)
+wrdata osc.dat i3 vcoil iavdd idvdd ven
 .endc
 .end

@@ -1,4 +1,50 @@
-* test
+* vsine_cccii: translinear class-AB second-generation current conveyor (CCCII+/-), weak inversion.
+*
+*   ib --> NMOS diode MB0; MB1 sinks IB from the PMOS diode n2 side, MB2/MB3/MB4 make the PMOS
+*   source that feeds IB into the NMOS diode n1 side.
+*   Translinear loop: M1 (NMOS diode, source at y) and M2 (PMOS diode, source at y) carry IB;
+*   M3 (gate n1, source x) and M4 (gate n2, source x) form the class-AB output at x:
+*     I3 = IB exp((Vy-Vx)/UT), I4 = IB exp((Vx-Vy)/UT), Ix = I3 - I4 = 2 IB sinh((Vy-Vx)/UT)
+*   NMOS bulks at avss and PMOS wells at avdd: the law holds with the source terms exp(-Vs/UT),
+*   so RX = UT/(2 IB) carries no slope factor n.
+*   zp sources a copy of Ix (I3 copy out of a PMOS mirror, I4 copy into an NMOS mirror);
+*   zn gives -Ix (I3 and I4 each turned once more).
+*
+* Size parameters (the gain stage CCCII4 takes its own short-channel sizes, so that R1 with the
+* capacitance at y stays a high pole):
+*   wtn/ltn  translinear NMOS M1, M3      wtp/ltp  translinear PMOS M2, M4   (ngtn, ngtp fingers)
+*   wmn/lmn, wmp/lmp  Z-mirror NMOS and PMOS units (strong inversion, for match and speed)
+*   wbn/lbn, wbp/lbp  IB sources (strong inversion, long for output resistance)
 .subckt vsine_cccii y x zp zn ib avdd avss
-R1 y x 1k
-.ends
++ wtn=20u ltn=0.5u ngtn=4 wtp=40u ltp=0.5u ngtp=8
++ wmn=2u lmn=1u wmp=4u lmp=1u wbn=2u lbn=4u wbp=4u lbp=4u
+
+* --- IB distribution: ib is sourced into MB0 by vsine_bias (or by the AGC for CCCII4) ---
+XMB0 ib  ib  avss avss sg13_hv_nmos w={wbn} l={lbn} ng=1  $ input diode, Vov about 0.24 V at 2 uA
+XMB1 n2  ib  avss avss sg13_hv_nmos w={wbn} l={lbn} ng=1  $ IB sink under the PMOS diode M2
+XMB2 nc  ib  avss avss sg13_hv_nmos w={wbn} l={lbn} ng=1  $ IB copy for the top source
+XMB5 nc  nc  nb   avdd sg13_hv_pmos w={wbp} l={lbp} ng=1  $ level shift: holds XMB2's drain near MB0's
+XMB3 nb  nb  avdd avdd sg13_hv_pmos w={wbp} l={lbp} ng=1  $ PMOS diode, W/L 1 for Vov near 0.25 V
+XMB4 n1  nb  avdd avdd sg13_hv_pmos w={wbp} l={lbp} ng=1  $ IB source into the NMOS diode M1
+
+* --- translinear quad (weak inversion; bulks at the rails) ---
+XM1 n1 n1 y  avss sg13_hv_nmos w={wtn} l={ltn} ng={ngtn}     $ NMOS diode at y
+XM2 n2 n2 y  avdd sg13_hv_pmos w={wtp} l={ltp} ng={ngtp}     $ PMOS diode at y, 2x W for the weaker PMOS
+XM3 d3 n1 x  avss sg13_hv_nmos w={wtn} l={ltn} ng={ngtn}     $ matched to M1: I3 = IB exp((Vy-Vx)/UT)
+XM4 d4 n2 x  avdd sg13_hv_pmos w={wtp} l={ltp} ng={ngtp}     $ matched to M2: I4 = IB exp((Vx-Vy)/UT)
+
+* --- Z mirrors: PMOS diode on I3, NMOS diode on I4 ---
+XMP3 d3 d3 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I3 diode; small gate for a fast pole
+XMP5 zp d3 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I3 copy sourced into zp
+XMP6 f3 d3 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I3 copy for the zn path
+XMN8 f3 f3 e3 avss sg13_hv_nmos w={wmn} l={lmn} ng=1      $ level shift: XMP6's VSD near XMP5's
+XMN3 e3 e3 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I3 turned to an NMOS diode
+XMN5 zn e3 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I3 copy sunk from zn
+
+XMN4 d4 d4 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I4 diode
+XMN6 zp d4 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I4 copy sunk from zp: zp = I3 - I4
+XMN7 f4 d4 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I4 copy for the zn path
+XMP8 f4 f4 e4 avdd sg13_hv_pmos w={wmp} l={lmp} ng=1      $ level shift: XMN7's VDS near XMN6's
+XMP4 e4 e4 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I4 turned to a PMOS diode
+XMP7 zn e4 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I4 copy sourced into zn: zn = I4 - I3
+.ends vsine_cccii

@@ -1,0 +1,32 @@
+* vsine: the top. The core, C1..C3 (cap_cmim), R1 and R_L (rppd), the AGC, the coil buffer, the
+* VCM source and six level shifters. vi3 is a 0 V probe on the wire from zp3 to y4.
+* Not a leaf cell: the benches .include it after cells/vsine_core.sp.
+.subckt vsine AVDD AVSS DVDD IREF CODE0 CODE1 CODE2 CODE3 BIAS_EN OSC_EN COIL
+
+* controls: DVDD logic to AVDD levels
+xls0 CODE0   b0 b0b DVDD AVDD AVSS vsine_ls
+xls1 CODE1   b1 b1b DVDD AVDD AVSS vsine_ls
+xls2 CODE2   b2 b2b DVDD AVDD AVSS vsine_ls
+xls3 CODE3   b3 b3b DVDD AVDD AVSS vsine_ls
+xls4 BIAS_EN be beb DVDD AVDD AVSS vsine_ls
+xls5 OSC_EN  oe oeb DVDD AVDD AVSS vsine_ls
+
+xcore y1 y2 y3 y4 zp3 zp4 IREF b0 b1 b2 b3 be oe oei ib4 i4tail ivcm iagc ibuf vcm AVDD AVSS
++ vsine_core
+
+* C1..C3: 10 pF each, 81.6 um square cap_cmim (1.5 fF/um2); top plate (PLUS) on the y node,
+* bottom plate on vcm
+XC1 y1 vcm cap_cmim w=81.6u l=81.6u
+XC2 y2 vcm cap_cmim w=81.6u l=81.6u
+XC3 y3 vcm cap_cmim w=81.6u l=81.6u
+* R1: 150 kohm rppd (288 um at 0.5 um, 260 ohm/sq): 8 RX4 at the IB4 the AGC settles to
+XR1 y4 vcm AVSS rppd w=0.5u l=288u b=0
+* R_L: 180 kohm rppd (346 um at 0.5 um): BUF_IN = vcm + 8 i3 R_L
+XRL zp4 vcm AVSS rppd w=0.5u l=346u b=0
+* the probe of i3 (zp3 -> y4)
+vi3 zp3 y4 0
+
+xvcm vcm be ivcm AVDD AVSS vsine_vcm
+xagc COIL vcm i4tail ib4 oei be iagc AVDD AVSS vsine_agc
+xbuf zp4 COIL be ibuf AVDD AVSS vsine_buf
+.ends vsine

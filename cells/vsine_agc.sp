@@ -1,0 +1,104 @@
+* vsine_agc: amplitude loop on IB4.
+*
+*  detector   an NMOS source-coupled pair (gates sense and vcm) whose common source follows the
+*             soft maximum of its gates, divided by the slope factor n (bulks at avss): its mean
+*             rises by about A/(pi n) with the coil amplitude A. A replica pair with both gates at
+*             vref = vcm + Vr gives the setpoint; Vr is a tap of an rppd divider from avdd to vcm,
+*             so it is ratiometric to AVDD (200 mV x AVDD/3.3 V at the coil).
+*  filter     Rf Cf on both outputs: the ripple pole, at about 250 kHz (the detector's ripple is at
+*             f0, half wave), so that the OTA stays in its linear range.
+*  integrator a weak-inversion PMOS-input OTA into Rz + Cint (the zero: PI, since the envelope is
+*             itself an integrator) with Cp across (a second ripple pole); node vint.
+*  steering   a source-degenerated PMOS pair splits i4tail between ib4 (to CCCII4) and avss:
+*             vint below vb raises IB4; vint high takes IB4 to zero.
+*  fast attack a PMOS pair compares the detector against a second replica at vfa (about 1.2x the
+*             setpoint); a current comparator then drives 0.25 uA into vint: a clamp through Rz
+*             and a charge of Cint 5x faster than the OTA's slew.
+*  preset     while osc_en is low, Cint is held at vpre (IB4 about 1.3x its running value).
+*  en (bias_en) gates the dividers; osc_en is the core's internal enable.
+.subckt vsine_agc sense vcm i4tail ib4 osc_en en ibias avdd avss
+
+* --- control complements (HV CMOS, minimum-ish, no static current) ---
+XMI1 enb  en     avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMI2 enb  en     avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMI3 oeb  osc_en avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMI4 oeb  osc_en avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+
+* --- bias: ibias (10 uA PTAT) into MA0; copies by W/L ratio ---
+XMA0 ibias ibias avss avss sg13_hv_nmos w=4u l=4u ng=1     $ 10 uA diode, W/L 1
+XMA1 pa    ibias avss avss sg13_hv_nmos w=0.5u l=5u ng=1   $ 1 uA into the PMOS bias diode (W/L 0.1)
+XMA2 pa    pa    avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ PMOS diode at 1 uA, W/L 2
+XMT1 ds    ibias avss avss sg13_hv_nmos w=0.5u l=5u ng=1   $ detector tail 1 uA
+XMT2 rs    ibias avss avss sg13_hv_nmos w=0.5u l=5u ng=1   $ setpoint replica tail 1 uA
+XMT3 fs    ibias avss avss sg13_hv_nmos w=0.5u l=5u ng=1   $ fast-attack replica tail 1 uA
+XMT4 ot    pa    avdd avdd sg13_hv_pmos w=4u l=10u ng=1    $ OTA tail 0.2 uA (W/L 0.4 against 2)
+XMT5 ft    pa    avdd avdd sg13_hv_pmos w=9.6u l=2u ng=1   $ fast-attack tail 2.4 uA (W/L 4.8)
+
+* --- setpoint divider, avdd to vcm (rppd, ratiometric): Vr = 41.5 mV, Vfa = 53.5 mV at 3.3 V.
+*     Vr is the mean soft maximum of a 200 mV sine less n UT ln 2 (about A/pi - 24 mV), set from
+*     the detector bench; Vfa is the detector's level at 1.2x the setpoint ---
+XMSW1 dtop enb avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1     $ off with en low: no divider current
+XRA dtop vfa avss rppd w=0.5u l=372u b=0                   $ 193.5 kohm
+XRB vfa vref avss rppd w=1u l=5.6u b=0                     $ 1.45 kohm
+XRC vref vcm avss rppd w=1u l=19.3u b=0                    $ 5.03 kohm
+
+* --- steering reference and preset divider, avdd to avss: vpre 0.509 AVDD, vb 0.364 AVDD.
+*     vpre gives IB4 about 1.3x its running value (from the oscillator bench at typical) ---
+XMSW2 btop enb avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1
+XRVA btop vpre avss rppd w=0.5u l=311u b=0                 $ 162 kohm
+XRVB vpre vb   avss rppd w=0.5u l=92u b=0                  $ 47.9 kohm
+XRVC vb  avss  avss rppd w=0.5u l=231u b=0                 $ 120.1 kohm
+
+* --- detector and replicas: NMOS pairs in weak inversion (IC about 0.1 at 0.5 uA a side) ---
+* sense is AC-coupled: the core's DC error at COIL (zp4's mirror error across R_L, which moves
+* with the operating state) must not read as amplitude. Cc 4 pF with 2 Mohm (rhigh) to vcm: a
+* 20 kHz corner, far below f0 and fast enough that a DC step at COIL is forgotten in about 8 us.
+XCC sense sac cap_cmim w=52u l=52u
+XRH sac vcm avss rhigh w=0.5u l=735u b=0
+XMD1 avdd sac   ds avss sg13_hv_nmos w=20u l=1u ng=2
+XMD2 avdd vcm   ds avss sg13_hv_nmos w=20u l=1u ng=2
+XMR1 avdd vref  rs avss sg13_hv_nmos w=20u l=1u ng=2
+XMR2 avdd vref  rs avss sg13_hv_nmos w=20u l=1u ng=2
+XMF1 avdd vfa   fs avss sg13_hv_nmos w=20u l=1u ng=2
+XMF2 avdd vfa   fs avss sg13_hv_nmos w=20u l=1u ng=2
+* ripple pole Rf Cf = 200 kohm x 3.2 pF (250 kHz), the same on all three
+XRF1 ds detf avss rhigh w=0.5u l=73.5u b=0
+XRF2 rs reff avss rhigh w=0.5u l=73.5u b=0
+XRF3 fs faf  avss rhigh w=0.5u l=73.5u b=0
+XCF1 detf avss cap_cmim w=46u l=46u
+XCF2 reff avss cap_cmim w=46u l=46u
+XCF3 faf  avss cap_cmim w=46u l=46u
+
+* --- OTA: PMOS pair, NMOS mirror; current into vint when detf > reff ---
+XMO1 o1   detf ot avdd sg13_hv_pmos w=10u l=2u ng=1        $ weak inversion, gm about 0.6 uS
+XMO2 vint reff ot avdd sg13_hv_pmos w=10u l=2u ng=1
+XMO3 o1   o1   avss avss sg13_hv_nmos w=2u l=4u ng=1
+XMO4 vint o1   avss avss sg13_hv_nmos w=2u l=4u ng=1
+* PI: Rz (rhigh, 1.06 Mohm) in series with Cint (20 pF), Cp (1 pF) across: zero 7.5 kHz, pole 150 kHz
+XRZ vint nci avss rhigh w=0.5u l=390u b=0
+XCI nci avss cap_cmim w=115u l=115u
+XCP vint avss cap_cmim w=26u l=26u
+
+* --- fast attack: a current comparator. MF4's share of the 2.4 uA tail (over half once the
+*     detector passes the replica at vfa) is mirrored against a 1.2 uA source at fq2; when it
+*     wins, fq2 falls and MF9 lets 0.25 uA into vint: through Rz it cuts IB4 by about half at once
+*     (a clamp that lets go as soon as the level falls back), and it charges Cint 5x faster than
+*     the OTA can, which retracts the preset's excess ---
+XMF3 avss detf ft avdd sg13_hv_pmos w=10u l=1u ng=1
+XMF4 fq   faf  ft avdd sg13_hv_pmos w=10u l=1u ng=1
+XMF5 fq   fq   avss avss sg13_hv_nmos w=2u l=2u ng=1        $ diode on MF4's current
+XMF6 fq2  fq   avss avss sg13_hv_nmos w=2u l=2u ng=1        $ its copy, against the threshold
+XMF7 fq2  pa   avdd avdd sg13_hv_pmos w=4.8u l=2u ng=1      $ threshold 1.2 uA (half the tail)
+XMF8 fsrc pa   avdd avdd sg13_hv_pmos w=1u l=2u ng=1        $ 0.25 uA: x Rz lifts vint 0.26 V at once
+XMF9 vint fq2  fsrc avdd sg13_hv_pmos w=2u l=0.5u ng=1      $ switch: on while fq2 is low
+
+* --- preset: Cint held at vpre while osc_en is low ---
+XMP1 nci oeb    vpre avss sg13_hv_nmos w=1u l=0.5u ng=1
+XMP2 nci osc_en vpre avdd sg13_hv_pmos w=2u l=0.5u ng=1
+
+* --- steering: degenerated PMOS pair, i4tail (4.5 uA) sourced into i4tail by vsine_bias ---
+XRS1 i4tail s1 avss rppd w=0.5u l=192u b=0                     $ 100 kohm: about 4 uA/V steering
+XRS2 i4tail s2 avss rppd w=0.5u l=192u b=0
+XMS1 ib4  vint s1 avdd sg13_hv_pmos w=20u l=1u ng=2
+XMS2 avss vb   s2 avdd sg13_hv_pmos w=20u l=1u ng=2
+.ends vsine_agc

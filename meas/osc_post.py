@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Figures of the osc bench from its osc.dat.
+
+Usage:  python3 meas/osc_post.py [PATH]
+
+PATH is osc.dat or the run folder holding it; without PATH the file is
+$SIGNOFF_DIR/osc.dat (the sign-off tool's run folder).  The bench writes it with
+
+    set wr_singlescale
+    set wr_vecnames
+    wrdata osc.dat i3 vcoil iavdd idvdd ven
+
+(i3 in A, vcoil in V across the coil, iavdd and idvdd in A drawn from the supplies,
+positive, ven the OSC_EN pin in V).  A time step of a 50th of a period or finer keeps
+the THD's resampling error under 2e-4 % (see vsine_meas.osc).  Prints `name = number`:
+
+    f_mhz          frequency, 32 cycles of i3 over the window's span (MHz)
+    thd_pct        THD of i3 over the window, harmonics 2..10 (%)
+    coil_mv        mean per-cycle amplitude (half peak-to-peak) of vcoil in the window (mV)
+    t90_us         OSC_EN edge to the coil envelope's entry, for good, into 90..110% (us);
+                   left out, with the reason on stderr, if it never stays in the band
+    idd_ma         mean of iavdd + idvdd over the window (mA)
+    amp_drift_pct  coil amplitude, last 8 cycles' mean against the first 8's (%)
+    n_cycles       full cycles of i3 in the record
+    osc_ok         1 if the coil amplitude is above 100 mV and settled (drift and every
+                   period within 1%), else 0
+
+With no oscillation (fewer than 40 cycles of i3, or under 10 mV at the coil) it prints
+osc_ok = 0 alone, the reason on stderr, and exits 0.  A missing or garbled file exits 1.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from vsine_meas.osc import measure_osc_file  # noqa: E402
+from vsine_meas.wave import MeasError  # noqa: E402
+
+
+def locate(argv):
+    if len(argv) > 1:
+        p = argv[1]
+    elif os.environ.get("SIGNOFF_DIR"):
+        p = os.environ["SIGNOFF_DIR"]
+    else:
+        raise MeasError("no input: give PATH or set SIGNOFF_DIR")
+    return os.path.join(p, "osc.dat") if os.path.isdir(p) else p
+
+
+def main(argv):
+    try:
+        path = locate(argv)
+        r = measure_osc_file(path)
+    except MeasError as e:
+        print(f"osc_post: {e}", file=sys.stderr)
+        return 1
+    if not r.oscillating:
+        print(f"osc_post: no oscillation: {r.reason}", file=sys.stderr)
+    else:
+        if r.t90_us is None:
+            print(f"osc_post: no t90_us: {r.t90_reason}", file=sys.stderr)
+        if not r.osc_ok:
+            print(f"osc_post: osc_ok = 0: coil {r.coil_mv:.4g} mV (over 100 needed), "
+                  f"drift {r.amp_drift_pct:.3g}% and period spread {r.period_dev_pct:.3g}% "
+                  "(1% allowed each)", file=sys.stderr)
+    for name, value in r.figures():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
