@@ -28,7 +28,8 @@ let rx_ideal_kohm = 1e-3*ut/(2*ibr)
 let rx_ratio = rx_kohm/rx_ideal_kohm
 let zp_gain = gzp/gx
 let zn_gain = gzn/gx
-print rx_kohm rx_ideal_kohm rx_ratio zp_gain zn_gain
+let zmis_pct = 100*abs(zn_gain/abs(zp_gain)-1)
+print rx_kohm rx_ideal_kohm rx_ratio zp_gain zn_gain zmis_pct
 ac dec 40 10k 2g
 let hzp = -i(vzp)
 let ph = 180/pi*(cph(hzp)-cph(hzp[0]))

@@ -42,11 +42,11 @@ XRA dtop vfa avss rppd w=0.5u l=372u b=0                   $ 193.5 kohm
 XRB vfa vref avss rppd w=1u l=5.6u b=0                     $ 1.45 kohm
 XRC vref vcm avss rppd w=1u l=19.3u b=0                    $ 5.03 kohm
 
-* --- steering reference and preset divider, avdd to avss: vpre 0.509 AVDD, vb 0.364 AVDD.
-*     vpre gives IB4 about 1.3x its running value (from the oscillator bench at typical) ---
+* --- steering reference and preset divider, avdd to avss: vpre 0.476 AVDD, vb 0.364 AVDD.
+*     vpre gives a start-up growth of about 1.15x a cycle (loop gain about 1.1x the critical) ---
 XMSW2 btop enb avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XRVA btop vpre avss rppd w=0.5u l=311u b=0                 $ 162 kohm
-XRVB vpre vb   avss rppd w=0.5u l=92u b=0                  $ 47.9 kohm
+XRVA btop vpre avss rppd w=0.5u l=332u b=0                 $ 172.9 kohm
+XRVB vpre vb   avss rppd w=0.5u l=71u b=0                  $ 37 kohm
 XRVC vb  avss  avss rppd w=0.5u l=231u b=0                 $ 120.1 kohm
 
 * --- detector and replicas: NMOS pairs in weak inversion (IC about 0.1 at 0.5 uA a side) ---

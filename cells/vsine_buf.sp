@@ -32,14 +32,17 @@ XMPB pb pb avdd avdd sg13_hv_pmos w=25u l=1u ng=5
 XPPB pb en avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1        ; pb to avdd when off
 XMT tail pb avdd avdd sg13_hv_pmos w=100u l=1u ng=20       ; tail 40 uA
 XMPCN vcn pb avdd avdd sg13_hv_pmos w=25u l=1u ng=5        ; 10 uA into the NMOS cascode bias diode
-XMPAB vabn pb avdd avdd sg13_hv_pmos w=25u l=1u ng=5       ; 10 uA into the NMOS class-AB stack
+XMPAB vabn pb avdd avdd sg13_hv_pmos w=50u l=1u ng=10      ; 10 uA into the NMOS class-AB stack
 
-* ---- input followers: NMOS, 10 uA each. The 180 kohm source sees only the follower's bootstrapped
+* ---- input followers: NMOS, 20 uA each. The 180 kohm source sees only the follower's bootstrapped
 * gate, and the pair's Cgs (about 100 fF) is driven from 1/gm = 5 kohm instead of from 180 kohm:
 * without them the tail pulls the input gate up above 7 MHz and the loop loses half its gm.
 * They also shift the pair's common mode down 0.7 V, off the PMOS pair's upper headroom.
-XSFI avdd in inb avss sg13_hv_nmos w=20u l=0.5u ng=2       ; IC about 1: VGS 0.72 V at ss, -40 C
-XSFF avdd fb fbb avss sg13_hv_nmos w=20u l=0.5u ng=2       ; matched follower on the feedback side
+XSFI sfd in inb avss sg13_hv_nmos w=20u l=0.5u ng=2        ; IC about 1: VGS 0.72 V at ss, -40 C
+XSFF sfd fb fbb avss sg13_hv_nmos w=20u l=0.5u ng=2        ; matched follower on the feedback side
+XPSF sfd enb avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1      ; follower supply, open when off (40 mV drop on)
+XNSI inb enb avss avss sg13_hv_nmos w=1u l=0.45u ng=1      ; off: follower outputs to avss
+XNSF fbb enb avss avss sg13_hv_nmos w=1u l=0.45u ng=1
 XMSI inb nb avss avss sg13_hv_nmos w=20u l=2u ng=4
 XMSF fbb nb avss avss sg13_hv_nmos w=20u l=2u ng=4
 
@@ -53,19 +56,21 @@ XMN2A na vcn fa avss sg13_hv_nmos w=8u l=1u ng=2
 XMN2B gn vcn fr avss sg13_hv_nmos w=8u l=1u ng=2
 XNFA fa enb avss avss sg13_hv_nmos w=1u l=0.45u ng=1       ; off: folding nodes to avss
 XNFR fr enb avss avss sg13_hv_nmos w=1u l=0.45u ng=1
+XNTL tail enb avss avss sg13_hv_nmos w=1u l=0.45u ng=1      ; off: tail to avss, pair off
+XPNA na en avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1        ; off: top mirror off
 XMCP vcp vcp avdd avdd sg13_hv_pmos w=2u l=0.75u ng=1      ; cascode bias: top mirror VSD near 0.3 V
 XNCN vcn enb avss avss sg13_hv_nmos w=1u l=0.45u ng=1      ; off: cascodes off, nodes defined
 XPCP vcp en avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-XMP1A pa na avdd avdd sg13_hv_pmos w=10u l=0.5u ng=4         ; top mirror, 10 uA
-XMP1B pr na avdd avdd sg13_hv_pmos w=10u l=0.5u ng=4
+XMP1A pa na avdd avdd sg13_hv_pmos w=10u l=0.5u ng=2       ; top mirror, 12 uA; short L keeps its pole high
+XMP1B pr na avdd avdd sg13_hv_pmos w=10u l=0.5u ng=2
 XMP2A na vcp pa avdd sg13_hv_pmos w=10u l=0.5u ng=2
 XMP2B gp vcp pr avdd sg13_hv_pmos w=10u l=0.5u ng=2
 
 * ---- floating class-AB control and its translinear stacks
 XMAP gn vabp gp avdd sg13_hv_pmos w=8u l=1u ng=2           ; about 5 uA each in the quiescent branch
 XMAN gp vabn gn avss sg13_hv_nmos w=4u l=1u ng=1
-XMANR vabn vabn xn avss sg13_hv_nmos w=8u l=1u ng=2        ; 2x MAN at 10 uA: equal density
-XMONR xn xn avss avss sg13_hv_nmos w=2.5u l=0.45u ng=1     ; one finger of MON
+XMANR vabn vabn xn avss sg13_hv_nmos w=16u l=1u ng=4       ; 2x MAN at 10 uA: equal density
+XMONR xn xn avss avss sg13_hv_nmos w=5u l=0.45u ng=2      ; one finger of MON
 XMOPR yp yp avdd avdd sg13_hv_pmos w=6u l=0.45u ng=1       ; one finger of MOP
 XMAPR vabp vabp yp avdd sg13_hv_pmos w=16u l=1u ng=4       ; 2x MAP at 10 uA
 XPAB vabp en avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1      ; off: MAP gate high
@@ -74,10 +79,12 @@ XPGP gp en avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1        ; off: MOP gate high
 XNGN gn enb avss avss sg13_hv_nmos w=1u l=0.45u ng=1       ; off: MON gate low
 
 * ---- output stage: 30 fingers against one replica finger, 300 uA quiescent
-XMOP o gp avdd avdd sg13_hv_pmos w=180u l=0.45u ng=30
-XMON o gn avss avss sg13_hv_nmos w=75u l=0.45u ng=30
-XCCP gp o cap_cmim w=22u l=22u                             ; Miller, 0.49 pF each side
-XCCN gn o cap_cmim w=22u l=22u
+XMOP o gp avdd avdd sg13_hv_pmos w=162u l=0.45u ng=27
+XMON o gn avss avss sg13_hv_nmos w=67.5u l=0.45u ng=27
+XRZP gp gpz avss rppd w=1u l=14u b=0                       ; 3.6 kohm: LHP zero near 70 MHz over p2
+XCCP gpz o cap_cmim w=20u l=20u                            ; Miller, 0.6 pF each side: GBW 32 MHz
+XRZN gn gnz avss rppd w=1u l=14u b=0
+XCCN gnz o cap_cmim w=20u l=20u
 
 * ---- isolation resistor 10 ohm: 8 squares of 4.8u wide rppd in parallel pairs
 XRISO o out avss rppd w=20u l=0.75u b=0

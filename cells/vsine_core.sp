@@ -16,10 +16,14 @@ xbias iref b0 b1 b2 b3 bias_en bias_en ib1 ib2 ib3 i4tail ivcm iagc ibuf avdd av
 xc1 y1 vcm y2  y1 ib1 avdd avss vsine_cccii
 xc2 y2 vcm y3  y2 ib2 avdd avss vsine_cccii
 xc3 y3 vcm zp3 y3 ib3 avdd avss vsine_cccii
-* gain stage: 10u/1u NMOS and 20u/1u PMOS: moderate inversion at IB4 about 1 to 2 uA, small gate
-* charge at y4 so that R1 with C_Y4 stays a high pole; L = 1 um and 2 um mirrors for low offset
-xc4 y4 vcm zp4 y1 ib4 avdd avss vsine_cccii wtn=10u ltn=1u ngtn=2 wtp=20u ltp=1u ngtp=4
-+ wmn=4u lmn=2u wmp=8u lmp=2u
+* gain stage: strong inversion (NMOS 5.2u/2u, PMOS 23.6u/2u, V_ov about 0.15 V at 2.5 uA): the
+* class-AB square law I3 - I4 = 4 k V_ov v is linear while |v| < V_ov, so CCCII4 adds no expansion
+* (a weak-inversion gain stage expands with V_Y4 and ran the core to its limits); long channels
+* for a low offset; RX4 = V_ov/(4 IB4), so the gain goes as sqrt(IB4)
+* IB sources 12 um long (W/L kept): their imbalance flows through R1 and the DC loop makes it a
+* DC part of i3, and it is the kick at the hold's release (cccii4 bench: 2.6% at 4 um, 1% at 12 um)
+xc4 y4 vcm zp4 y1 ib4 avdd avss vsine_cccii wtn=5.2u ltn=2u ngtn=1 wtp=23.6u ltp=2u ngtp=4
++ wmn=4u lmn=2u wmp=8u lmp=2u wbn=6u lbn=12u wbp=12u lbp=12u
 
 * internal enable: oei = osc_en AND bias_en
 XMA1 oeb osc_en na   avss sg13_hv_nmos w=1u l=0.5u ng=1

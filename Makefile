@@ -1,0 +1,33 @@
+# vsine: benches and checks. Every simulation runs through signoff (the project's sign-off tool),
+# which supplies the kit's models, the corner and the cells; runs land in build/signoff/.
+CONFIG := signoff/vsine.toml
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+SIM := signoff sim $(CONFIG)
+
+.PHONY: all osc test check signoff pending cccii dac vcm ls buf_stb
+
+all: check
+
+# The main job: the whole oscillator at the typical corner, both end codes, with its figures.
+osc:
+	$(SIM) osc --corner $(CORNER) --samples 0 -j $(JOBS)
+
+# The project's own tests (measurement code).
+test:
+	python3 -m pytest -q tests
+
+# Block benches, one corner (CORNER=slow or fast for the others).
+cccii dac vcm ls buf_stb:
+	$(SIM) $@ --corner $(CORNER) --samples 0 -j $(JOBS)
+
+# The whole check: tests, then signoff run on every configuration, then the open items.
+check: test signoff pending
+
+signoff:
+	@set -e; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending (open items)"; cat signoff/pending

@@ -1,0 +1,28 @@
+* cccii4: the gain stage CCCII4 alone, with its own sizes (as in vsine_core), at IB4 = code x 0.25 uA
+* (PTAT). y and x at VCM; zp and zn at VCM through 0 V ammeters. Prints RX4, the imbalance of its
+* IB sources (the DC current the y node needs to stay at VCM: through R1 it is the stage's offset,
+* and the DC loop turns it into a DC part of i3), its zp and zn DC errors, and R1/RX4.
+vdd avdd 0 {vdd}
+vss avss 0 0
+bib avdd ib i=code*0.25u*(temper+273.15)/300.15
+vym ym 0 {0.5*vdd}
+vd y ym dc 0
+vx x 0 {0.5*vdd}
+vzp zp 0 {0.5*vdd}
+vzn zn 0 {0.5*vdd}
+xc y x zp zn ib avdd avss vsine_cccii wtn=5.2u ltn=2u ngtn=1 wtp=23.6u ltp=2u ngtp=4
++ wmn=4u lmn=2u wmp=8u lmp=2u wbn=6u lbn=12u wbp=12u lbp=12u
+.control
+dc vd -0.002 0.002 0.0005
+let ix = i(vx)
+let gx = (ix[8]-ix[0])/0.004
+let rx4_kohm = 1e-3/gx
+let k_r1 = 150e3*gx
+let dib_na = 1e9*i(vd)[4]
+let ezp_na = -1e9*i(vzp)[4]
+let ezn_na = -1e9*i(vzn)[4]
+let ex_na = 1e9*ix[4]
+let dib_abs_na = abs(dib_na)
+print rx4_kohm k_r1 dib_na dib_abs_na ezp_na ezn_na ex_na
+.endc
+.end
