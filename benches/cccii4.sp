@@ -10,7 +10,7 @@ vd y ym dc 0
 vx x 0 {0.5*vdd}
 vzp zp 0 {0.5*vdd}
 vzn zn 0 {0.5*vdd}
-xc y x zp zn ib avdd avss vsine_cccii wtn=5.2u ltn=2u ngtn=1 wtp=23.6u ltp=2u ngtp=4
+xc y x zp zn ib x x avdd avss vsine_cccii wtn=5.2u ltn=2u ngtn=1 wtp=23.6u ltp=2u ngtp=4
 + wmn=4u lmn=2u wmp=8u lmp=2u wbn=6u lbn=12u wbp=12u lbp=12u
 .control
 dc vd -0.002 0.002 0.0005

@@ -19,10 +19,14 @@ xcore y1 y2 y3 y4 zp3 zp4 IREF b0 b1 b2 b3 be oe oei ib4 i4tail ivcm iagc ibuf v
 XC1 y1 vcm cap_cmim w=81.6u l=81.6u
 XC2 y2 vcm cap_cmim w=81.6u l=81.6u
 XC3 y3 vcm cap_cmim w=81.6u l=81.6u
-* R1: 150 kohm rppd (288 um at 0.5 um, 260 ohm/sq): 8 RX4 at the IB4 the AGC settles to
-XR1 y4 vcm AVSS rppd w=0.5u l=288u b=0
-* R_L: 180 kohm rppd (346 um at 0.5 um): BUF_IN = vcm + 8 i3 R_L
-XRL zp4 vcm AVSS rppd w=0.5u l=346u b=0
+* R1: 100 kohm rppd (192 um at 0.5 um, 260 ohm/sq). The loop needs R1/RX4 near 5 at code 0
+* (excess phase lowers the critical gain below the ideal 8): IB4 about 1.05 uA at code 0 and
+* 0.5 uA at code 15 (loop-gain AC runs); R1 with the 90 fF at y4 is a 17 MHz pole
+XR1 y4 vcm AVSS rppd w=0.5u l=192u b=0
+* R_L: 360 kohm rppd (692 um at 0.5 um): BUF_IN = vcm + zp4 R_L. The AGC sets the coil's
+* amplitude, so R_L sets the core's own signal level: 0.55 uA at zp4 for 200 mV, which keeps
+* CCCII4 within its linear range and clear of its limit (at 180 kohm it ran at 2.5 IB4 at code 15)
+XRL zp4 vcm AVSS rppd w=0.5u l=692u b=0
 * the probe of i3 (zp3 -> y4)
 vi3 zp3 y4 0
 

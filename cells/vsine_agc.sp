@@ -12,9 +12,8 @@
 *  steering   a source-degenerated PMOS pair splits i4tail between ib4 (to CCCII4) and avss:
 *             vint below vb raises IB4; vint high takes IB4 to zero.
 *  fast attack a PMOS pair compares the detector against a second replica at vfa (about 1.2x the
-*             setpoint); a current comparator then drives 0.25 uA into vint: a clamp through Rz
-*             and a charge of Cint 5x faster than the OTA's slew.
-*  preset     while osc_en is low, Cint is held at vpre (IB4 about 1.3x its running value).
+*             setpoint); the excess of its share over a threshold is stolen from IB4 directly.
+*  preset     while osc_en is low, Cint is held at vpre (IB4 about 1.2x its running value).
 *  en (bias_en) gates the dividers; osc_en is the core's internal enable.
 .subckt vsine_agc sense vcm i4tail ib4 osc_en en ibias avdd avss
 
@@ -34,19 +33,22 @@ XMT3 fs    ibias avss avss sg13_hv_nmos w=0.5u l=5u ng=1   $ fast-attack replica
 XMT4 ot    pa    avdd avdd sg13_hv_pmos w=4u l=10u ng=1    $ OTA tail 0.2 uA (W/L 0.4 against 2)
 XMT5 ft    pa    avdd avdd sg13_hv_pmos w=9.6u l=2u ng=1   $ fast-attack tail 2.4 uA (W/L 4.8)
 
-* --- setpoint divider, avdd to vcm (rppd, ratiometric): Vr = 41.5 mV, Vfa = 53.5 mV at 3.3 V.
+* --- setpoint divider, avdd to vcm (rppd, ratiometric): Vr = 41.5 mV, Vfa = 73.3 mV at 3.3 V.
 *     Vr is the mean soft maximum of a 200 mV sine less n UT ln 2 (about A/pi - 24 mV), set from
-*     the detector bench; Vfa is the detector's level at 1.2x the setpoint ---
+*     the detector bench; Vfa is the detector's level at 1.5x the setpoint: at 1.2x the fast
+*     attack fired on the half-wave ripple (+-19 mV at code 0) every cycle near the setpoint ---
 XMSW1 dtop enb avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1     $ off with en low: no divider current
-XRA dtop vfa avss rppd w=0.5u l=372u b=0                   $ 193.5 kohm
-XRB vfa vref avss rppd w=1u l=5.6u b=0                     $ 1.45 kohm
+XRA dtop vfa avss rppd w=0.5u l=367.5u b=0                 $ 191.1 kohm
+XRB vfa vref avss rppd w=1u l=14.83u b=0                   $ 3.855 kohm
 XRC vref vcm avss rppd w=1u l=19.3u b=0                    $ 5.03 kohm
 
-* --- steering reference and preset divider, avdd to avss: vpre 0.476 AVDD, vb 0.364 AVDD.
-*     vpre gives a start-up growth of about 1.15x a cycle (loop gain about 1.1x the critical) ---
+* --- steering reference and preset divider, avdd to avss: vpre 0.388 AVDD, vb 0.364 AVDD.
+*     In standby the OTA sinks its whole tail (no amplitude yet) through Rz: vint then sits about
+*     90 mV under vb and IB4 at about 0.62 of the tail (the tail follows the code's critical IB4,
+*     vsine_bias): a loop gain about 1.2x the critical at both end codes ---
 XMSW2 btop enb avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XRVA btop vpre avss rppd w=0.5u l=332u b=0                 $ 172.9 kohm
-XRVB vpre vb   avss rppd w=0.5u l=71u b=0                  $ 37 kohm
+XRVA btop vpre avss rppd w=0.5u l=388.5u b=0               $ 202 kohm
+XRVB vpre vb   avss rppd w=0.5u l=15.2u b=0                $ 7.9 kohm
 XRVC vb  avss  avss rppd w=0.5u l=231u b=0                 $ 120.1 kohm
 
 * --- detector and replicas: NMOS pairs in weak inversion (IC about 0.1 at 0.5 uA a side) ---
@@ -55,6 +57,11 @@ XRVC vb  avss  avss rppd w=0.5u l=231u b=0                 $ 120.1 kohm
 * 20 kHz corner, far below f0 and fast enough that a DC step at COIL is forgotten in about 8 us.
 XCC sense sac cap_cmim w=52u l=52u
 XRH sac vcm avss rhigh w=0.5u l=735u b=0
+* sac is reset to vcm while osc_en is low: the 8 us of the coupling would otherwise still carry
+* the power-up step at the release (sac 1 V under vcm 10 us after bias_en, osc run), and the
+* detector would stay blind for the whole start
+XMRS1 sac oeb    vcm avss sg13_hv_nmos w=1u l=0.5u ng=1
+XMRS2 sac osc_en vcm avdd sg13_hv_pmos w=2u l=0.5u ng=1
 XMD1 avdd sac   ds avss sg13_hv_nmos w=20u l=1u ng=2
 XMD2 avdd vcm   ds avss sg13_hv_nmos w=20u l=1u ng=2
 XMR1 avdd vref  rs avss sg13_hv_nmos w=20u l=1u ng=2
@@ -76,21 +83,29 @@ XMO3 o1   o1   avss avss sg13_hv_nmos w=2u l=4u ng=1
 XMO4 vint o1   avss avss sg13_hv_nmos w=2u l=4u ng=1
 * PI: Rz (rhigh, 1.06 Mohm) in series with Cint (20 pF), Cp (1 pF) across: zero 7.5 kHz, pole 150 kHz
 XRZ vint nci avss rhigh w=0.5u l=390u b=0
-XCI nci avss cap_cmim w=115u l=115u
+XCI nci avss cap_cmim w=81.6u l=81.6u
 XCP vint avss cap_cmim w=26u l=26u
 
-* --- fast attack: a current comparator. MF4's share of the 2.4 uA tail (over half once the
-*     detector passes the replica at vfa) is mirrored against a 1.2 uA source at fq2; when it
-*     wins, fq2 falls and MF9 lets 0.25 uA into vint: through Rz it cuts IB4 by about half at once
-*     (a clamp that lets go as soon as the level falls back), and it charges Cint 5x faster than
-*     the OTA can, which retracts the preset's excess ---
-XMF3 avss detf ft avdd sg13_hv_pmos w=10u l=1u ng=1
-XMF4 fq   faf  ft avdd sg13_hv_pmos w=10u l=1u ng=1
+* --- fast attack: a proportional limiter on IB4 itself, with no memory. MF4's share of the
+*     2.4 uA tail (half at balance, all once the detector passes the replica at vfa) is mirrored
+*     4x into fq2 against a 4.8 uA threshold; the excess, 70 uA/V of detector level past vfa
+*     (about 1 uA at 1.45x the setpoint), is stolen from ib4 through MF9 (gate at vb), ahead of
+*     CCCII4's input diode. It clips the start-up overshoot before the expanding sinh law takes
+*     the core to its limits, takes IB4 to zero if need be, and lets go as soon as the level
+*     falls back: the integrator (the OTA, 10 mV/us) retracts the preset meanwhile. Charging the
+*     integrator instead wound the loop up (design notes) ---
+* a second ripple pole for the fast path alone (200 kohm, 3.2 pF: 250 kHz): the ripple at f0
+* falls from +-19 mV to about +-6 mV at code 0, for about a cycle of delay
+XRF4 detf det2 avss rhigh w=0.5u l=73.5u b=0
+XRF5 faf  faf2 avss rhigh w=0.5u l=73.5u b=0
+XCF4 det2 avss cap_cmim w=46u l=46u
+XCF5 faf2 avss cap_cmim w=46u l=46u
+XMF3 avss det2 ft avdd sg13_hv_pmos w=10u l=1u ng=1
+XMF4 fq   faf2 ft avdd sg13_hv_pmos w=10u l=1u ng=1
 XMF5 fq   fq   avss avss sg13_hv_nmos w=2u l=2u ng=1        $ diode on MF4's current
-XMF6 fq2  fq   avss avss sg13_hv_nmos w=2u l=2u ng=1        $ its copy, against the threshold
-XMF7 fq2  pa   avdd avdd sg13_hv_pmos w=4.8u l=2u ng=1      $ threshold 1.2 uA (half the tail)
-XMF8 fsrc pa   avdd avdd sg13_hv_pmos w=1u l=2u ng=1        $ 0.25 uA: x Rz lifts vint 0.26 V at once
-XMF9 vint fq2  fsrc avdd sg13_hv_pmos w=2u l=0.5u ng=1      $ switch: on while fq2 is low
+XMF6 fq2  fq   avss avss sg13_hv_nmos w=8u l=2u ng=4        $ 4x copy, against the threshold
+XMF7 fq2  pa   avdd avdd sg13_hv_pmos w=19.2u l=2u ng=4     $ threshold 4.8 uA (4x half the tail)
+XMF9 ib4  vb   fq2  avss sg13_hv_nmos w=4u l=0.5u ng=1      $ steals the excess from ib4
 
 * --- preset: Cint held at vpre while osc_en is low ---
 XMP1 nci oeb    vpre avss sg13_hv_nmos w=1u l=0.5u ng=1

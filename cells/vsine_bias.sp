@@ -1,7 +1,11 @@
 * vsine_bias: bias distribution of vsine. Sinks the 10 uA PTAT reference, sources every bias
 * current from avdd into the receiving block's NMOS diode:
 *   ib1, ib2, ib3  IB(code) = (11 + 2*code) * Iu, Iu = 50 nA at 27 C (0.55 to 2.05 uA)
-*   i4tail         4.5 uA PTAT into the AGC steering pair (output up to avdd - 0.6 V)
+*   i4tail         2.5 uA - 0.55 IB(code), PTAT: 2.2 uA at code 0, 1.37 uA at code 15, into the
+*                  AGC steering pair (output up to avdd - 0.6 V). The loop's critical IB4 falls
+*                  with the code (excess phase grows with f0 and lowers the critical gain): about
+*                  0.95 uA at code 0 and 0.6 uA at code 15 (osc runs), so the tail, the preset
+*                  (half the tail) and the AGC's range follow it
 *   ivcm, iagc, ibuf  10 uA PTAT each
 * Controls are AVDD level. bias_en low: every output zero (the reference diode stays).
 * osc_en low: ib1..ib3 and i4tail zero. Own current about 14 uA plus the reference.
@@ -39,11 +43,12 @@ XSP2 p10 bias_en avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
 XMPV ivcm p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
 XMPA iagc p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
 XMPB ibuf p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
-* i4tail: 9 of 20 fingers (4.5 uA). Its gate line pt is passed from p10 and pulled to avdd
-* when the oscillator is off (gate switching, no series switch in the output).
+* i4tail: 5 of 20 fingers (2.5 uA), less 0.55 IB(code) sunk by XMQ2 below. Its gate line pt is
+* passed from p10 and pulled to avdd when the oscillator is off (gate switching, no series switch
+* in the output).
 XSP3 p10 enob pt avdd sg13_hv_pmos w=1u l=0.45u ng=1
 XSP4 pt eno avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-XMPT i4tail pt avdd avdd sg13_hv_pmos w=27u l=3u ng=9
+XMPT i4tail pt avdd avdd sg13_hv_pmos w=15u l=3u ng=5
 
 * ---- DAC reference: THE SCALE CHOICE ----
 * XMNS sets Iu: its width against the 20u of XMN0 (same L) is the reference mirror ratio,
@@ -118,4 +123,8 @@ XSP6 pib eno avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
 XMO1 ib1 pib avdd avdd sg13_hv_pmos w=5u l=10u ng=1
 XMO2 ib2 pib avdd avdd sg13_hv_pmos w=5u l=10u ng=1
 XMO3 ib3 pib avdd avdd sg13_hv_pmos w=5u l=10u ng=1
+* fourth copy, turned by an NMOS mirror (4u/4u diode, 2.2u/4u copy: 0.55) and sunk from i4tail
+XMO4 iq  pib avdd avdd sg13_hv_pmos w=5u l=10u ng=1
+XMQ1 iq  iq  avss avss sg13_hv_nmos w=4u l=4u ng=1
+XMQ2 i4tail iq avss avss sg13_hv_nmos w=2.2u l=4u ng=1
 .ends vsine_bias

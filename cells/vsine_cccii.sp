@@ -10,14 +10,20 @@
 *   zp sources a copy of Ix (I3 copy out of a PMOS mirror, I4 copy into an NMOS mirror);
 *   zn gives -Ix (I3 and I4 each turned once more).
 *
+* cn, cp: gates of the two cascodes at zn. Tied to x they are plain cascodes. The gain stage
+* ties them to the gates of diodes that carry 3 IB4 (vsine_core): its zn then saturates near
+* +-3 IB4, so the loop's swing stays bounded and proportional to IB4 at any amplitude.
+*
 * Size parameters (the gain stage CCCII4 takes its own short-channel sizes, so that R1 with the
 * capacitance at y stays a high pole):
 *   wtn/ltn  translinear NMOS M1, M3      wtp/ltp  translinear PMOS M2, M4   (ngtn, ngtp fingers)
 *   wmn/lmn, wmp/lmp  Z-mirror NMOS and PMOS units (strong inversion, for match and speed)
 *   wbn/lbn, wbp/lbp  IB sources (strong inversion, long for output resistance)
-.subckt vsine_cccii y x zp zn ib avdd avss
+*   wcn/lcn, wcp/lcp  the two cascodes at zn (as the Z-mirror units in the sections; narrow and
+*                     long in the gain stage, where they are also its current limit)
+.subckt vsine_cccii y x zp zn ib cn cp avdd avss
 + wtn=20u ltn=0.5u ngtn=4 wtp=40u ltp=0.5u ngtp=8
-+ wmn=2u lmn=1u wmp=4u lmp=1u wbn=2u lbn=4u wbp=4u lbp=4u
++ wmn=2u lmn=1u wmp=4u lmp=1u wbn=2u lbn=4u wbp=4u lbp=4u wcn=2u lcn=1u wcp=4u lcp=1u
 
 * --- IB distribution: ib is sourced into MB0 by vsine_bias (or by the AGC for CCCII4) ---
 XMB0 ib  ib  avss avss sg13_hv_nmos w={wbn} l={lbn} ng=1  $ input diode, Vov about 0.24 V at 2 uA
@@ -33,18 +39,26 @@ XM2 n2 n2 y  avdd sg13_hv_pmos w={wtp} l={ltp} ng={ngtp}     $ PMOS diode at y, 
 XM3 d3 n1 x  avss sg13_hv_nmos w={wtn} l={ltn} ng={ngtn}     $ matched to M1: I3 = IB exp((Vy-Vx)/UT)
 XM4 d4 n2 x  avdd sg13_hv_pmos w={wtp} l={ltp} ng={ngtp}     $ matched to M2: I4 = IB exp((Vx-Vy)/UT)
 
-* --- Z mirrors: PMOS diode on I3, NMOS diode on I4 ---
+* --- Z mirrors: PMOS diode on I3, NMOS diode on I4; every copy cascoded by a device whose gate
+*     is at x (vcm): it holds the copy's drain near its diode's (about 0.9 V against the NMOS
+*     diode's 0.7 V, 2.6 V against the PMOS diode's 2.3 V). Uncascoded, the NMOS copy at zp saw
+*     1 V more VDS than its diode and ran 11% high (op at code 15): I3 - I4 then left 200 nA of
+*     DC at zp with y at x, against 140 nA of running signal ---
 XMP3 d3 d3 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I3 diode; small gate for a fast pole
-XMP5 zp d3 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I3 copy sourced into zp
-XMP6 f3 d3 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I3 copy for the zn path
-XMN8 f3 f3 e3 avss sg13_hv_nmos w={wmn} l={lmn} ng=1      $ level shift: XMP6's VSD near XMP5's
+XMP5 c5 d3 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I3 copy sourced into zp
+XMC5 zp x  c5   avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ its cascode
+XMP6 c6 d3 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I3 copy for the zn path
+XMC6 e3 x  c6   avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ its cascode
 XMN3 e3 e3 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I3 turned to an NMOS diode
-XMN5 zn e3 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I3 copy sunk from zn
+XMN5 c7 e3 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I3 copy sunk from zn
+XMC7 zn cn c7   avss sg13_hv_nmos w={wcn} l={lcn} ng=1   $ its cascode (gate cn: x, or a limit)
 
 XMN4 d4 d4 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I4 diode
-XMN6 zp d4 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I4 copy sunk from zp: zp = I3 - I4
-XMN7 f4 d4 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I4 copy for the zn path
-XMP8 f4 f4 e4 avdd sg13_hv_pmos w={wmp} l={lmp} ng=1      $ level shift: XMN7's VDS near XMN6's
+XMN6 c8 d4 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I4 copy sunk from zp: zp = I3 - I4
+XMC8 zp x  c8   avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ its cascode
+XMN7 c9 d4 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I4 copy for the zn path
+XMC9 e4 x  c9   avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ its cascode
 XMP4 e4 e4 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I4 turned to a PMOS diode
-XMP7 zn e4 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I4 copy sourced into zn: zn = I4 - I3
+XMP7 c10 e4 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1   $ I4 copy sourced into zn: zn = I4 - I3
+XMC10 zn cp c10 avdd sg13_hv_pmos w={wcp} l={lcp} ng=1    $ its cascode (gate cp: x, or a limit)
 .ends vsine_cccii

@@ -13,17 +13,35 @@
 xbias iref b0 b1 b2 b3 bias_en bias_en ib1 ib2 ib3 i4tail ivcm iagc ibuf avdd avss vsine_bias
 
 * sections: translinear devices large for weak inversion at IB(15) (see vsine_cccii)
-xc1 y1 vcm y2  y1 ib1 avdd avss vsine_cccii
-xc2 y2 vcm y3  y2 ib2 avdd avss vsine_cccii
-xc3 y3 vcm zp3 y3 ib3 avdd avss vsine_cccii
-* gain stage: strong inversion (NMOS 5.2u/2u, PMOS 23.6u/2u, V_ov about 0.15 V at 2.5 uA): the
-* class-AB square law I3 - I4 = 4 k V_ov v is linear while |v| < V_ov, so CCCII4 adds no expansion
-* (a weak-inversion gain stage expands with V_Y4 and ran the core to its limits); long channels
-* for a low offset; RX4 = V_ov/(4 IB4), so the gain goes as sqrt(IB4)
-* IB sources 12 um long (W/L kept): their imbalance flows through R1 and the DC loop makes it a
-* DC part of i3, and it is the kick at the hold's release (cccii4 bench: 2.6% at 4 um, 1% at 12 um)
-xc4 y4 vcm zp4 y1 ib4 avdd avss vsine_cccii wtn=5.2u ltn=2u ngtn=1 wtp=23.6u ltp=2u ngtp=4
-+ wmn=4u lmn=2u wmp=8u lmp=2u wbn=6u lbn=12u wbp=12u lbp=12u
+xc1 y1 vcm y2  y1 ib1 vcm vcm avdd avss vsine_cccii
+xc2 y2 vcm y3  y2 ib2 vcm vcm avdd avss vsine_cccii
+xc3 y3 vcm zp3 y3 ib3 vcm vcm avdd avss vsine_cccii
+* gain stage: moderate inversion at L = 1 um. Its Y capacitance (the gates of M3, M4 and the
+* diodes' nodes) with R1 is a pole inside the loop: the 2 um strong-inversion cut (335 fF) put it
+* at 3.4 MHz, 15 degrees at code 0 and 30 at code 15 (loop-gain AC runs). At 6u/1u and 24u/1u the
+* pole is near 12 MHz (7 and 15 degrees) and the stack keeps its IB sources in saturation (the
+* 0.2 V-overdrive cut left MB1 0.3 V of VDS). The class-AB law stays linear over the running
+* swing at y4 (about 15 mV). IB sources W/L 2 at L = 6 um for their headroom at 3 uA.
+xc4 y4 vcm zp4 y1 ib4 ln4 lp4 avdd avss vsine_cccii wtn=6u ltn=1u ngtn=1 wtp=24u ltp=1u ngtp=2
++ wmn=4u lmn=2u wmp=8u lmp=2u wbn=12u lbn=6u wbp=24u lbp=6u wcn=1u lcn=4u wcp=2u lcp=4u
+
+* zn4's limit: the cascodes at zn4 (1u/4u NMOS, 2u/4u PMOS, strong inversion) take their gates
+* from diodes of their own sizes at 3 IB4, so zn4 saturates near +-3 IB4 and keeps 0.2 V across
+* its copies at the quiescent IB4. A class-AB stage alone has no bound: with its y4 swing at a
+* few U_T its output grows exponentially, and the core stayed at its limits even with IB4 taken
+* to 0.1 uA; with a loose bound (8 IB4) it held a second, large-amplitude mode at 2.3x the
+* setpoint (osc runs). Bounded near the linear range, the swing is proportional to IB4 and the
+* fast attack controls it at any amplitude. The running zn4 peak is 0.6 IB4 at code 0 and 0.9
+* IB4 at code 15 (R_L 360 kohm).
+XML1 lp4 ib4 avss avss sg13_hv_nmos w=12u l=2u ng=2      $ 3 IB4: W/L 6 against the ib4 diode's 2
+XML2 lp4 lp4 avdd avdd sg13_hv_pmos w=2u l=4u ng=1       $ PMOS diode at 3 IB4, as XMC10: gate cp
+XML3 ln4 lp4 avdd avdd sg13_hv_pmos w=2u l=4u ng=1       $ its copy
+XML4 ln4 ln4 avss avss sg13_hv_nmos w=1u l=4u ng=1       $ NMOS diode at 3 IB4, as XMC7: gate cn
+
+* ib4's ripple pole: 5 pF on CCCII4's input diode (gm about 10 uS at 1 uA): 300 kHz. The
+* half-wave detector's ripple at f0 reaches the fast attack, which otherwise chopped IB4 from
+* 1.2 uA to zero within each cycle at code 0 and threw the core into a slow, large mode
+XCB4 ib4 avss cap_cmim w=57.7u l=57.7u
 
 * internal enable: oei = osc_en AND bias_en
 XMA1 oeb osc_en na   avss sg13_hv_nmos w=1u l=0.5u ng=1
