@@ -14,11 +14,13 @@ xls5 OSC_EN  oe oeb DVDD AVDD AVSS vsine_ls
 xcore y1 y2 y3 y4 zp3 zp4 IREF b0 b1 b2 b3 be oe oei ib4 i4tail ivcm iagc ibuf vcm AVDD AVSS
 + vsine_core
 
-* C1..C3: 10 pF each, 81.6 um square cap_cmim (1.5 fF/um2); top plate (PLUS) on the y node,
-* bottom plate on vcm
-XC1 y1 vcm cap_cmim w=81.6u l=81.6u
-XC2 y2 vcm cap_cmim w=81.6u l=81.6u
-XC3 y3 vcm cap_cmim w=81.6u l=81.6u
+* C1..C3: 5.4 pF each, 60 um square cap_cmim (1.5 fF/um2); top plate (PLUS) on the y node,
+* bottom plate on vcm. Sized to centre the code range on the simulated frequencies: at 10 pF
+* the loop-gain AC runs gave 0.86 and 2.03 MHz at the end codes (moderate inversion and excess
+* phase: the ideal 1.1 and 4.1), at 5.4 pF 1.37 and 2.96, geometric centre 2.0 MHz
+XC1 y1 vcm cap_cmim w=60u l=60u
+XC2 y2 vcm cap_cmim w=60u l=60u
+XC3 y3 vcm cap_cmim w=60u l=60u
 * R1: 100 kohm rppd (192 um at 0.5 um, 260 ohm/sq). The loop needs R1/RX4 near 5 at code 0
 * (excess phase lowers the critical gain below the ideal 8): IB4 about 1.05 uA at code 0 and
 * 0.5 uA at code 15 (loop-gain AC runs); R1 with the 90 fF at y4 is a 17 MHz pole

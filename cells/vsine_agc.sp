@@ -13,7 +13,7 @@
 *             vint below vb raises IB4; vint high takes IB4 to zero.
 *  fast attack a PMOS pair compares the detector against a second replica at vfa (about 1.2x the
 *             setpoint); the excess of its share over a threshold is stolen from IB4 directly.
-*  preset     while osc_en is low, Cint is held at vpre (IB4 about 1.2x its running value).
+*  preset     while osc_en is low, Cint is held at vpre (IB4 about 1.12x its running value).
 *  en (bias_en) gates the dividers; osc_en is the core's internal enable.
 .subckt vsine_agc sense vcm i4tail ib4 osc_en en ibias avdd avss
 
@@ -30,7 +30,7 @@ XMA2 pa    pa    avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ PMOS diode at 1 uA,
 XMT1 ds    ibias avss avss sg13_hv_nmos w=0.5u l=5u ng=1   $ detector tail 1 uA
 XMT2 rs    ibias avss avss sg13_hv_nmos w=0.5u l=5u ng=1   $ setpoint replica tail 1 uA
 XMT3 fs    ibias avss avss sg13_hv_nmos w=0.5u l=5u ng=1   $ fast-attack replica tail 1 uA
-XMT4 ot    pa    avdd avdd sg13_hv_pmos w=4u l=10u ng=1    $ OTA tail 0.2 uA (W/L 0.4 against 2)
+XMT4 ot    pa    avdd avdd sg13_hv_pmos w=1.4u l=10u ng=1  $ OTA tail 70 nA (W/L 0.14 against 2)
 XMT5 ft    pa    avdd avdd sg13_hv_pmos w=9.6u l=2u ng=1   $ fast-attack tail 2.4 uA (W/L 4.8)
 
 * --- setpoint divider, avdd to vcm (rppd, ratiometric): Vr = 41.5 mV, Vfa = 73.3 mV at 3.3 V.
@@ -42,13 +42,15 @@ XRA dtop vfa avss rppd w=0.5u l=367.5u b=0                 $ 191.1 kohm
 XRB vfa vref avss rppd w=1u l=14.83u b=0                   $ 3.855 kohm
 XRC vref vcm avss rppd w=1u l=19.3u b=0                    $ 5.03 kohm
 
-* --- steering reference and preset divider, avdd to avss: vpre 0.388 AVDD, vb 0.364 AVDD.
-*     In standby the OTA sinks its whole tail (no amplitude yet) through Rz: vint then sits about
-*     90 mV under vb and IB4 at about 0.62 of the tail (the tail follows the code's critical IB4,
-*     vsine_bias): a loop gain about 1.2x the critical at both end codes ---
+* --- steering reference and preset divider, avdd to avss: vpre 0.395 AVDD, vb 0.364 AVDD.
+*     In standby the OTA sinks its whole tail (no amplitude yet) through Rz, 75 mV: vint then
+*     sits about 30 mV over vb and IB4 at about 1.12x its running value at both end codes (the
+*     tail follows the code's critical IB4, vsine_bias). The envelope grows about (loop gain)^3
+*     a cycle here (excess phase), so this is the 1.3x-a-cycle start of the plan; at 1.3x the
+*     running IB4 the core reached 2.5x the setpoint within a microsecond (osc runs) ---
 XMSW2 btop enb avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XRVA btop vpre avss rppd w=0.5u l=388.5u b=0               $ 202 kohm
-XRVB vpre vb   avss rppd w=0.5u l=15.2u b=0                $ 7.9 kohm
+XRVA btop vpre avss rppd w=0.5u l=384u b=0                 $ 199.7 kohm
+XRVB vpre vb   avss rppd w=0.5u l=19.6u b=0                $ 10.2 kohm
 XRVC vb  avss  avss rppd w=0.5u l=231u b=0                 $ 120.1 kohm
 
 * --- detector and replicas: NMOS pairs in weak inversion (IC about 0.1 at 0.5 uA a side) ---
@@ -77,14 +79,16 @@ XCF2 reff avss cap_cmim w=46u l=46u
 XCF3 faf  avss cap_cmim w=46u l=46u
 
 * --- OTA: PMOS pair, NMOS mirror; current into vint when detf > reff ---
-XMO1 o1   detf ot avdd sg13_hv_pmos w=10u l=2u ng=1        $ weak inversion, gm about 0.6 uS
+XMO1 o1   detf ot avdd sg13_hv_pmos w=10u l=2u ng=1        $ weak inversion, gm about 1 uS
 XMO2 vint reff ot avdd sg13_hv_pmos w=10u l=2u ng=1
 XMO3 o1   o1   avss avss sg13_hv_nmos w=2u l=4u ng=1
 XMO4 vint o1   avss avss sg13_hv_nmos w=2u l=4u ng=1
-* PI: Rz (rhigh, 1.06 Mohm) in series with Cint (20 pF), Cp (1 pF) across: zero 7.5 kHz, pole 150 kHz
+* PI: Rz (rhigh, 1.06 Mohm) in series with Cint (10 pF), Cp (0.5 pF) across: zero 15 kHz, pole
+* 300 kHz. With the 70 nA OTA the crossover sits near 40 kHz at code 0 (at 0.2 uA it was near
+* the ripple poles and the amplitude rang at 130 kHz)
 XRZ vint nci avss rhigh w=0.5u l=390u b=0
 XCI nci avss cap_cmim w=81.6u l=81.6u
-XCP vint avss cap_cmim w=26u l=26u
+XCP vint avss cap_cmim w=18.3u l=18.3u
 
 * --- fast attack: a proportional limiter on IB4 itself, with no memory. MF4's share of the
 *     2.4 uA tail (half at balance, all once the detector passes the replica at vfa) is mirrored
@@ -114,6 +118,10 @@ XMP2 nci osc_en vpre avdd sg13_hv_pmos w=2u l=0.5u ng=1
 * --- steering: degenerated PMOS pair, i4tail (4.5 uA) sourced into i4tail by vsine_bias ---
 XRS1 i4tail s1 avss rppd w=0.5u l=192u b=0                     $ 100 kohm: about 4 uA/V steering
 XRS2 i4tail s2 avss rppd w=0.5u l=192u b=0
-XMS1 ib4  vint s1 avdd sg13_hv_pmos w=20u l=1u ng=2
+* vint reaches the steering gate over a route (its metal resistance and load modelled; the
+* agc_stb bench opens it to inject in series)
+Rwvg vint vg 20
+Cwvg vg avss 20f
+XMS1 ib4  vg   s1 avdd sg13_hv_pmos w=20u l=1u ng=2
 XMS2 avss vb   s2 avdd sg13_hv_pmos w=20u l=1u ng=2
 .ends vsine_agc
