@@ -5,7 +5,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all osc test check signoff pending cccii dac vcm ls buf_stb
+.PHONY: all osc test check signoff pending cccii dac vcm ls buf_stb agc_stb headroom
 
 all: check
 
@@ -17,8 +17,8 @@ osc:
 test:
 	python3 -m pytest -q tests
 
-# Block benches, one corner (CORNER=slow or fast for the others).
-cccii dac vcm ls buf_stb:
+# Block benches and the loop and headroom benches, one corner (CORNER=slow or fast for the others).
+cccii dac vcm ls buf_stb agc_stb headroom:
 	$(SIM) $@ --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # The whole check: tests, then signoff run on every configuration, then the open items.

@@ -47,6 +47,7 @@ let mt = (mt+vecmax(abs(i2-im)/im)+abs(mt-vecmax(abs(i2-im)/im)))/2
 let mt = (mt+vecmax(abs(i3-im)/im)+abs(mt-vecmax(abs(i3-im)/im)))/2
 let mtp = mt*100
 let it = i(vlt)[15]*1e6
+let it0 = i(vlt)[0]*1e6
 let iv = i(vlv)[15]*1e6
 let ia = i(vla)[15]*1e6
 let ibf = i(vlb)[15]*1e6
@@ -66,6 +67,7 @@ let d13 = (i3[0]-i1[0])/i1[0]*100
 echo "ib_pair12_pct = $&d12"
 echo "ib_pair13_pct = $&d13"
 echo "i4tail_ua = $&it"
+echo "i4tail_code0_ua = $&it0"
 echo "ivcm_ua = $&iv"
 echo "iagc_ua = $&ia"
 echo "ibuf_ua = $&ibf"

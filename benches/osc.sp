@@ -1,7 +1,8 @@
-* osc: the whole oscillator at code {code}. Standby (BIAS_EN high, OSC_EN low) until 10 us, then
-* OSC_EN rises; the run ends 100 cycles of the lowest frequency later. The coil network and the
-* PTAT reference are those of the datasheet's application: COIL pin 5 pF, C_DC 100 nF (its initial
-* charge vdd/2, the standby state), 22 uH with 18.43 ohm, 5 pF across the coil.
+* osc: the whole oscillator at code {code}. Standby (BIAS_EN high, OSC_EN low) from the operating
+* point (C_DC charged to VCM by the buffer, the standby state) until 10 us, then OSC_EN rises;
+* the run ends 100 cycles of the lowest frequency later. The coil network and the PTAT reference
+* are those of the datasheet's application: COIL pin 5 pF, C_DC 100 nF, 22 uH with 18.43 ohm,
+* 5 pF across the coil.
 * meas/osc_post.py reads osc.dat and prints f_mhz, thd_pct, coil_mv, t90_us, idd_ma, osc_ok.
 .include cells/vsine_core.sp
 .include cells/vsine.sp
@@ -12,12 +13,12 @@ vdvdd dvdd 0 {dvdd}
 Biref avdd iref i=10u*(temper+273.15)/300.15
 Rirefp avdd iref 10Meg
 Cirefp avdd iref 1p
-* controls at DVDD levels through 1 kohm, 2 ns edges; the code bits are static
+* controls at DVDD levels through 1 kohm: BIAS_EN high, OSC_EN with a 2 ns edge; the code static
 Vb0 c0s 0 {dvdd*(code-2*floor(code/2))}
 Vb1 c1s 0 {dvdd*(floor(code/2)-2*floor(code/4))}
 Vb2 c2s 0 {dvdd*(floor(code/4)-2*floor(code/8))}
 Vb3 c3s 0 {dvdd*floor(code/8)}
-Vbe bes 0 pwl(0 0 0.2u 0 0.202u {dvdd})
+Vbe bes 0 {dvdd}
 Voe oes 0 pwl(0 0 10u 0 10.002u {dvdd})
 Rc0 c0s c0 1k
 Rc1 c1s c1 1k
@@ -30,7 +31,7 @@ xip avdd 0 dvdd iref c0 c1 c2 c3 be oe coil vsine
 
 * coil network
 Cpin coil 0 5p
-Cdc coil lc 100n ic={vdd/2}
+Cdc coil lc 100n
 Lcoil lc lr 22u
 Rcoil lr 0 18.43
 Ccoil lc 0 5p

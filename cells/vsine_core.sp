@@ -26,8 +26,10 @@ xc4 y4 vcm zp4 y1 ib4 ln4 lp4 avdd avss vsine_cccii wtn=6u ltn=1u ngtn=1 wtp=24u
 + wmn=4u lmn=2u wmp=8u lmp=2u wbn=12u lbn=6u wbp=24u lbp=6u wcn=1u lcn=4u wcp=2u lcp=4u
 
 * zn4's limit: the cascodes at zn4 (1u/4u NMOS, 2u/4u PMOS, strong inversion) take their gates
-* from diodes of their own sizes at 3 IB4, so zn4 saturates near +-3 IB4 and keeps 0.2 V across
-* its copies at the quiescent IB4. A class-AB stage alone has no bound: with its y4 swing at a
+* from diodes of their own sizes at 3 IB4, so zn4 saturates near +-3 IB4; its copies keep 16 mV or
+* more of saturation margin (headroom bench). A looser limit (4 IB4) and wider IB sinks gave
+* more margin, but more overshoot at the start (2.9x the setpoint) and a 2.7% drift at code 0,
+* and a 10 um long cascode slowed zn4 (f -4%, THD 2.2% at code 15): osc runs. A class-AB stage alone has no bound: with its y4 swing at a
 * few U_T its output grows exponentially, and the core stayed at its limits even with IB4 taken
 * to 0.1 uA; with a loose bound (8 IB4) it held a second, large-amplitude mode at 2.3x the
 * setpoint (osc runs). Bounded near the linear range, the swing is proportional to IB4 and the

@@ -6,9 +6,9 @@ the oscillator runs throughout. At every tone f_k the loop gain is
 
     T(f_k) = -Vint(f_k) / Vg(f_k)
 
-with V(f) the Fourier coefficient over a window of whole base periods (both records
-detrended by a straight line first, so that the loop's slow settling does not leak into the
-lowest tone). Crossover and phase margin then come from loop_margin() (stb.py) on these
+with V(f) the coefficient of the tone in a joint least-squares fit, over a window of whole
+base periods, of an offset, a ramp and all the tones (the ramp takes the loop's slow
+settling, which would otherwise leak into the lowest tone). Crossover and phase margin then come from loop_margin() (stb.py) on these
 few points.
 
 Sign: the loop holds two integrators (the envelope and the PI) and a zero, so the phase of
@@ -25,7 +25,7 @@ SIGN_PHASE_DEG = (-215.0, -30.0)
 
 
 def tone_coefficients(t, x, tones, t0, t1, points=None):
-    """Complex Fourier coefficients of x(t) at each tone over [t0, t1] (detrended)."""
+    """Complex coefficient (cos part - j sin part) of x(t) at each tone over [t0, t1]."""
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
     if t.ndim != 1 or t.shape != x.shape or t.size < 4:
@@ -46,9 +46,16 @@ def tone_coefficients(t, x, tones, t0, t1, points=None):
         points = max(2048, int(64 * tones.max() * span))
     tu = np.linspace(t0, t1, points, endpoint=False)
     xu = np.interp(tu, t, x)
-    a, b = np.polyfit(tu - t0, xu, 1)
-    xu = xu - (a * (tu - t0) + b)
-    return np.array([2.0 * np.mean(xu * np.exp(-2j * np.pi * f * (tu - t0))) for f in tones])
+    # joint least squares of an offset, a ramp and every tone: a ramp removed on its own
+    # would take part of the lowest tone with it (a sine over whole periods is not
+    # orthogonal to a ramp)
+    tt = tu - t0
+    cols = [np.ones_like(tt), tt / span]
+    for f in tones:
+        cols += [np.cos(2 * np.pi * f * tt), np.sin(2 * np.pi * f * tt)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(cols), xu, rcond=None)
+    c = coef[2::2] - 1j * coef[3::2]
+    return c
 
 
 def agc_loop_gain(t, vint, vg, tones, t0, t1):

@@ -1,34 +1,60 @@
 # vsine: design notes
 
 Each design failure met so far, with its cause and fix, and each place where the design left the
-plan (architecture and budgets) and why. Figures come from schematic simulations with the kit's
-models at the typical corner (tt, 3.3 V, 27 C) unless a line says otherwise; the benches named are
-in benches/ and run with `signoff sim signoff/vsine.toml BENCH --corner tt`.
+plan (architecture and budgets) and why. Every figure is from a schematic simulation with the
+kit's models at the typical corner (tt, 3.3 V, 27 C) unless a line says otherwise. The benches
+named are in benches/ and run with `signoff sim signoff/vsine.toml BENCH --corner tt`; "loop-gain
+AC runs" are design runs of the core with the loop opened at y4 (IB4 from an ideal source, not a
+bench of the project: their deck is not kept), and "osc runs" are runs of the osc bench during the
+design, with the circuit as it stood then.
 
 ## Where the design left the plan
 
-- **CCCII4 in strong inversion, not weak.** A weak-inversion gain stage expands: with V_Y4 near
-  one U_T its gain on the fundamental grows with amplitude, and the whole-loop runs (four CCCIIs
-  with bench biases, IB4 fixed) ran the core to its limits (i3 27 uA peak to peak) from any start
-  with IB4 from 0.6 uA up, far faster than an AGC at a 15 kHz crossover can act. In strong
-  inversion the class-AB square law, I3 - I4 = 4 k V_ov v, is linear while |v| < V_ov; the same
-  runs with NMOS 5.2u/2u and PMOS 23.6u/2u (V_ov about 0.15 V) grew as a clean exponential and
-  limited softly. RX4 = V_ov/(4 IB4), so the gain goes as sqrt(IB4), which the AGC absorbs.
-- **R1 = 150 kohm, not 51.7 kohm.** With the gain stage off weak inversion RX4 is two to three
-  times U_T/(2 IB4), so 51.7 kohm gave a loop gain under 8.
-- **IB1..IB3 and IB4's tail stay on in standby.** Switching them on at the OSC_EN edge threw the
-  sections far from their operating point at the very moment the hold let go. osc_en now releases
-  only the hold on C1..C4's nodes and the AGC preset; the bias block's osc_en input is tied to
-  bias_en in vsine_core. Standby current grows by the core's bias (tens of uA).
-- **y4 is held at VCM in standby too.** Otherwise the loop-open DC error of the gain stage flows
-  into the held C1 and becomes a large kick at the release.
-- **The detector is a soft maximum, half wave, and AC-coupled.** A source-coupled NMOS pair
-  follows the larger of sense and vcm; its mean rises by about A/(pi n). It is a half-wave
-  detector (ripple at f0, not 2 f0). The sense input is AC-coupled (4 pF, 2 Mohm rhigh, 20 kHz),
-  because the core's DC error at COIL (below) otherwise reads as amplitude.
-- **The fast attack is a bounded clamp.** See the failures below.
-- **New ports.** vsine_agc has `en` (bias_en) to switch its dividers off; vsine_core exports `oei`,
-  the internal oscillator enable (osc_en AND bias_en), which the AGC uses.
+- **CCCII4 in moderate inversion at L = 1 um.** A weak-inversion gain stage expands (its gain on
+  the fundamental grows with the y4 swing); a strong-inversion one at L = 2 um (NMOS 5.2u/2u, PMOS
+  23.6u/2u) was linear but put 335 fF on y4: with R1 a pole at 3.4 MHz, 15 degrees of excess phase
+  at code 0 and 30 at code 15 (loop-gain AC runs). At 6u/1u and 24u/1u the pole is near 12 MHz (6
+  and 14 degrees), the stage is linear over its running swing (about 15 mV at y4), and its IB
+  sources stay in saturation.
+- **The critical loop gain is about 5, not 8, and R1 is 100 kohm.** Excess phase lowers the
+  oscillation frequency, where each section is less attenuated: the loop-gain AC runs cross 360
+  degrees with R1/RX4 near 5 at code 0 and 3.5 at code 15. R1 = 100 kohm puts the critical IB4
+  near 0.8 uA at code 0 and 0.55 uA at code 15.
+- **C1..C3 are 5.4 pF, not 10 pF.** Moderate inversion and excess phase lower f0 most at the top
+  code: at 10 pF the end codes gave 0.84 and 1.95 MHz (osc runs) against the ideal 1.1 and 4.1.
+  5.4 pF centres the range on the simulated frequencies: 1.34 and 2.84 MHz at tt, geometric centre
+  1.95 MHz. The range is 2.1:1 where the DAC spans 3.7:1, too narrow for the corners (open, below).
+- **R_L is 360 kohm.** The AGC sets the coil's amplitude, so R_L sets only the core's own signal:
+  0.55 uA at zp4 for 200 mV keeps CCCII4 at 0.6 IB4 (code 0) to 0.9 IB4 (code 15), inside its
+  linear range and clear of its limit; at 180 kohm it ran at 2.5 IB4 at code 15.
+- **zn4 is current-limited at about 3 IB4.** A class-AB stage has no bound: with a y4 swing of a
+  few U_T its output grows exponentially, and the loop's sinh sections expand as well. The cascodes
+  at zn4 take their gates from diodes at 3 IB4, so the core's swing is bounded and proportional to
+  IB4 at any amplitude, and taking IB4 down always takes the oscillation down.
+- **The Z mirrors are cascoded, gates at x.** See failure 12.
+- **IB1..IB3 and the IB4 tail stay on in standby**, so that the sections sit at their operating
+  point when the hold lets go; y4 is held at VCM too.
+- **The IB4 tail follows the code: 2.5 uA - 0.55 IB(code).** The critical IB4 falls with the code
+  (excess phase grows with f0), so a fixed tail gave a preset 1.5x the critical at one end and 0.8x
+  at the other. The tail is 2.17 uA at code 0 and 1.34 uA at code 15 (dac bench), and the preset
+  is a fixed fraction of it.
+- **The preset is about 1.12x the running IB4, not 1.3x the gain.** With this much excess phase the
+  envelope grows about (loop gain)^3 a cycle; at 1.3x the running IB4 the core reached 2.5x the
+  setpoint within a microsecond of the release (osc runs).
+- **The detector is a half-wave soft maximum, AC-coupled and reset in standby.** A source-coupled
+  NMOS pair follows the larger of sense and vcm; its mean rises by about A/(pi n). The coupling (4
+  pF, 2 Mohm) keeps the core's DC error at COIL out; the coupling node is held at vcm while the
+  internal enable is low.
+- **The fast attack is a proportional limiter on IB4 itself**, at 1.5x the setpoint, behind a
+  second ripple pole: the excess of the fast pair's share over a threshold is stolen from ib4
+  ahead of CCCII4's input diode (70 uA/V of detector level), with no memory. The integrator (a
+  70 nA OTA into Rz 1.06 Mohm + Cint 10 pF, Cp 0.5 pF) retracts the preset meanwhile. The ib4
+  node carries 5 pF, a 300 kHz ripple pole.
+- **The internal enable waits for COIL.** oei = OSC_EN AND BIAS_EN AND rdy, where rdy is a latch
+  set once COIL is within about 45 mV of VCM (a window of two NMOS pairs) while both enables are
+  high, and cleared while either is low (second review, case 1).
+- **New ports.** vsine_agc has `en` (bias_en) to switch its dividers off; vsine_core exports `oei`
+  and takes `coil`; vsine_cccii has `cn`, `cp` (the zn cascodes' gates); vsine_bias has `icmp`.
 
 ## Failures met, with cause and fix
 
@@ -37,41 +63,57 @@ in benches/ and run with `signoff sim signoff/vsine.toml BENCH --corner tt`.
 2. *`temper` in `.param`.* ngspice evaluates `.param` once, without the temperature. Fix: PTAT
    bench currents are B-sources.
 3. *IB imbalance in the CCCII.* The NMOS copy that feeds the top PMOS source sat at 1.3 V more
-   V_DS than the input diode, and the top and bottom IB differed by about 20% in the gain stage:
-   through R1 a Y4 offset of 30 mV. Fix: a diode-connected PMOS in series (XMB5) brings its drain
-   near the input diode's voltage.
-4. *Z-mirror gains.* zn's two mirror levels saw 1.6 V more V_DS than their diodes: zn gain 1.10
-   to 1.19 against zp 1.04 to 1.07 (cccii bench). Fix, partial: level-shift diodes XMN8 and XMP8
-   in the zn path. Still open: 5% at IB(15) and 12% at IB(0), listed in signoff/pending
-   (cccii_z_match); the next fix is cascoded Z mirrors.
-5. *Short-channel gain stage.* CCCII4 at L = 0.5 um carried several uA of DC error current
-   (DIBL against the different V_DS of M1 and M3), which pushed section 1 off centre and stopped
-   the oscillation. Fix: long channels (2 um) in the gain stage and its mirrors.
-6. *The detector read DC as amplitude.* The zp4 mirror error of about 0.3 to 0.4 uA across
-   R_L = 180 kohm puts COIL 50 to 70 mV off VCM; a DC-coupled half-wave detector reads it as
-   about (pi/2) x 60 mV of amplitude, and the loop never started. Fix: AC coupling (above).
-7. *Fast attack through a diode.* The first fast-attack path reached Cint through an NMOS diode
-   whose drain could not rise a threshold above Cint's node: it never conducted. Fix: a current
-   comparator (the pair's share against a 1.2 uA threshold) driving a PMOS switch.
-8. *Fast attack that wound up.* Charging Cint at 2.4 uA took IB4 to zero, the oscillation died and
-   the 50 nA OTA needed over 100 us to bring IB4 back. Fix: the fast attack drives 0.25 uA into
-   vint, above Rz: a clamp of about 0.26 V that lets go as soon as the level falls, and a charge
-   of Cint five times faster than the OTA.
-9. *Hold switches inverted in a design bench.* A bench-only switch model held C1..C3 while
-   running; found when the core would not start. The product's hold is transmission gates on
-   oei/oeb in vsine_core.
+   V_DS than the input diode: top and bottom IB differed by about 20% in the gain stage. Fix: a
+   diode-connected PMOS in series (XMB5) brings its drain near the input diode's voltage.
+4. *Z-mirror gains, first cut.* zn's mirror levels saw 1.6 V more V_DS than their diodes (zn gain
+   1.10 to 1.19). Fix then: level-shift diodes; superseded by failure 12.
+5. *Short-channel gain stage.* CCCII4 at L = 0.5 um carried several uA of DC error current (DIBL
+   against the different V_DS of M1 and M3). Fix: L = 1 um or more in the gain stage.
+6. *The detector read DC as amplitude.* The zp4 error across R_L put COIL tens of mV off VCM, read
+   by a DC-coupled half-wave detector as amplitude. Fix: AC coupling.
+7. *Fast attack through a diode* that could never conduct. Fix: a current comparator.
+8. *Fast attack into the integrator wound the loop up* (IB4 to zero, 100 us to come back). Fix:
+   first a bounded clamp through Rz, finally the proportional limiter on IB4 (above).
+9. *Hold switches inverted in a design bench* (a bench-only switch model). The product's hold is
+   transmission gates in vsine_core.
+10. *Runaway at the release.* With the strong-inversion gain stage the loop gain at the preset was
+    1.7x the critical at the crossing (loop-gain AC runs: the y4 pole), the envelope grew 2 to 2.5x
+    a cycle and the core reached its limits within 4 us at both end codes. Fix: the gain stage at
+    L = 1 um (above).
+11. *Gain-stage headroom at 0.2 V overdrive.* Its IB sink under the PMOS diode was left 0.3 V of
+    V_DS: the Y input drew current and the loop gain stopped rising with IB4 above 3 uA. Fix: a
+    lower overdrive (6u/1u, 24u/1u).
+12. *DC at zp from the Z mirrors.* The NMOS copy at zp saw about 1 V more V_DS than its diode and
+    ran 11% high (op at code 15): 200 nA of DC at zp3 with y at x, against 140 nA of signal. Fix:
+    every Z copy cascoded with its gate at x; now 23 nA (code 15) and zn against zp 0.2% (code 0)
+    and 1.2% (code 15) (cccii bench).
+13. *The core stayed at its limits with IB4 at 0.1 uA.* Class AB alone has no bound (above).
+    Fix: the zn4 limit. A loose limit (8 IB4) still held a second, large mode at 2.3x the
+    setpoint and 0.58 MHz at code 0; 3 IB4 does not (osc runs).
+14. *A blind detector at the release.* The coupling node still carried the power-up step 10 us
+    after BIAS_EN (1 V under vcm; its time constant is 8 us), so the detector saw nothing until
+    the core was at 2x the setpoint. Fix: the coupling node is reset to vcm in standby.
+15. *The fast attack fired on ripple.* The half-wave detector's ripple at f0 (+-19 mV at code 0)
+    crossed the 1.2x threshold every cycle near the setpoint and chopped IB4 from 1.2 uA to zero
+    within each cycle, throwing the core into a slow, large mode. Fix: threshold at 1.5x, a
+    second 250 kHz pole on the fast path and 5 pF on ib4.
+16. *The amplitude loop rang at 130 kHz* with a 0.2 uA OTA: its crossover sat near the ripple
+    poles. Fix: a 70 nA OTA, Cint 10 pF, Cp 0.5 pF: phase margin 70 degrees at code 0 and 96 at
+    code 15, crossover 44 and 54 kHz (agc_stb bench).
+17. *Headroom trials that cost more than they gave.* VCM at 0.55 AVDD (more room for the PMOS
+    side) lowered f0 by 3% and raised THD at code 15 from 0.45% to 0.77%; a 4 IB4 limit with
+    wider IB sinks raised the start-up overshoot to 2.9x the setpoint and left a 2.7% drift at code
+    0; a 10 um long zn4 cascode slowed zn4 (f0 -4%, THD 2.2% at code 15) (osc runs). All three were
+    taken back; the core's devices keep 16 mV or more of saturation margin (headroom bench).
+18. *Initial conditions ignored.* `ic=` on C_DC does nothing without `uic`: the benches started
+    with C_DC at whatever the first operating point gave (COIL at 2.7 V with the buffer off). Fix:
+    `.ic` lines on COIL and the coil node.
 
-## Open, as of the last osc runs at typical (listed in signoff/pending)
+## Open (listed in signoff/pending)
 
-- **Start-up runaway.** Within about 2 us of the OSC_EN edge the core reaches its limits at both
-  end codes, before the AGC acts; at code 0 the AGC then settles the amplitude (coil 156 mV, THD
-  0.73%) but too slowly for osc_ok (drift 1.3% over the window, 1% allowed), and at code 15 it
-  squegs (bursts to the limits and back). Cause, as far as the runs show: the chain's DC error
-  (i3 about -75 nA DC at code 0, from the Z-mirror gains of failure 4 acting through the DC loop,
-  which puts 8 x i3_dc into y1) moves section 1 off centre, where its gain expands; and the AGC's
-  crossover (about 15 kHz by design) is slower than the envelope's growth. Next: cascoded Z
-  mirrors (removes the DC error at its cause), then the AGC's crossover scaled with the code.
-  Three attempts are recorded above (preset 0.433, 0.509, 0.476 AVDD; OTA tail 0.05, 0.2, 0.8 uA).
-- **Excess phase.** f0 at code 0 is 0.84 MHz, not the 1.1 MHz the code range was centred on: the
-  inner poles (17 MHz at IB(0), 40 MHz at IB(15), cccii bench) and the gain stage's Y4 pole lower
-  it. The code range is not yet re-centred.
+- **Code range over the corners.** The simulated range is 2.1:1 (1.34 to 2.84 MHz at tt); with
+  capacitor and process spread both ends cannot hold at every corner. Next: less excess phase at
+  the top code (the sections' inner poles near 15 MHz at IB(0) and 35 MHz at IB(15), cccii bench),
+  or a wider DAC span.
+- The own budget rows on the CCCII's inner pole (50 x f0) are not met; the design carries the
+  excess phase and is centred on it.
