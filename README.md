@@ -9,9 +9,11 @@ section gives 60 degrees. PTAT bias makes RX = U_T/(2 IB) flat in temperature; I
 frequency and IB4 alone sets the oscillation condition, under an amplitude loop (AGC). A two-stage
 class-AB buffer drives the coil.
 
-**State: first cut, not signed off.** Every block exists as transistors and the whole circuit
-oscillates at typical, but the main row `function_tt` is not met yet: see the results table and
-`signoff/pending`, the one list of what is unmet or unbuilt.
+**State: first cut, not signed off.** Every block exists as transistors, and the whole circuit
+oscillates as specified at the typical corner at both end codes (`function_tt` met). It also runs
+at the slow corner; at the fast corner (3.6 V, 125 C, ff) it falls into a large, distorted mode,
+and the code range, THD over mismatch and the first power-up with OSC_EN high are not met yet.
+`signoff/pending` is the one list of what is unmet or unbuilt.
 
 ## Block diagram
 
@@ -25,7 +27,7 @@ oscillates at typical, but the main row `function_tt` is not met yet: see the re
  vsine_core = 4 x vsine_cccii + vsine_bias + hold switches + kick        i3 (probe vi3)
   +->(Y1,C1)[CCCII1]-zp->(Y2,C2)[CCCII2]-zp->(Y3,C3)[CCCII3]-zp-->(Y4,R1)[CCCII4]-zp-> R_L -> BUF_IN
   |   zn->Y1            zn->Y2             zn->Y3                  |
-  +---------------------------- zn (-8 i3) ------------------------+
+  +------------------- zn (about -5 i3, limited to +-3 IB4) --------+
   X1..X4, C1..C3, R1 and R_L return to VCM
  BUF_IN -> [vsine_buf] -> COIL -> C_DC 100 nF -> 22 uH + 18.4 ohm (5 pF across) -> ground
                             +--> [vsine_agc: detector, PI integrator, steering of I4TAIL] --+
@@ -36,7 +38,23 @@ Cells (cells/, one block a file, hand-written SPICE): `vsine_cccii`, `vsine_bias
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/vsine.toml` on the circuits of commit 44c62cd (the run `make
+check` makes), marked **schematic**: simulated from the SPICE netlists, no layout drawn or
+extracted. Typical corner (tt, 3.3 V, 27 C), nominal devices; the other corners in the last
+column. The verdict of that run is SIGNOFF OPEN, with every unmet row in signoff/pending.
+
+| row | figure, tt, code 0 | figure, tt, code 15 | limit | other corners (schematic) |
+|---|---|---|---|---|
+| function_tt (osc_ok) | 1 | 1 | 1 | slow 1, 1; fast 0, 0 (pending) |
+| frequency (f_mhz) | 1.344 MHz | 2.835 MHz | code 0 <= 1.4, code 15 >= 2.8 | slow 1.011, 2.277; fast: large mode (pending) |
+| THD of i3, 32 cycles (thd_pct) | 0.21% | 0.45% | 2% (0.5% stretch at tt) | slow 0.28%, 1.56%; 8 samples at tt up to 3.46% (pending) |
+| coil amplitude (coil_mv) | 202 mV | 202 mV | 150 to 250 mV | slow 176, 173 mV |
+| start-up, OSC_EN to 90..110% (t90_us) | 8.6 us | 29.2 us | 40 us | slow 29.1, 54.0 us (pending) |
+| supply current AVDD + DVDD (idd_ma) | 0.87 mA | 0.74 mA | 2.5 mA at code 15 | |
+| amplitude loop phase margin (agc_stb pm_deg) | 70 deg at 44 kHz | 96 deg at 54 kHz | 45 deg | slow 50, 53 deg; fast 58 deg, code 15 no value (pending) |
+| buffer phase margin, coil / open / shorted (buf_stb) | 72 / 81 / 87 deg (no code) | | 45 deg | coil 64 to 78, open 75 to 86, shorted 87 deg over the corners |
+| core saturation margin (headroom) | 46 mV | 16 mV | own row 20 mV | slow 16 mV (pending) |
+
 
 ## Commands
 
@@ -47,7 +65,8 @@ On a fresh machine with the kit under PDK_ROOT, ngspice and signoff installed:
 
 `make check` (what `.ci/run` calls) runs the tests, then `signoff run` on every configuration in
 signoff/, then prints signoff/pending. Block benches are make targets too: `make cccii`, `make dac`,
-`make vcm`, `make ls`, `make buf_stb` (at `CORNER=tt`, `slow` or `fast`).
+`make vcm`, `make ls`, `make buf_stb`, `make agc_stb`, `make headroom` (at `CORNER=tt`, `slow` or
+`fast`).
 
 ## Sign-off
 
@@ -62,7 +81,13 @@ fault) therefore do not apply.
 
 ## CI time
 
-CI_TIME
+The whole `signoff run signoff/vsine.toml` took 15 min 37 s of wall time on 8 cores (84 min of
+CPU), the tests a few seconds. The osc bench's step rate, measured on its netlist at tt code 0
+(one ngspice thread, `rusage`): 12 123 accepted steps in 75.5 s of transient, about 160 steps/s.
+Runs x steps of that sign-off: osc 22 runs (3 corners x 2 codes, 8 mismatch samples x 2 codes at
+tt), 279 thousand steps; agc_stb 6 runs, 107 thousand; enable_seq 6 runs, 182 thousand; the block
+benches (cccii, dac, vcm, ls, buf_stb, headroom) are DC, AC or short transients. At 160 steps/s
+that is about 59 CPU minutes of long transients, spread over the 8 cores.
 
 ## Documents
 

@@ -109,11 +109,32 @@ design, with the circuit as it stood then.
     with C_DC at whatever the first operating point gave (COIL at 2.7 V with the buffer off). Fix:
     `.ic` lines on COIL and the coil node.
 
+19. *A COIL-settled latch that did not help* (second review, case 1; design runs, taken back).
+    A +-45 mV window on COIL against vcm set a latch that gated the internal enable. First the
+    window read "settled" as BIAS_EN rose, with vcm and COIL both still near 0 V; a 5 us filter
+    on the window cured that, but the first power-up still ended in the large mode, the
+    comparator's toggling each cycle tripled the osc bench's run time, and the latch is not in
+    the circuit. The enable_seq bench keeps the case (pending).
+20. *The fast corner* (3.6 V, 125 C, ff): the sections' DC error grows hot (zp3 carries -83 nA in
+    standby against +23 nA at tt), and the hold's release turns it into a kick of about 3x the
+    setpoint within half a microsecond; the core then stays in a large, slow mode. Tried in osc
+    runs at fast: a preset 10% lower (t90 at tt code 15 went to 43 us, fast unchanged) and zp4
+    limited like zn4 (THD at tt up to 0.68%, fast unchanged); both taken back. Three attempts
+    are recorded here (preset, zp4 limit, and the latch of item 19 for the related first
+    power-up); the row stays pending until the whole specification is built.
+
 ## Open (listed in signoff/pending)
 
-- **Code range over the corners.** The simulated range is 2.1:1 (1.34 to 2.84 MHz at tt); with
-  capacitor and process spread both ends cannot hold at every corner. Next: less excess phase at
-  the top code (the sections' inner poles near 15 MHz at IB(0) and 35 MHz at IB(15), cccii bench),
-  or a wider DAC span.
-- The own budget rows on the CCCII's inner pole (50 x f0) are not met; the design carries the
-  excess phase and is centred on it.
+- **The fast corner and the first power-up** (items 19, 20): a large, slow mode of the core that
+  the AGC does not leave. Next: the sections' DC error at 125 C at its cause (M1 against M3 V_DS
+  at L = 0.5 um), a softer release of the hold, and the large-state recovery bench.
+- **THD over mismatch** (second review, case 2): 0.29 to 3.46% over 8 samples at tt, 6 of 16 over
+  2%. Next: the offset budget of the gain stage and its IB sources (about 1 mV, 1 sigma).
+- **Code range over the corners.** The simulated range is 2.1:1 (1.34 to 2.84 MHz at tt, 1.01
+  to 2.28 MHz at slow); with capacitor and process spread both ends cannot hold at every corner.
+  Next: less excess phase at the top code (the sections' inner poles near 15 MHz at IB(0) and
+  35 MHz at IB(15), cccii bench), or a wider DAC span.
+- **Start-up at slow code 15**: t90 54 us (40 allowed).
+- The own budget rows on the CCCII's inner pole (50 x f0) and Z match are not met; the design
+  carries the excess phase and is centred on it. The core's saturation margins are 16 mV at
+  their smallest (own rows want 20 and 50 mV).
