@@ -11,7 +11,7 @@
 *             itself an integrator) with Cp across (a second ripple pole); node vint.
 *  steering   a source-degenerated PMOS pair splits i4tail between ib4 (to CCCII4) and avss:
 *             vint below vb raises IB4; vint high takes IB4 to zero.
-*  fast attack a PMOS pair compares the detector against a second replica at vfa (about 1.2x the
+*  fast attack a PMOS pair compares the detector against a second replica at vfa (about 1.5x the
 *             setpoint); the excess of its share over a threshold is stolen from IB4 directly.
 *  preset     while osc_en is low, Cint is held at vpre (IB4 about 1.12x its running value).
 *  en (bias_en) gates the dividers; osc_en is the core's internal enable.
@@ -115,8 +115,9 @@ XMF9 ib4  vb   fq2  avss sg13_hv_nmos w=4u l=0.5u ng=1      $ steals the excess 
 XMP1 nci oeb    vpre avss sg13_hv_nmos w=1u l=0.5u ng=1
 XMP2 nci osc_en vpre avdd sg13_hv_pmos w=2u l=0.5u ng=1
 
-* --- steering: degenerated PMOS pair, i4tail (4.5 uA) sourced into i4tail by vsine_bias ---
-XRS1 i4tail s1 avss rppd w=0.5u l=192u b=0                     $ 100 kohm: about 4 uA/V steering
+* --- steering: degenerated PMOS pair, i4tail (2.17 uA at code 0, 1.34 uA at code 15) sourced
+*     into i4tail by vsine_bias ---
+XRS1 i4tail s1 avss rppd w=0.5u l=192u b=0                     $ 100 kohm: 2 to 3 uA/V steering
 XRS2 i4tail s2 avss rppd w=0.5u l=192u b=0
 * vint reaches the steering gate over a route (its metal resistance and load modelled; the
 * agc_stb bench opens it to inject in series)

@@ -2,8 +2,9 @@
 * Not a leaf cell: the benches .include it; drawn as one cell in the layout step.
 *
 *  CCCII1..3: low-pass sections, x at vcm, zn back into their own y (the loss), zp on to the next y.
-*  CCCII4:    the inverting gain stage; y4 carries R1 (outside, at the top), zn4 sinks 8 i3 out of
-*             y1 and the spare zp4 develops the buffer input across R_L (outside).
+*  CCCII4:    the inverting gain stage; y4 carries R1 (outside, at the top), zn4 sinks about 5 i3
+*             out of y1 (R1/RX4 at the critical gain) and the spare zp4 develops the buffer
+*             input across R_L (outside).
 *  oei:       the internal oscillator enable, osc_en AND bias_en (a NAND and an inverter), which
 *             releases the hold on C1..C3 and the AGC preset. IB1..IB3 and IB4's tail stay on in
 *             standby, so that the CCCIIs sit settled at their operating point before the release.
@@ -19,7 +20,7 @@ xc3 y3 vcm zp3 y3 ib3 vcm vcm avdd avss vsine_cccii
 * gain stage: moderate inversion at L = 1 um. Its Y capacitance (the gates of M3, M4 and the
 * diodes' nodes) with R1 is a pole inside the loop: the 2 um strong-inversion cut (335 fF) put it
 * at 3.4 MHz, 15 degrees at code 0 and 30 at code 15 (loop-gain AC runs). At 6u/1u and 24u/1u the
-* pole is near 12 MHz (7 and 15 degrees) and the stack keeps its IB sources in saturation (the
+* pole is near 12 MHz (6 and 14 degrees) and the stack keeps its IB sources in saturation (the
 * 0.2 V-overdrive cut left MB1 0.3 V of VDS). The class-AB law stays linear over the running
 * swing at y4 (about 15 mV). IB sources W/L 2 at L = 6 um for their headroom at 3 uA.
 xc4 y4 vcm zp4 y1 ib4 ln4 lp4 avdd avss vsine_cccii wtn=6u ltn=1u ngtn=1 wtp=24u ltp=1u ngtp=2
@@ -29,8 +30,8 @@ xc4 y4 vcm zp4 y1 ib4 ln4 lp4 avdd avss vsine_cccii wtn=6u ltn=1u ngtn=1 wtp=24u
 * from diodes of their own sizes at 3 IB4, so zn4 saturates near +-3 IB4; its copies keep 16 mV or
 * more of saturation margin (headroom bench). A looser limit (4 IB4) and wider IB sinks gave
 * more margin, but more overshoot at the start (2.9x the setpoint) and a 2.7% drift at code 0,
-* and a 10 um long cascode slowed zn4 (f -4%, THD 2.2% at code 15): osc runs. A class-AB stage alone has no bound: with its y4 swing at a
-* few U_T its output grows exponentially, and the core stayed at its limits even with IB4 taken
+* and a 10 um long cascode slowed zn4 (f -4%, THD 2.2% at code 15): osc runs. A class-AB
+* stage alone has no bound: with its y4 swing at a few U_T its output grows exponentially, and the core stayed at its limits even with IB4 taken
 * to 0.1 uA; with a loose bound (8 IB4) it held a second, large-amplitude mode at 2.3x the
 * setpoint (osc runs). Bounded near the linear range, the swing is proportional to IB4 and the
 * fast attack controls it at any amplitude. The running zn4 peak is 0.6 IB4 at code 0 and 0.9
@@ -53,7 +54,7 @@ XMA4 oeb bias_en avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XMA5 oei oeb avss avss sg13_hv_nmos w=1u l=0.5u ng=1
 XMA6 oei oeb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
 
-* hold: transmission gates y1..y4 to vcm while oei is low (about 5 kohm: settles 10 pF in 0.2 us)
+* hold: transmission gates y1..y4 to vcm while oei is low (about 5 kohm: settles 5.4 pF in 0.1 us)
 XMH1 y1 oeb vcm avss sg13_hv_nmos w=2u l=0.5u ng=1
 XMH2 y1 oei vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
 XMH3 y2 oeb vcm avss sg13_hv_nmos w=2u l=0.5u ng=1
@@ -64,7 +65,8 @@ XMH6 y3 oei vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
 XMH7 y4 oeb vcm avss sg13_hv_nmos w=2u l=0.5u ng=1
 XMH8 y4 oei vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
 
-* kick: the oei edge through 6 fF puts about 2 mV on C1, a few percent of the running swing
+* kick: the oei edge through 6 fF puts about 4 mV on C1 (5.4 pF); with the release of the held
+* nodes onto their DC operating point it starts the growth from a known state
 XCK oei y1 cap_cmim w=2u l=2u
 
 * estimated wire loads (about 100 um of Metal2 each; vcm spans the cell)

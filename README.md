@@ -81,8 +81,9 @@ fault) therefore do not apply.
 
 ## CI time
 
-The whole `signoff run signoff/vsine.toml` took 15 min 37 s of wall time on 8 cores (84 min of
-CPU), the tests a few seconds. The osc bench's step rate, measured on its netlist at tt code 0
+`.ci/run` on a clean clone with an empty HOME took 14 min 47 s for `make check` on 8 cores: the
+tests 5 s, `signoff run signoff/vsine.toml` 882 s (its spec check; 84 min of CPU in an earlier
+run of the same circuits). The osc bench's step rate, measured on its netlist at tt code 0
 (one ngspice thread, `rusage`): 12 123 accepted steps in 75.5 s of transient, about 160 steps/s.
 Runs x steps of that sign-off: osc 22 runs (3 corners x 2 codes, 8 mismatch samples x 2 codes at
 tt), 279 thousand steps; agc_stb 6 runs, 107 thousand; enable_seq 6 runs, 182 thousand; the block
