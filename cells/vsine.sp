@@ -22,8 +22,9 @@ XC1 y1 vcm cap_cmim w=60u l=60u
 XC2 y2 vcm cap_cmim w=60u l=60u
 XC3 y3 vcm cap_cmim w=60u l=60u
 * R1: 100 kohm rppd (192 um at 0.5 um, 260 ohm/sq). The loop needs R1/RX4 near 5 at code 0
-* (excess phase lowers the critical gain below the ideal 8): IB4 about 1.05 uA at code 0 and
-* 0.5 uA at code 15 (loop-gain AC runs); R1 with the 90 fF at y4 is a 17 MHz pole
+* (excess phase lowers the critical gain below the ideal 8): the critical IB4 is about 0.8 uA at
+* code 0 and 0.5 uA at code 15 (loop-gain AC runs at 5.4 pF); with the capacitance at y4 (about
+* 190 fF) R1 makes a pole near 8.5 MHz, 9 degrees at code 0 and 18 at code 15 (same runs)
 XR1 y4 vcm AVSS rppd w=0.5u l=192u b=0
 * R_L: 360 kohm rppd (692 um at 0.5 um): BUF_IN = vcm + zp4 R_L. The AGC sets the coil's
 * amplitude, so R_L sets the core's own signal level: 0.55 uA at zp4 for 200 mV, which keeps

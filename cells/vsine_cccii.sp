@@ -14,8 +14,8 @@
 * ties them to the gates of diodes that carry 3 IB4 (vsine_core): its zn then saturates near
 * +-3 IB4, so the loop's swing stays bounded and proportional to IB4 at any amplitude.
 *
-* Size parameters (the gain stage CCCII4 takes its own short-channel sizes, so that R1 with the
-* capacitance at y stays a high pole):
+* Size parameters (the gain stage CCCII4 takes its own sizes, moderate inversion at L = 1 um, so
+* that R1 with the capacitance at y stays a high pole; see vsine_core):
 *   wtn/ltn  translinear NMOS M1, M3      wtp/ltp  translinear PMOS M2, M4   (ngtn, ngtp fingers)
 *   wmn/lmn, wmp/lmp  Z-mirror NMOS and PMOS units (strong inversion, for match and speed)
 *   wbn/lbn, wbp/lbp  IB sources (strong inversion, long for output resistance)

@@ -20,7 +20,7 @@ xc3 y3 vcm zp3 y3 ib3 vcm vcm avdd avss vsine_cccii
 * gain stage: moderate inversion at L = 1 um. Its Y capacitance (the gates of M3, M4 and the
 * diodes' nodes) with R1 is a pole inside the loop: the 2 um strong-inversion cut (335 fF) put it
 * at 3.4 MHz, 15 degrees at code 0 and 30 at code 15 (loop-gain AC runs). At 6u/1u and 24u/1u the
-* pole is near 12 MHz (6 and 14 degrees) and the stack keeps its IB sources in saturation (the
+* pole is near 8.5 MHz (9 and 18 degrees at the end codes with C1..C3 5.4 pF) and the stack keeps its IB sources in saturation (the
 * 0.2 V-overdrive cut left MB1 0.3 V of VDS). The class-AB law stays linear over the running
 * swing at y4 (about 15 mV). IB sources W/L 2 at L = 6 um for their headroom at 3 uA.
 xc4 y4 vcm zp4 y1 ib4 ln4 lp4 avdd avss vsine_cccii wtn=6u ltn=1u ngtn=1 wtp=24u ltp=1u ngtp=2

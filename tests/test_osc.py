@@ -13,9 +13,10 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-POST = os.path.join(ROOT, "meas", "osc_post.py")
 sys.path.insert(0, os.path.join(ROOT, "meas"))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
 
+import postrun  # noqa: E402
 from vsine_meas import osc  # noqa: E402
 from vsine_meas.wave import MeasError  # noqa: E402
 
@@ -77,18 +78,7 @@ def write_dat(path, cols):
 
 
 def run_post(*args, env_dir=None):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if env_dir is not None:
-        env["SIGNOFF_DIR"] = str(env_dir)
-    r = subprocess.run([sys.executable, POST, *map(str, args)], capture_output=True,
-                       text=True, env=env, cwd=ROOT, timeout=120)
-    figs = {}
-    for line in r.stdout.splitlines():
-        name, eq, value = line.partition(" = ")
-        assert eq, f"not a figure line: {line!r}"
-        figs[name] = float(value)
-    return r.returncode, figs, r.stderr
+    return postrun.run_post("osc_post.py", *args, env_dir=env_dir, timeout=120)
 
 
 def exp_env(t, t_en=1e-6, tau=2e-6, a=0.2):
@@ -440,17 +430,22 @@ def good_dat(tmp_path_factory):
     return d
 
 
-def test_post_from_signoff_dir(good_dat):
-    rc, figs, err = run_post(env_dir=good_dat)
-    assert rc == 0, err
-    assert list(figs) == ["f_mhz", "thd_pct", "coil_mv", "t90_us", "idd_ma", "amp_drift_pct",
-                          "n_cycles", "osc_ok"]
+def assert_known_answer(figs):
+    """The figures of the synthetic record (2 MHz, 1% THD, 200 mV, t90 2 ln 10 us, 0.805 mA)."""
     assert figs["f_mhz"] == pytest.approx(2.0, abs=1e-4)
     assert figs["thd_pct"] == pytest.approx(1.0, abs=0.005)
     assert figs["coil_mv"] == pytest.approx(200.0, abs=0.05)
     assert figs["t90_us"] == pytest.approx(2 * LN10, abs=0.03)
     assert figs["idd_ma"] == pytest.approx(0.805, abs=1e-4)
     assert figs["osc_ok"] == 1
+
+
+def test_post_from_signoff_dir(good_dat):
+    rc, figs, err = run_post(env_dir=good_dat)
+    assert rc == 0, err
+    assert list(figs) == ["f_mhz", "thd_pct", "coil_mv", "t90_us", "idd_ma", "amp_drift_pct",
+                          "n_cycles", "osc_ok"]
+    assert_known_answer(figs)
 
 
 def test_post_from_argument_file_or_folder(good_dat):
@@ -507,9 +502,4 @@ def test_post_on_ngspice_output(tmp_path):
     assert r.returncode == 0, r.stdout + r.stderr
     rc, figs, err = run_post(env_dir=tmp_path)
     assert rc == 0, err
-    assert figs["f_mhz"] == pytest.approx(2.0, abs=1e-4)
-    assert figs["thd_pct"] == pytest.approx(1.0, abs=0.005)
-    assert figs["coil_mv"] == pytest.approx(200.0, abs=0.05)
-    assert figs["t90_us"] == pytest.approx(2 * LN10, abs=0.03)
-    assert figs["idd_ma"] == pytest.approx(0.805, abs=1e-4)
-    assert figs["osc_ok"] == 1
+    assert_known_answer(figs)

@@ -10,9 +10,10 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-POST = os.path.join(ROOT, "meas", "stb_post.py")
 sys.path.insert(0, os.path.join(ROOT, "meas"))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
 
+import postrun  # noqa: E402
 from vsine_meas.stb import loop_margin, loop_margin_file, read_loop_gain  # noqa: E402
 from vsine_meas.wave import MeasError  # noqa: E402
 
@@ -43,18 +44,7 @@ def write_lg(path, f, T, names=("lg_re", "lg_im")):
 
 
 def run_post(*args, env_dir=None):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if env_dir is not None:
-        env["SIGNOFF_DIR"] = str(env_dir)
-    r = subprocess.run([sys.executable, POST, *map(str, args)], capture_output=True,
-                       text=True, env=env, cwd=ROOT, timeout=60)
-    figs = {}
-    for line in r.stdout.splitlines():
-        name, eq, value = line.partition(" = ")
-        assert eq, f"not a figure line: {line!r}"
-        figs[name] = float(value)
-    return r.returncode, figs, r.stderr
+    return postrun.run_post("stb_post.py", *args, env_dir=env_dir, timeout=60)
 
 
 # ---------------------------------------------------------------- dense sweeps

@@ -13,13 +13,13 @@ design, with the circuit as it stood then.
 - **CCCII4 in moderate inversion at L = 1 um.** A weak-inversion gain stage expands (its gain on
   the fundamental grows with the y4 swing); a strong-inversion one at L = 2 um (NMOS 5.2u/2u, PMOS
   23.6u/2u) was linear but put 335 fF on y4: with R1 a pole at 3.4 MHz, 15 degrees of excess phase
-  at code 0 and 30 at code 15 (loop-gain AC runs). At 6u/1u and 24u/1u the pole is near 12 MHz (6
-  and 14 degrees), the stage is linear over its running swing (about 15 mV at y4), and its IB
+  at code 0 and 30 at code 15 (loop-gain AC runs). At 6u/1u and 24u/1u the pole is near 8.5 MHz (9
+  and 18 degrees at the end codes with C1..C3 5.4 pF, same runs), the stage is linear over its running swing (about 15 mV at y4), and its IB
   sources stay in saturation.
 - **The critical loop gain is about 5, not 8, and R1 is 100 kohm.** Excess phase lowers the
   oscillation frequency, where each section is less attenuated: the loop-gain AC runs cross 360
   degrees with R1/RX4 near 5 at code 0 and 3.5 at code 15. R1 = 100 kohm puts the critical IB4
-  near 0.8 uA at code 0 and 0.55 uA at code 15.
+  near 0.8 uA at code 0 and 0.5 uA at code 15 (5.4 pF).
 - **C1..C3 are 5.4 pF, not 10 pF.** Moderate inversion and excess phase lower f0 most at the top
   code: at 10 pF the end codes gave 0.84 and 1.95 MHz (osc runs) against the ideal 1.1 and 4.1.
   5.4 pF centres the range on the simulated frequencies: 1.34 and 2.84 MHz at tt, geometric centre
