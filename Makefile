@@ -3,6 +3,9 @@
 CONFIG := signoff/vsine.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+VENV := build/venv
+# Post scripts and tests run on the pinned packages of requirements.txt, in a venv under build/.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all osc test check signoff pending cccii dac vcm ls buf_stb agc_stb headroom
@@ -10,21 +13,27 @@ SIM := signoff sim $(CONFIG)
 all: check
 
 # The main job: the whole oscillator at the typical corner, both end codes, with its figures.
-osc:
+osc: $(VENV)/ready
 	$(SIM) osc --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # The project's own tests (measurement code).
-test:
+test: $(VENV)/ready
 	python3 -m pytest -q tests
 
+# Create the venv and install the pinned packages.
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q -r requirements.txt
+	touch $@
+
 # Block benches and the loop and headroom benches, one corner (CORNER=slow or fast for the others).
-cccii dac vcm ls buf_stb agc_stb headroom:
+cccii dac vcm ls buf_stb agc_stb headroom: $(VENV)/ready
 	$(SIM) $@ --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # The whole check: tests, then signoff run on every configuration, then the open items.
 check: test signoff pending
 
-signoff:
+signoff: $(VENV)/ready
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done

@@ -20,13 +20,21 @@ the THD's resampling error under 2e-4 % (see vsine_meas.osc).  Prints `name = nu
     t90_us         OSC_EN edge to the coil envelope's entry, for good, into 90..110% (us);
                    left out, with the reason on stderr, if it never stays in the band
     idd_ma         mean of iavdd + idvdd over the window (mA)
+    i3_kick_ratio  largest |i3 - mean| over two periods from the OSC_EN edge, over the
+                   running amplitude of i3
+    ib4_ripple_mv  component of vib4 (optional column: the ib4 diode's gate) at 2 f
+    ib4_ripple_pct the same as a current ripple, through n U_T (n = 1.35, SIGNOFF_TEMP)
     amp_drift_pct  coil amplitude, last 8 cycles' mean against the first 8's (%)
+    period_dev_pct largest i3 period's deviation from the window's mean period (%)
+    amp_ratio      smallest over largest coil cycle amplitude in the window (bursts: small)
     n_cycles       full cycles of i3 in the record
     osc_ok         1 if the coil amplitude is above 100 mV and settled (drift and every
                    period within 1%), else 0
 
-With no oscillation (fewer than 40 cycles of i3, or under 10 mV at the coil) it prints
-osc_ok = 0 alone, the reason on stderr, and exits 0.  A missing or garbled file exits 1.
+f_mhz, thd_pct, coil_mv, t90_us, idd_ma, i3_kick_ratio and the ripple are printed only
+when osc_ok is 1.  With no oscillation (fewer than 40 cycles of i3, or under 10 mV at the
+coil) it prints osc_ok = 0 alone, the reason on stderr, and exits 0.  A missing or garbled
+file, or a garbled SIGNOFF_TEMP, exits 1.
 """
 
 import os
@@ -51,7 +59,12 @@ def locate(argv):
 def main(argv):
     try:
         path = locate(argv)
-        r = measure_osc_file(path)
+        temp = os.environ.get("SIGNOFF_TEMP", "27")
+        try:
+            temp_c = float(temp)
+        except ValueError:
+            raise MeasError(f"SIGNOFF_TEMP is {temp!r}, not a temperature") from None
+        r = measure_osc_file(path, temp_c)
     except MeasError as e:
         print(f"osc_post: {e}", file=sys.stderr)
         return 1

@@ -416,8 +416,8 @@ def test_figures_order_and_no_t90_when_unsettled():
     env = lambda t: 0.2 * (1 + 0.2 * np.sin(2 * np.pi * t / (40 * T0)))
     r = measure(osc_columns(t, env=env))
     assert r.t90_us is None and "never settles" in r.t90_reason
-    assert [n for n, _ in r.figures()] == ["f_mhz", "thd_pct", "coil_mv", "idd_ma",
-                                           "amp_drift_pct", "n_cycles", "osc_ok"]
+    assert [n for n, _ in r.figures()] == ["amp_drift_pct", "period_dev_pct", "amp_ratio",
+                                           "n_cycles", "osc_ok"]
 
 
 # ---------------------------------------------------------------- osc_post.py
@@ -443,8 +443,8 @@ def assert_known_answer(figs):
 def test_post_from_signoff_dir(good_dat):
     rc, figs, err = run_post(env_dir=good_dat)
     assert rc == 0, err
-    assert list(figs) == ["f_mhz", "thd_pct", "coil_mv", "t90_us", "idd_ma", "amp_drift_pct",
-                          "n_cycles", "osc_ok"]
+    assert list(figs) == ["f_mhz", "thd_pct", "coil_mv", "t90_us", "idd_ma", "i3_kick_ratio",
+                          "amp_drift_pct", "period_dev_pct", "amp_ratio", "n_cycles", "osc_ok"]
     assert_known_answer(figs)
 
 
@@ -467,7 +467,9 @@ def test_post_unsettled_prints_no_t90(tmp_path):
     env = lambda t: 0.2 * (1 + 0.2 * np.sin(2 * np.pi * t / (40 * T0)))
     write_dat(tmp_path / "osc.dat", osc_columns(t, env=env))
     rc, figs, err = run_post(tmp_path)
-    assert rc == 0 and "t90_us" not in figs and figs["osc_ok"] == 0
+    assert rc == 0 and figs["osc_ok"] == 0
+    for name in ("f_mhz", "thd_pct", "coil_mv", "t90_us", "idd_ma"):
+        assert name not in figs
     assert "no t90_us" in err and "never settles" in err
 
 
@@ -503,3 +505,80 @@ def test_post_on_ngspice_output(tmp_path):
     rc, figs, err = run_post(env_dir=tmp_path)
     assert rc == 0, err
     assert_known_answer(figs)
+
+
+# ---------------------------------------------------------------- bursts, kick, ripple
+
+def burst_env(t, period=4e-6, on=2.5e-6, a=0.6):
+    """Bursts: the envelope builds for `on`, then collapses, every `period`."""
+    ph = np.mod(t, period)
+    return np.where(ph < on, a * np.sin(np.pi * ph / on) + 1e-3, 1e-3)
+
+
+def test_bursts_print_no_steady_figure():
+    t = grid(150 * T0 + 1e-6, ppc=60)
+    r = measure(osc_columns(t, env=burst_env))
+    names = [n for n, _ in r.figures()]
+    assert r.osc_ok == 0
+    for name in ("f_mhz", "thd_pct", "coil_mv", "t90_us", "idd_ma", "i3_kick_ratio"):
+        assert name not in names
+    assert r.amp_ratio < 0.5
+
+
+def test_amp_ratio_known_answer_and_steady():
+    t = grid(150 * T0 + 1e-6, ppc=60)
+    env = lambda t: 0.2 * (1 + 0.2 * np.sin(2 * np.pi * t / (16 * T0)))
+    r = measure(osc_columns(t, env=env))
+    assert r.amp_ratio == pytest.approx(0.8 / 1.2, abs=0.02)
+    steady = measure(osc_columns(t))
+    assert steady.amp_ratio == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("slope", [0.1, -0.1])
+def test_amp_ratio_same_for_rise_and_fall(slope):
+    t = grid(150 * T0 + 1e-6, ppc=60)
+    mid = 0.5 * t[-1]
+    r = measure(osc_columns(t, env=lambda t: 0.2 * (1 + slope * (t - mid) / mid)))
+    w0, w1 = r.window
+    lo = 1 - abs(slope) * (mid - w0) / mid
+    hi = 1 + abs(slope) * (w1 - mid) / mid
+    assert r.amp_ratio == pytest.approx(lo / hi, abs=0.01)
+
+
+def test_kick_ratio_slow_start_and_kick():
+    t = grid(150 * T0 + 1e-6, ppc=60)
+    calm = measure(osc_columns(t, env=exp_env))
+    # the envelope reaches 1 - exp(-1.75/4) at the last peak of the first two periods
+    assert calm.kick_ratio == pytest.approx(1 - np.exp(-1.75 / 4), abs=0.04)
+    cols = osc_columns(t, env=exp_env)
+    pulse = 3 * 140e-9 * np.exp(-np.maximum(t - 1e-6, 0) / (0.2 * T0)) * (t >= 1e-6)
+    cols["i3"] = cols["i3"] + pulse
+    kicked = measure(cols)
+    assert kicked.kick_ratio == pytest.approx(3.0, abs=0.1)
+
+
+def test_ripple_at_2f_known_answer():
+    t = grid(150 * T0 + 1e-6, ppc=60)
+    w = 2 * np.pi * F0 * (t - 1e-6)
+    vib4 = 0.6 + 1e-3 * np.sin(2 * w + 0.3) + 3e-3 * np.sin(w) + 2e-3 * np.sin(3 * w)
+    c = osc_columns(t)
+    r = osc.measure_osc(c["time"], c["i3"], c["vcoil"], c["iavdd"], c["idvdd"], c["ven"], vib4)
+    assert r.ripple_mv == pytest.approx(1.0, abs=0.01)
+    assert r.ripple_pct == pytest.approx(100 * 1e-3 / (1.35 * 0.0258649), rel=0.01)
+    hot = osc.measure_osc(c["time"], c["i3"], c["vcoil"], c["iavdd"], c["idvdd"], c["ven"],
+                          vib4, temp_c=125.0)
+    assert hot.ripple_pct == pytest.approx(r.ripple_pct * 300.15 / 398.15, rel=1e-6)
+
+
+def test_post_ripple_column_and_bad_temperature(tmp_path):
+    t = grid(150 * T0 + 1e-6, ppc=60)
+    cols = osc_columns(t)
+    cols["vib4"] = 0.6 + 1e-3 * np.sin(4 * np.pi * F0 * (t - 1e-6))
+    write_dat(tmp_path / "osc.dat", cols)
+    rc, figs, err = run_post(tmp_path)
+    assert rc == 0, err
+    assert figs["ib4_ripple_mv"] == pytest.approx(1.0, abs=0.01)
+    env = dict(os.environ, SIGNOFF_TEMP="hot")
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "meas", "osc_post.py"),
+                        str(tmp_path)], capture_output=True, text=True, env=env, cwd=ROOT)
+    assert r.returncode == 1 and r.stdout == "" and "SIGNOFF_TEMP" in r.stderr

@@ -28,6 +28,19 @@ Definitions (the datasheet's):
     settled      coil amplitude: the mean of the window's last 8 cycles within 1% of the
                  mean of its first 8; every i3 period of the window within 1% of the mean
     osc_ok       1 if the coil figure is above 100 mV and settled
+    amp_ratio    the smallest over the largest coil cycle amplitude in the window: near 1 for
+                 a steady oscillation, small for bursts
+    kick ratio   the largest |i3 - its window mean| from the OSC_EN edge over the next two
+                 running periods, over the running amplitude of i3 (half its peak-to-peak in
+                 the window): the release's first peak against the running swing
+    ripple       the component at 2 f of a control node (the ib4 diode's gate) over the window,
+                 as a peak; converted to a relative current ripple through a slope of n U_T
+                 with n = 1.35 (weak inversion) at the run's temperature, which overstates
+                 the ripple of a diode in moderate inversion
+
+A run that is not steady (osc_ok 0) gives no frequency, THD, amplitude, start-up or supply
+figure, so that no row is met by a burst or a drifting record; the drift, the period spread
+and amp_ratio are still given.
 """
 
 from dataclasses import dataclass, field
@@ -45,6 +58,9 @@ DRIFT_CYCLES = 8         # cycles averaged at each end of the window for the dri
 HYST_FRAC = 0.1          # hysteresis: this fraction of the late peak of |x|
 POINTS_PER_CYCLE = 128   # uniform resampling for the DFT
 HARMONICS = 10
+KICK_PERIODS = 2         # the release's first peak is looked for over this many periods
+SLOPE_N = 1.35           # weak-inversion slope factor for the ripple's conversion
+K_OVER_Q = 8.617333e-5    # V/K
 
 
 def _as_arrays(t, x):
@@ -268,6 +284,10 @@ class OscResult:
     idd_ma: float = None
     t90_us: float = None
     t90_reason: str = ""
+    amp_ratio: float = None
+    kick_ratio: float = None
+    ripple_mv: float = None
+    ripple_pct: float = None
     window: tuple = None
     edges_i3: np.ndarray = field(default=None, repr=False)
     coil_mid: np.ndarray = field(default=None, repr=False)
@@ -277,21 +297,51 @@ class OscResult:
         """(name, value) pairs to print, in the datasheet's order."""
         if not self.oscillating:
             return [("osc_ok", 0)]
-        out = [("f_mhz", self.f_mhz), ("thd_pct", self.thd_pct), ("coil_mv", self.coil_mv)]
-        if self.t90_us is not None:
-            out.append(("t90_us", self.t90_us))
-        out += [("idd_ma", self.idd_ma), ("amp_drift_pct", self.amp_drift_pct),
-                ("n_cycles", self.n_cycles), ("osc_ok", self.osc_ok)]
+        out = []
+        if self.osc_ok:
+            out += [("f_mhz", self.f_mhz), ("thd_pct", self.thd_pct), ("coil_mv", self.coil_mv)]
+            if self.t90_us is not None:
+                out.append(("t90_us", self.t90_us))
+            out.append(("idd_ma", self.idd_ma))
+            if self.kick_ratio is not None:
+                out.append(("i3_kick_ratio", self.kick_ratio))
+            if self.ripple_pct is not None:
+                out += [("ib4_ripple_mv", self.ripple_mv), ("ib4_ripple_pct", self.ripple_pct)]
+        out += [("amp_drift_pct", self.amp_drift_pct), ("period_dev_pct", self.period_dev_pct),
+                ("amp_ratio", self.amp_ratio), ("n_cycles", self.n_cycles),
+                ("osc_ok", self.osc_ok)]
         return out
 
 
-def measure_osc(t, i3, vcoil, iavdd, idvdd, ven):
-    """All osc figures from the bench's columns (SI units)."""
+def kick_ratio(t, i3, t_edge, t0, t1, ncycles=WINDOW_CYCLES, periods=KICK_PERIODS):
+    """Largest |i3 - window mean| over `periods` running periods from t_edge, over the
+    running amplitude (half the peak-to-peak of i3 in t0..t1)."""
     t, i3 = _as_arrays(t, i3)
-    arrs = [np.asarray(a, dtype=float) for a in (vcoil, iavdd, idvdd, ven)]
+    inwin = (t >= t0) & (t <= t1)
+    mean = time_mean(t, i3, t0, t1)
+    run = 0.5 * float(i3[inwin].max() - i3[inwin].min())
+    if not run > 0:
+        raise MeasError("no running swing of i3 in the window")
+    span = (t >= t_edge) & (t <= t_edge + periods * (t1 - t0) / ncycles)
+    if np.count_nonzero(span) < 2:
+        raise MeasError("too few samples after the enable edge for the kick")
+    return float(np.max(np.abs(i3[span] - mean))) / run
+
+
+def ripple_2f(t, x, t0, t1, ncycles=WINDOW_CYCLES):
+    """Peak of the component of x at twice the oscillation frequency over t0..t1."""
+    h = harmonics(t, x, t0, t1, ncycles, nharm=2)
+    return float(h[1])
+
+
+def measure_osc(t, i3, vcoil, iavdd, idvdd, ven, vib4=None, temp_c=27.0):
+    """All osc figures from the bench's columns (SI units); vib4 is optional."""
+    t, i3 = _as_arrays(t, i3)
+    cols = (vcoil, iavdd, idvdd, ven) + (() if vib4 is None else (vib4,))
+    arrs = [np.asarray(a, dtype=float) for a in cols]
     if any(a.shape != t.shape for a in arrs):
         raise MeasError("columns of unequal length")
-    vcoil, iavdd, idvdd, ven = arrs
+    vcoil, iavdd, idvdd, ven = arrs[:4]
 
     edges = rising_crossings(t, i3)
     ncyc = max(edges.size - 1, 0)
@@ -320,6 +370,7 @@ def measure_osc(t, i3, vcoil, iavdd, idvdd, ven):
     final = float(wamp.mean())
     r.coil_mv = final * 1e3
     r.amp_drift_pct = 100.0 * (wamp[-DRIFT_CYCLES:].mean() - wamp[:DRIFT_CYCLES].mean()) / final
+    r.amp_ratio = float(wamp.min() / wamp.max())
     periods = np.diff(edges[-WINDOW_CYCLES - 1:])
     r.period_dev_pct = 100.0 * float(np.max(np.abs(periods - periods.mean())) / periods.mean())
     idd = time_mean(t, iavdd + idvdd, t0, t1)
@@ -329,17 +380,24 @@ def measure_osc(t, i3, vcoil, iavdd, idvdd, ven):
     r.idd_ma = idd * 1e3
     settled = abs(r.amp_drift_pct) <= SETTLE_PCT and r.period_dev_pct <= SETTLE_PCT
     r.osc_ok = int(final > OK_COIL_V and settled)
+    t_edge = enable_edge(t, ven)
     try:
-        r.t90_us = settle_time(cmid, camp, enable_edge(t, ven), final) * 1e6
+        r.t90_us = settle_time(cmid, camp, t_edge, final) * 1e6
     except MeasError as e:
         r.t90_reason = str(e)
+    r.kick_ratio = kick_ratio(t, i3, t_edge, t0, t1)
+    if vib4 is not None:
+        ripple = ripple_2f(t, arrs[4], t0, t1)
+        r.ripple_mv = ripple * 1e3
+        r.ripple_pct = 100.0 * ripple / (SLOPE_N * K_OVER_Q * (temp_c + 273.15))
     return r
 
 
-def measure_osc_file(path):
+def measure_osc_file(path, temp_c=27.0):
     """measure_osc() on an osc.dat written by the bench."""
     from .wave import read_wave
 
     w = read_wave(path, required=("i3", "vcoil", "iavdd", "idvdd", "ven"),
                   min_points=10, scale="time")
-    return measure_osc(w.scale, w["i3"], w["vcoil"], w["iavdd"], w["idvdd"], w["ven"])
+    vib4 = w["vib4"] if "vib4" in w.names else None
+    return measure_osc(w.scale, w["i3"], w["vcoil"], w["iavdd"], w["idvdd"], w["ven"], vib4, temp_c)
