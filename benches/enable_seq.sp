@@ -40,13 +40,14 @@ Ccoil lc 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(coil) v(lc) i(vavdd) i(vdvdd) i(v.xip.vi3) v(be)
+save v(coil) v(lc) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(be)
 tran 10n 200u
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)
 let iavdd = -i(vavdd)
 let idvdd = -i(vdvdd)
+let vib4 = v(xip.ib4)
 let ven = v(be)
-wrdata osc.dat i3 vcoil iavdd idvdd ven
+wrdata osc.dat i3 vcoil iavdd idvdd ven vib4
 .endc
 .end

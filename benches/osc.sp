@@ -39,13 +39,14 @@ Ccoil lc 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(coil) v(lc) i(vavdd) i(vdvdd) i(v.xip.vi3) v(oe)
+save v(coil) v(lc) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(oe)
 tran 10n 120u
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)
 let iavdd = -i(vavdd)
 let idvdd = -i(vdvdd)
+let vib4 = v(xip.ib4)
 let ven = v(oe)
-wrdata osc.dat i3 vcoil iavdd idvdd ven
+wrdata osc.dat i3 vcoil iavdd idvdd ven vib4
 .endc
 .end
