@@ -72,6 +72,8 @@ def load(path, top=None):
         cell = layout.cell(top)
     else:
         tops = layout.top_cells()
+        if not tops:
+            raise CannotRun(f"{path} holds no cell")
         if len(tops) != 1:
             raise CannotRun(f"{len(tops)} top cells in {path}: give --top")
         cell = tops[0]

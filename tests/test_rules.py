@@ -231,6 +231,15 @@ def test_garbled_gds(tmp_path):
         rules.check(str(path))
 
 
+def test_empty_or_truncated_file(tmp_path):
+    (tmp_path / "empty.gds").write_bytes(b"")
+    data = open(gds(tmp_path / "t.gds", merge(BASE, pair("Metal2", 0.5, 0.23, 2))), "rb").read()
+    (tmp_path / "cut.gds").write_bytes(data[:len(data) // 2])
+    for name in ("empty.gds", "cut.gds"):
+        with pytest.raises(rules.CannotRun, match="cannot read"):
+            rules.check(str(tmp_path / name))
+
+
 def test_no_such_top_cell(tmp_path):
     with pytest.raises(rules.CannotRun, match="no cell other"):
         rules.check(gds(tmp_path / "t.gds", BASE), "other")
@@ -246,6 +255,10 @@ def test_no_activ_or_no_metal1(tmp_path):
 def test_empty_layout(tmp_path):
     with pytest.raises(rules.CannotRun, match="empty"):
         measure(tmp_path, {})
+    path = tmp_path / "none.gds"
+    db.Layout().write(str(path))
+    with pytest.raises(rules.CannotRun, match="no cell"):
+        rules.check(str(path))
 
 
 def test_several_top_cells_need_top(tmp_path):
