@@ -3,7 +3,8 @@
     python3 layout/rules.py GDS [--top CELL]
 
 The top cell is flattened and these rules are measured (layer numbers from the kit's
-libs.tech/klayout/tech/drc/rule_decks/layers_def.drc, the same as sg13g2.map):
+libs.tech/klayout/tech/drc/rule_decks/layers_def.drc, the same as sg13g2.map; drawing datatypes
+only, as in the kit's decks: pins and fill do not count):
 
 LU.b  every part of N+ Activ in the p substrate lies within 20 um (Euclidean) of a substrate tie.
       As in the kit's ihp-sg13g2.drc: pwell = layout extent - NWell - PWell:block - the 1 nm rim of
@@ -23,9 +24,9 @@ pSD means no tie: any N+ in the substrate then violates LU.b). An absent Metal2 
 TopMetal2 has no line to check: its rules are reported as "not measured (layer absent)" and do not
 change the exit code.
 
-Exit codes: 0 every rule measured and none violated; 1 violations; 2 cannot run (missing,
-unreadable or garbled GDS, no such top cell or several top cells without --top, an empty layout,
-or a required layer absent).
+Exit codes: 0 every rule measured (on each layer present) and none violated; 1 violations;
+2 cannot run (missing, unreadable or garbled GDS, no such top cell or several top cells without
+--top, an empty layout, or a required layer absent).
 """
 import argparse
 import math
