@@ -8,7 +8,10 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all osc test check signoff pending cccii dac vcm ls buf_stb agc_stb headroom
+PDK_ROOT ?= /opt/pdk
+GDS := build/gds/vsine_core.gds
+
+.PHONY: all osc test check signoff pending gds rules cccii dac vcm ls buf_stb agc_stb headroom
 
 all: check
 
@@ -30,10 +33,21 @@ $(VENV)/ready: requirements.txt
 cccii dac vcm ls buf_stb agc_stb headroom: $(VENV)/ready
 	$(SIM) $@ --corner $(CORNER) --samples 0 -j $(JOBS)
 
-# The whole check: tests, then signoff run on every configuration, then the open items.
-check: test signoff pending
+# The drawn core: layout/vsine_core.py places the kit's PCells from the netlists.
+gds: $(GDS)
 
-signoff: $(VENV)/ready
+$(GDS): layout/vsine_core.py layout/netlist.py cells/vsine_core.sp cells/vsine_cccii.sp cells/vsine_bias.sp
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vsine_core.py -rd out=$@
+
+# The kit's LU.b and wide-metal rules, measured by the project's own script.
+rules: $(GDS) $(VENV)/ready
+	python3 layout/rules.py $(GDS) --top vsine_core
+
+# The whole check: tests, the layout and its own rules, signoff run on every configuration,
+# then the open items.
+check: test gds rules signoff pending
+
+signoff: $(VENV)/ready $(GDS)
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
