@@ -104,9 +104,10 @@ class Core:
 
 
 def order(devices):
-    """Placement order: the sections' devices role by role, each role split in two halves and
-    placed A B C C B A (common centroid), then the gain stage, the enables, the bias DAC's
-    units interleaved bit by bit, and the rest of the bias."""
+    """Placement order. The sections' devices go role by role, each role split in two halves and
+    placed A B C C B A (common centroid) between two dummies; then the gain stage and the
+    enables; the DAC's units interleaved bit by bit between dummies; the IB mirror with its
+    diode in the middle of its copies; the rest of the bias."""
     sections = [d for d in devices if d[0].split("/")[0] in ("xc1", "xc2", "xc3")]
     roles = []
     for d in sections:
@@ -123,11 +124,10 @@ def order(devices):
                 halves.append((half, half))
             else:
                 halves.append((d, None))
-        placed += [h[0] for h in halves]
-        placed += [h[1] for h in reversed(halves) if h[1] is not None]
+        row = [h[0] for h in halves] + [h[1] for h in reversed(halves) if h[1] is not None]
+        placed += framed(row)
     rest = [d for d in devices if d not in sections]
     units = [d for d in rest if d[0].startswith("xbias/XU")]
-    others = [d for d in rest if d not in units]
     by_bit = {}
     for d in units:
         by_bit.setdefault(d[2], []).append(d)
@@ -136,9 +136,23 @@ def order(devices):
         n = len(group)
         spread += [((k + 0.5) / n, net, d) for k, d in enumerate(group)]
     units = [d for _, _, d in sorted(spread, key=lambda s: (s[0], s[1]))]
+    mirror = [d for d in rest if d[0] in ("xbias/XMO1", "xbias/XMO2", "xbias/XMPD",
+                                          "xbias/XMO3", "xbias/XMO4")]
+    mirror.sort(key=lambda d: ["xbias/XMO1", "xbias/XMO2", "xbias/XMPD", "xbias/XMO3",
+                               "xbias/XMO4"].index(d[0]))
+    others = [d for d in rest if d not in units and d not in mirror]
     core = [d for d in others if not d[0].startswith("xbias/")]
     bias = [d for d in others if d[0].startswith("xbias/")]
-    return [part for d in placed + core + units + bias for part in split(d)]
+    ordered = placed + core + framed(units) + framed(mirror) + bias
+    return [part for d in ordered for part in split(d)]
+
+
+def framed(group):
+    """A matched group between two dummies of its own finger."""
+    if not group:
+        return []
+    rail = "avdd" if group[0][1] == "sg13_hv_pmos" else "avss"
+    return [dummy(group[0], rail)] + group + [dummy(group[-1], rail)]
 
 
 def split(d, most=60e-6):
