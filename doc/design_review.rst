@@ -1,32 +1,127 @@
-vsine: cases of the second plan review that held
-================================================
+vsine design review
+===================
 
-Each case below was read against the plan and then run in the schematic; it held, so it stays a
-rule of the design until a run shows it closed. Figures are from schematic runs at the typical
-corner (tt, 3.3 V, 27 C) unless a line says otherwise.
+The plan was reviewed three times by reviewers who had no part in it and read only the
+specification and the plan: once before any circuit (R1 to R6), once after the first circuit (the
+second review's two cases and R7 to R12), and once on the changes for the corners (N1 to N5). Each
+finding below gives its failing case, its severity, the fix or the reason for none, and the run that
+covers it. Results name their run: ``signoff sim signoff/vsine.toml BENCH --corner C`` or the
+sign-off run ``signoff run signoff/vsine.toml``. Every figure is from the schematic unless it says
+extracted.
 
-BIAS_EN rising while OSC_EN is already high
--------------------------------------------
-The hold on C1..C3 (and y4) and the AGC preset act only while the internal enable is low, and the
-internal enable is OSC_EN AND BIAS_EN: when BIAS_EN rises with OSC_EN high both end at once, while
-C_DC is still empty and COIL far from VCM. The enable_seq bench runs this first power-up (C_DC at
-0 V, OSC_EN high, BIAS_EN rising): at code 0 the core ends in a slow, large mode (0.45 MHz, about
-1 V at the coil) instead of the 1.34 MHz, 200 mV oscillation, and at code 15 the simulator stops
-on its time step. A COIL-settled latch (a +-45 mV window on COIL, held 5 us, gating the internal
-enable) was tried in a design run and did not remove the large mode, so the cause reaches past the
-missing preset: the charging transient throws the core into its second mode, which the AGC cannot
-leave. Rules: the internal enable waits until BIAS_EN and OSC_EN are high and COIL has settled;
-the core has one mode only, from any state. Still open; listed in signoff/pending
-(enable_seq_function, enable_seq_ready).
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
 
-The gain stage's offset reaches the sections as DC
---------------------------------------------------
-The DC loop turns any input offset of CCCII4 (with the imbalance of its IB sources times R1)
-into a DC part of i3, which biases every sinh section off centre and makes HD2 that the AGC
-cannot remove. In the first cut the systematic part dominated: the Z mirrors' gain errors put
-about -75 nA of DC on i3 at code 0. With the Z copies cascoded (gates at x) the DC of i3 is
-about -6 nA at code 0 and +4 nA at code 15 against about 150 nA of signal, and THD over 32 cycles
-is 0.21% and 0.45% (osc bench). The random part is what the mismatch rows of the osc bench show
-(thd_mismatch, 8 samples). Rule: budget the gain stage's offset with its source imbalance at
-about 1 mV (1 sigma) and keep the chain's systematic DC error below it; the y4 pole gives way
-within the excess-phase budget, not the offset.
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - Loop excess phase lowers f0; R1 with the capacitance at y4 is the largest term, so code 15
+       lands below 2.8 MHz at slow.
+     - serious
+     - Range centred on the simulated f(IB); loop bench for the excess phase; lower R1.
+     - ``loop`` bench and the code_range rows: see RESULT_R1.
+   * - R2
+     - Moderate inversion is an offset: RX/(U_T/2IB) 1.34 at code 15 (tt), 1.62 at slow.
+     - serious
+     - IC kept low at IB(15); the rest centred out; crossings at the frequency extremes.
+     - ``cccii`` bench rx_ratio; doc/crossings.md: see RESULT_R2.
+   * - R3
+     - The AGC cannot retract a maximum-gain preset; the expanding sinh law latches the core.
+     - serious
+     - Preset near the critical IB4; zn4 limited to 3 IB4; bounded fast attack.
+     - ``osc`` start-up at every corner and ``recovery`` bench: see RESULT_R3.
+   * - R4
+     - AGC ripple and crossover budgets contradict each other.
+     - moderate
+     - Full-wave rectifier, ripple pole; IB4 ripple printed.
+     - ``agc_stb`` at both codes and every corner; ``osc`` ib4_ripple_pct: see RESULT_R4.
+   * - R5
+     - A shorted coil leaves the buffer near 1 degree of margin, then the AGC winds up.
+     - serious
+     - 10 ohm isolation resistor, feedback inside it.
+     - ``buf_stb`` pm_deg, pm_open_deg, pm_short_deg; ``coil_short`` bench: see RESULT_R5.
+   * - R6
+     - CI time had no budget.
+     - moderate
+     - osc runs of at most 150 cycles; runs and steps in the README.
+     - CI wall time in the README.
+   * - S1
+     - BIAS_EN rising with OSC_EN high skips the preset and the hold.
+     - serious
+     - The internal enable waits for the bias and COIL (rdy).
+     - ``enable_seq`` at every corner: see RESULT_S1.
+   * - S2
+     - CCCII4's offset puts DC through the sections (HD2).
+     - serious
+     - Cascoded Z copies; offset budget; THD over 8 mismatch samples.
+     - ``osc`` thd_pct over 8 samples: see RESULT_S2.
+   * - R7
+     - Squegging at fast code 15: the fast attack takes IB4 to zero, bursts every 4 us; the first
+       power-up falls into the same cycle.
+     - serious
+     - Large-signal loop gain at most 0.5 at its 180-degree point, or bounded authority; growth
+       a cycle to the lag at most 1.3.
+     - ``osc`` amp_ratio (steady_amplitude row), ``recovery``, ``enable_seq``: see RESULT_R7.
+   * - R8
+     - A run that does not oscillate steadily passes rows (fast code 0 met code_range_low with
+       bursts).
+     - serious
+     - osc_post prints no f, THD, amplitude, t90 or supply when osc_ok is 0.
+     - tests/test_osc.py (bursts and unsettled records give no steady figure): met.
+   * - R9
+     - The release from standby kicks the core: zp3 carries 301 nA in standby at fast code 15.
+     - serious
+     - Sections free in standby, no hold on y1..y3; the release only raises IB4.
+     - ``osc`` i3_kick_ratio (release_kick row, at most 1.5): see RESULT_R9.
+   * - R10
+     - The code range is compressed three ways: 1.344 to 2.835 MHz at tt for a 3.73:1 DAC.
+     - serious
+     - Range budget; faster gain stage with a lower R1; wider DAC.
+     - ``loop`` bench; code_range rows at every corner and over mismatch: see RESULT_R10.
+   * - R11
+     - A half-wave detector where a full-wave rectifier is specified; its ripple at f0 fired the
+       fast attack.
+     - serious
+     - Full-wave rectifier, ripple at 2 f0.
+     - ``osc`` ib4_ripple_pct (ib4_ripple row): see RESULT_R11.
+   * - R12
+     - Records disagree with the netlists (zp3 in standby, a COIL latch that was not there).
+     - minor
+     - Notes rewritten from the present netlists, each figure naming its bench.
+     - doc/design-notes.md.
+   * - N1
+     - A 4.33:1 DAC with R1 = 33 kohm cannot cover 1.4 to 2.8 MHz at every corner: the excess
+       phase that does not scale with the code is about 15 deg/MHz, so slow code 15 lands at
+       2.59 MHz and fast code 0 at 1.51 MHz.
+     - serious
+     - Find the fixed delay with the loop bench and cut it; take the DAC span from the
+       multiplied budget (5.1:1 for zero margin if the delay stays).
+     - ``loop`` bench at tt, slow and fast; code_range rows: see RESULT_N1.
+   * - N2
+     - A DC replica at the setpoint against a sine settles the coil 20 to 70% high, outside
+       150 to 250 mV at fast.
+     - serious
+     - Replica driven with the same law (mean-to-peak ratio), pair kept in weak inversion.
+     - ``osc`` coil_mv at every corner and both codes: see RESULT_N2.
+   * - N3
+     - The preset (a PTAT fraction) cannot follow the critical IB4 (U_T/R1) across corners, and
+       the PI adds to IB4 during the growth.
+     - serious
+     - I4TAIL tracks U_T/R1; PI held at the preset until the level nears the setpoint.
+     - ``osc`` t90 and i3_kick_ratio at slow and fast: see RESULT_N3.
+   * - N4
+     - rdy has no defined power-up state and its delays no reset: AVDD ramping under high pins,
+       or a short BIAS_EN low pulse, skips the preset.
+     - serious
+     - Reset-dominant latch, its timer discharged by the inverted BIAS_EN.
+     - ``enable_seq`` at every corner and both codes: see RESULT_N4.
+   * - N5
+     - A 4 mV kick into y1 is 1.8x the running swing at code 15, and a turn-on from zero IB4
+       adds skew.
+     - moderate
+     - Standby IB4 at about half the critical value; a kick that scales with the running swing.
+     - ``osc`` i3_kick_ratio at every corner: see RESULT_N5.

@@ -1,33 +1,4 @@
-"""Two of the kit's layout rules, measured by the project's own script (besides the kit's DRC deck).
-
-    python3 layout/rules.py GDS [--top CELL]
-
-The top cell is flattened and these rules are measured (layer numbers from the kit's
-libs.tech/klayout/tech/drc/rule_decks/layers_def.drc, the same as sg13g2.map; drawing datatypes
-only, as in the kit's decks: pins and fill do not count):
-
-LU.b  every part of N+ Activ in the p substrate lies within 20 um (Euclidean) of a substrate tie.
-      As in the kit's ihp-sg13g2.drc: pwell = layout extent - NWell - PWell:block - the 1 nm rim of
-      DigiSub; N+ = Activ - (pSD + nSD:block), in pwell; tie = Activ & pSD, in pwell. ThickGateOx
-      and nBuLay play no part, as in the kit. The kit's deck flags an N+ shape only when no part of
-      it touches the 20 um halo of a tie (not_interacting); here every part of it must lie inside
-      the halo, as the rule's wording ("any portion of N+Activ") says: an N+ area 9 to 21 um from
-      a tie passes the kit's deck and fails here. The distance is Euclidean (a 256-gon halo, 1.5 nm
-      short of the circle at most at 20 um); the largest distance is found to 0.01 um by bisection.
-Wide-metal spacing, for Metal1 to Metal5 and TopMetal2, as in the kit's M1.e/M1.f, Mn.e/Mn.f and
-      TM2.bR: a metal edge nearer than `space` to a part of a line wider than `width` (the line
-      opened by width/2), the two edges facing each other over a projected run longer than `run`.
-
-Layers: Activ and Metal1 are required: every transistor layout has both, so their absence means
-a wrong file or layer map, and the script cannot run (exit 2). pSD and NWell may be absent (no
-pSD means no tie: any N+ in the substrate then violates LU.b). An absent Metal2 to Metal5 or
-TopMetal2 has no line to check: its rules are reported as "not measured (layer absent)" and do not
-change the exit code.
-
-Exit codes: 0 every rule measured (on each layer present) and none violated; 1 violations;
-2 cannot run (missing, unreadable or garbled GDS, no such top cell or several top cells without
---top, an empty layout, or a required layer absent).
-"""
+"""LU.b and wide-metal spacing on a GDS"""
 import argparse
 import math
 import os

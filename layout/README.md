@@ -25,5 +25,29 @@ five violations in um, and a closing `RESULT: PASS` or `RESULT: FAIL`. The exit 
 | 2 | cannot run: the GDS is missing, unreadable or garbled, the top cell is missing (or there are several and you gave no `--top`), the layout is empty, or Activ or Metal1 is absent |
 
 A wholly absent Metal2 to Metal5 or TopMetal2 has no line to check: its rules show as "not
-measured" and leave the exit code alone. The module docstring says how each layer is derived and
-where the script is stricter than the kit's own deck. Its tests are `tests/test_rules.py`.
+measured" and leave the exit code alone. Its tests are `tests/test_rules.py`.
+
+The layers are derived as in the kit's own deck. The p substrate is the layout's extent less
+NWell, PWell:block and the 1 nm rim of DigiSub; N+ is Activ not under pSD or nSD:block, in that
+substrate; a tie is Activ under pSD in that substrate. Only drawing datatypes count. Note that the
+script is stricter than the kit's deck in two places. For LU.b the kit flags an N+ shape only when
+no part of it comes within 20 um of a tie, so an N+ area running from 9 to 21 um passes the kit
+and fails here, as the rule's "any portion" says. For the wide-metal rules the kit's separation
+check is shielded by the line's own edges and reported nothing for 0.5 um Metal2 lines 0.23 um
+apart over 2 um; here the check is unshielded and finds them. The LU.b distance is Euclidean
+(a 256-gon halo) and the largest distance is found to 0.01 um by bisection.
+
+## vsine_core.py: the drawn core
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vsine_core.py
+
+`make gds` runs it and writes build/gds/vsine_core.gds (never committed). The script reads the
+MOS devices of vsine_core and its two subcircuits from cells/ (layout/netlist.py) and places the
+kit's nmosHV and pmosHV PCells in banks. A bank holds a substrate tie, an NMOS row, a channel with
+one Metal3 track for every net, a PMOS row between two well ties, all under one ThickGateOx. Every
+terminal reaches its net's track by a vertical wire (Metal2 from NMOS, Metal4 from PMOS), and a
+net that spans banks is joined by a Metal4 spine at the right. The sections' devices are placed
+role by role as A B C C B A (each device split in two halves where it has an even number of
+fingers), the DAC's unit devices are interleaved bit by bit, and every matched group sits between
+two dummies whose terminals are all on the rail. Ports are labelled on their Metal3 track.
+C1..C3, R1, R_L and the ib4 capacitor stay outside the cell.
