@@ -1,12 +1,12 @@
 * cccii: one section CCCII alone. RX against UT/(2 IB), zp/zn match and the inner-pole frequency,
-* at IB(code) = (11 + 2 code) x 50 nA, PTAT (the bias DAC's law). y is driven from VCM by a small
+* at IB(code) = (6 + 2 code) x 50 nA, PTAT (the bias DAC's law). y is driven from VCM by a small
 * source; x, zp and zn sit at VCM through 0 V ammeters (the next stages are low-impedance nodes).
 vdd avdd 0 {vdd}
 vss avss 0 0
-bib avdd ib i=(11+2*code)*50n*(temper+273.15)/300.15
+bib avdd ib i=(6+2*code)*50n*(temper+273.15)/300.15
 * bench probes: the temperature and IB as node voltages for the .control arithmetic
 btk tk 0 v=temper+273.15
-bibv ibv 0 v=(11+2*code)*50n*(temper+273.15)/300.15
+bibv ibv 0 v=(6+2*code)*50n*(temper+273.15)/300.15
 vym ym 0 {0.5*vdd}
 vd y ym dc 0 ac 1
 vx x 0 {0.5*vdd}

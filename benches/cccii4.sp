@@ -13,13 +13,13 @@ vzn zn 0 {0.5*vdd}
 * the gain stage's sizes of vsine_core; its zn cascodes here take their gates at x (in the core
 * they are its current limit, biased from 3 IB4), so the DC errors are those of the stage itself
 xc y x zp zn ib x x avdd avss vsine_cccii wtn=6u ltn=1u ngtn=1 wtp=24u ltp=1u ngtp=2
-+ wmn=4u lmn=2u wmp=8u lmp=2u wbn=12u lbn=6u wbp=24u lbp=6u wcn=1u lcn=4u wcp=2u lcp=4u
++ wmn=4u lmn=1u wmp=8u lmp=1u wbn=24u lbn=6u wbp=24u lbp=6u wcn=0.5u lcn=2u wcp=1u lcp=2u
 .control
 dc vd -0.002 0.002 0.0005
 let ix = i(vx)
 let gx = (ix[8]-ix[0])/0.004
 let rx4_kohm = 1e-3/gx
-let k_r1 = 100e3*gx
+let k_r1 = 56e3*gx
 let dib_na = 1e9*i(vd)[4]
 let ezp_na = -1e9*i(vzp)[4]
 let ezn_na = -1e9*i(vzn)[4]

@@ -1,3 +1,24 @@
+* vsine: top level and its passives
+
+* C1..C3, R1 and R_L, outside the drawn core. The loop bench takes the same
+* subcircuit, so the loop it opens is the one that runs here.
+.subckt vsine_tank y1 y2 y3 y4 zp4 vcm avss
+* C1..C3: 4.77 pF each, 56.4 um square cap_cmim; top plate (PLUS) on the y node, bottom plate
+* on vcm. Sized so that the loop bench's f360 keeps about 4% from 1.4 MHz at fast code 0 and from
+* 2.8 MHz at slow code 15
+XC1 y1 vcm cap_cmim w=56.4u l=56.4u
+XC2 y2 vcm cap_cmim w=56.4u l=56.4u
+XC3 y3 vcm cap_cmim w=56.4u l=56.4u
+* R1: 56 kohm rppd (110 um at 0.5 um). With the 210 to 225 fF at y4 it makes a pole near 13 MHz;
+* a lower R1 speeds that pole but raises the critical IB4 faster than in proportion (CCCII4 leaves
+* weak inversion): 33 kohm needed 5.1 uA at code 0
+XR1 y4 vcm avss rppd w=0.5u l=110u b=0
+* R_L: 360 kohm rppd (692 um at 0.5 um): BUF_IN = vcm + zp4 R_L. The AGC sets the coil's
+* amplitude, so R_L sets the core's own signal level: 0.55 uA at zp4 for 200 mV, which keeps
+* CCCII4 within its linear range and clear of its limit (at 180 kohm it ran at 2.5 IB4 at code 15)
+XRL zp4 vcm avss rppd w=0.5u l=692u b=0
+.ends vsine_tank
+
 * vsine: the top. The core, C1..C3 (cap_cmim), R1 and R_L (rppd), the AGC, the coil buffer, the
 * VCM source and six level shifters. vi3 is a 0 V probe on the wire from zp3 to y4.
 * Not a leaf cell: the benches .include it after cells/vsine_core.sp.
@@ -14,22 +35,8 @@ xls5 OSC_EN  oe oeb DVDD AVDD AVSS vsine_ls
 xcore y1 y2 y3 y4 zp3 zp4 IREF b0 b1 b2 b3 be oe oei ib4 i4tail ivcm iagc ibuf vcm AVDD AVSS
 + vsine_core
 
-* C1..C3: 5.4 pF each, 60 um square cap_cmim (1.5 fF/um2); top plate (PLUS) on the y node,
-* bottom plate on vcm. Sized to centre the code range on the simulated frequencies: at 10 pF
-* the loop-gain AC runs gave 0.86 and 2.03 MHz at the end codes (moderate inversion and excess
-* phase: the ideal 1.1 and 4.1), at 5.4 pF 1.37 and 2.96, geometric centre 2.0 MHz
-XC1 y1 vcm cap_cmim w=60u l=60u
-XC2 y2 vcm cap_cmim w=60u l=60u
-XC3 y3 vcm cap_cmim w=60u l=60u
-* R1: 100 kohm rppd (192 um at 0.5 um, 260 ohm/sq). The loop needs R1/RX4 near 5 at code 0
-* (excess phase lowers the critical gain below the ideal 8): the critical IB4 is about 0.8 uA at
-* code 0 and 0.5 uA at code 15 (loop-gain AC runs at 5.4 pF); with the capacitance at y4 (about
-* 190 fF) R1 makes a pole near 8.5 MHz, 9 degrees at code 0 and 18 at code 15 (same runs)
-XR1 y4 vcm AVSS rppd w=0.5u l=192u b=0
-* R_L: 360 kohm rppd (692 um at 0.5 um): BUF_IN = vcm + zp4 R_L. The AGC sets the coil's
-* amplitude, so R_L sets the core's own signal level: 0.55 uA at zp4 for 200 mV, which keeps
-* CCCII4 within its linear range and clear of its limit (at 180 kohm it ran at 2.5 IB4 at code 15)
-XRL zp4 vcm AVSS rppd w=0.5u l=692u b=0
+xtank y1 y2 y3 y4 zp4 vcm AVSS vsine_tank
+
 * the probe of i3 (zp3 -> y4)
 vi3 zp3 y4 0
 

@@ -1,14 +1,10 @@
-* vsine_bias: bias distribution of vsine. Sinks the 10 uA PTAT reference, sources every bias
-* current from avdd into the receiving block's NMOS diode:
-*   ib1, ib2, ib3  IB(code) = (11 + 2*code) * Iu, Iu = 50 nA at 27 C (0.55 to 2.05 uA)
-*   i4tail         2.5 uA - 0.55 IB(code), PTAT: 2.2 uA at code 0, 1.37 uA at code 15, into the
-*                  AGC steering pair (output up to avdd - 0.6 V). The loop's critical IB4 falls
-*                  with the code (excess phase grows with f0 and lowers the critical gain): about
-*                  0.95 uA at code 0 and 0.6 uA at code 15 (osc runs), so the tail, the preset
-*                  (half the tail) and the AGC's range follow it
+* vsine_bias: bias distribution of vsine
+*   ib1, ib2, ib3  IB(code) = (6 + 2*code) * Iu, Iu = 50 nA at 27 C (0.30 to 1.80 uA), PTAT
+*   i4tail         (33 - code) * 0.150 uA at 27 C, PTAT (4.96 to 2.70 uA): 2.5 times the critical
+*                  IB4 at typical (loop bench), into the AGC steering pair up to avdd - 0.6 V
 *   ivcm, iagc, ibuf  10 uA PTAT each
 * Controls are AVDD level. bias_en low: every output zero (the reference diode stays).
-* osc_en low: ib1..ib3 and i4tail zero. Own current about 14 uA plus the reference.
+* osc_en low: ib1..ib3 and i4tail zero.
 * Device w is the total width, split into ng fingers.
 .subckt vsine_bias iref b0 b1 b2 b3 bias_en osc_en ib1 ib2 ib3 i4tail ivcm iagc ibuf avdd avss
 
@@ -43,12 +39,21 @@ XSP2 p10 bias_en avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
 XMPV ivcm p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
 XMPA iagc p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
 XMPB ibuf p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
-* i4tail: 5 of 20 fingers (2.5 uA), less 0.55 IB(code) sunk by XMQ2 below. Its gate line pt is
-* passed from p10 and pulled to avdd when the oscillator is off (gate switching, no series switch
-* in the output).
+* i4tail: (33 - code) units of 0.83u/3u (0.150 uA each), 2.5 times the critical IB4 at every
+* code. Its gate line pt is passed from p10 and pulled to avdd when the oscillator is off (gate
+* switching, no series switch in the fixed part).
 XSP3 p10 enob pt avdd sg13_hv_pmos w=1u l=0.45u ng=1
 XSP4 pt eno avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-XMPT i4tail pt avdd avdd sg13_hv_pmos w=15u l=3u ng=5
+XMT0 i4tail pt avdd avdd sg13_hv_pmos w=14.94u l=3u ng=18  $ 18 fixed units: the tail at code 15
+* units added while their code bit is low: 1, 2, 4, 8
+XMT1 t1 pt avdd avdd sg13_hv_pmos w=0.83u l=3u ng=1
+XST1 i4tail b0 t1 avdd sg13_hv_pmos w=1u l=0.45u ng=1
+XMT2 t2 pt avdd avdd sg13_hv_pmos w=1.66u l=3u ng=2
+XST2 i4tail b1 t2 avdd sg13_hv_pmos w=1u l=0.45u ng=1
+XMT3 t3 pt avdd avdd sg13_hv_pmos w=3.32u l=3u ng=4
+XST3 i4tail b2 t3 avdd sg13_hv_pmos w=1u l=0.45u ng=1
+XMT4 t4 pt avdd avdd sg13_hv_pmos w=6.64u l=3u ng=8
+XST4 i4tail b3 t4 avdd sg13_hv_pmos w=1u l=0.45u ng=1
 
 * ---- DAC reference: THE SCALE CHOICE ----
 * XMNS sets Iu: its width against the 20u of XMN0 (same L) is the reference mirror ratio,
@@ -62,18 +67,13 @@ XMPS2 du ds avdd avdd sg13_hv_pmos w=6u l=3u ng=2
 * current, Vov ~0.2 V; 10 um2 each for DNL well under 0.1 LSB at 1 sigma).
 XMNU du du avss avss sg13_hv_nmos w=10u l=20u ng=20
 
-* ---- DAC: 11 base units + 2, 4, 8, 16 switched units, Iu each, summed at dsum ----
+* ---- DAC: 6 base units + 2, 4, 8, 16 switched units, Iu each, summed at dsum ----
 XU00 dsum du avss avss sg13_hv_nmos w=0.5u l=20u ng=1
 XU01 dsum du avss avss sg13_hv_nmos w=0.5u l=20u ng=1
 XU02 dsum du avss avss sg13_hv_nmos w=0.5u l=20u ng=1
 XU03 dsum du avss avss sg13_hv_nmos w=0.5u l=20u ng=1
 XU04 dsum du avss avss sg13_hv_nmos w=0.5u l=20u ng=1
 XU05 dsum du avss avss sg13_hv_nmos w=0.5u l=20u ng=1
-XU06 dsum du avss avss sg13_hv_nmos w=0.5u l=20u ng=1
-XU07 dsum du avss avss sg13_hv_nmos w=0.5u l=20u ng=1
-XU08 dsum du avss avss sg13_hv_nmos w=0.5u l=20u ng=1
-XU09 dsum du avss avss sg13_hv_nmos w=0.5u l=20u ng=1
-XU10 dsum du avss avss sg13_hv_nmos w=0.5u l=20u ng=1
 * b0: 2 units
 XU11 d0 du avss avss sg13_hv_nmos w=0.5u l=20u ng=1
 XU12 d0 du avss avss sg13_hv_nmos w=0.5u l=20u ng=1
@@ -115,16 +115,12 @@ XSB3 dsum b3 d3 avss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * ---- DAC output mirror: PMOS diode and three matched copies ib1..ib3 ----
 * The DAC sum enters the diode through XSNO, open when the oscillator is off; XSP6 then pulls
-* the gate line to avdd. 6u/3u (W/L = 2, 18 um2): Vov 0.15 V at 0.55 uA, 0.3 V at 2.05 uA,
-* so the copies keep their value down to avdd - 0.5 V and match to about 0.5% at 1 sigma.
+* the gate line to avdd. 5u/10u (50 um2) for the match of the copies at 0.3 uA (code 0); they
+* keep their value down to avdd - 0.5 V.
 XSNO pib eno dsum avss sg13_hv_nmos w=1u l=0.45u ng=1
 XMPD pib pib avdd avdd sg13_hv_pmos w=5u l=10u ng=1
 XSP6 pib eno avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
 XMO1 ib1 pib avdd avdd sg13_hv_pmos w=5u l=10u ng=1
 XMO2 ib2 pib avdd avdd sg13_hv_pmos w=5u l=10u ng=1
 XMO3 ib3 pib avdd avdd sg13_hv_pmos w=5u l=10u ng=1
-* fourth copy, turned by an NMOS mirror (4u/4u diode, 2.2u/4u copy: 0.55) and sunk from i4tail
-XMO4 iq  pib avdd avdd sg13_hv_pmos w=5u l=10u ng=1
-XMQ1 iq  iq  avss avss sg13_hv_nmos w=4u l=4u ng=1
-XMQ2 i4tail iq avss avss sg13_hv_nmos w=2.2u l=4u ng=1
 .ends vsine_bias

@@ -17,29 +17,21 @@ xbias iref b0 b1 b2 b3 bias_en bias_en ib1 ib2 ib3 i4tail ivcm iagc ibuf avdd av
 xc1 y1 vcm y2  y1 ib1 vcm vcm avdd avss vsine_cccii
 xc2 y2 vcm y3  y2 ib2 vcm vcm avdd avss vsine_cccii
 xc3 y3 vcm zp3 y3 ib3 vcm vcm avdd avss vsine_cccii
-* gain stage: moderate inversion at L = 1 um. Its Y capacitance (the gates of M3, M4 and the
-* diodes' nodes) with R1 is a pole inside the loop: the 2 um strong-inversion cut (335 fF) put it
-* at 3.4 MHz, 15 degrees at code 0 and 30 at code 15 (loop-gain AC runs). At 6u/1u and 24u/1u the
-* pole is near 8.5 MHz (9 and 18 degrees at the end codes with C1..C3 5.4 pF) and the stack keeps its IB sources in saturation (the
-* 0.2 V-overdrive cut left MB1 0.3 V of VDS). The class-AB law stays linear over the running
-* swing at y4 (about 15 mV). IB sources W/L 2 at L = 6 um for their headroom at 3 uA.
+* gain stage: moderate inversion at L = 1 um, at about 3 times the current that R1 = 100 kohm
+* needed (critical IB4 near 2.1 uA at code 0 and 1.2 uA at code 15). Its Y capacitance with R1 is
+* a pole inside the loop. Z mirrors at L = 1 um for their own poles; NMOS IB sources W/L 8 at L = 3 um
+* keep their saturation margin up to the whole i4tail (4.3 uA) at the slow corner.
 xc4 y4 vcm zp4 y1 ib4 ln4 lp4 avdd avss vsine_cccii wtn=6u ltn=1u ngtn=1 wtp=24u ltp=1u ngtp=2
-+ wmn=4u lmn=2u wmp=8u lmp=2u wbn=12u lbn=6u wbp=24u lbp=6u wcn=1u lcn=4u wcp=2u lcp=4u
++ wmn=4u lmn=1u wmp=8u lmp=1u wbn=24u lbn=3u wbp=24u lbp=6u wcn=0.5u lcn=2u wcp=1u lcp=2u
 
-* zn4's limit: the cascodes at zn4 (1u/4u NMOS, 2u/4u PMOS, strong inversion) take their gates
-* from diodes of their own sizes at 3 IB4, so zn4 saturates near +-3 IB4; its copies keep 16 mV or
-* more of saturation margin (headroom bench). A looser limit (4 IB4) and wider IB sinks gave
-* more margin, but more overshoot at the start (2.9x the setpoint) and a 2.7% drift at code 0,
-* and a 10 um long cascode slowed zn4 (f -4%, THD 2.2% at code 15): osc runs. A class-AB
-* stage alone has no bound: with its y4 swing at a few U_T its output grows exponentially, and the core stayed at its limits even with IB4 taken
-* to 0.1 uA; with a loose bound (8 IB4) it held a second, large-amplitude mode at 2.3x the
-* setpoint (osc runs). Bounded near the linear range, the swing is proportional to IB4 and the
-* fast attack controls it at any amplitude. The running zn4 peak is 0.6 IB4 at code 0 and 0.9
-* IB4 at code 15 (R_L 360 kohm).
-XML1 lp4 ib4 avss avss sg13_hv_nmos w=12u l=2u ng=2      $ 3 IB4: W/L 6 against the ib4 diode's 2
-XML2 lp4 lp4 avdd avdd sg13_hv_pmos w=2u l=4u ng=1       $ PMOS diode at 3 IB4, as XMC10: gate cp
-XML3 ln4 lp4 avdd avdd sg13_hv_pmos w=2u l=4u ng=1       $ its copy
-XML4 ln4 ln4 avss avss sg13_hv_nmos w=1u l=4u ng=1       $ NMOS diode at 3 IB4, as XMC7: gate cn
+* zn4's limit: the cascodes at zn4 (0.5u/2u NMOS, 1u/2u PMOS, strong inversion) take their gates
+* from diodes of their own sizes at 3 IB4, so zn4 saturates near +-3 IB4 and the loop's swing stays
+* bounded and proportional to IB4. W/L 0.25 and 0.5 keep the Z copies under them in saturation at
+* the short length; the narrow width keeps their source poles fast.
+XML1 lp4 ib4 avss avss sg13_hv_nmos w=72u l=3u ng=12     $ 3 IB4: three times the ib4 diode
+XML2 lp4 lp4 avdd avdd sg13_hv_pmos w=1u l=2u ng=1       $ PMOS diode at 3 IB4, as XMC10: gate cp
+XML3 ln4 lp4 avdd avdd sg13_hv_pmos w=1u l=2u ng=1       $ its copy
+XML4 ln4 ln4 avss avss sg13_hv_nmos w=0.5u l=2u ng=1       $ NMOS diode at 3 IB4, as XMC7: gate cn
 
 * ib4's ripple pole: 5 pF on CCCII4's input diode (gm about 10 uS at 1 uA): 300 kHz. The
 * half-wave detector's ripple at f0 reaches the fast attack, which otherwise chopped IB4 from
