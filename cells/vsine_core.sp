@@ -19,16 +19,16 @@ xc2 y2 vcm y3  y2 ib2 vcm vcm avdd avss vsine_cccii
 xc3 y3 vcm zp3 y3 ib3 vcm vcm avdd avss vsine_cccii
 * gain stage: moderate inversion at L = 1 um, at about 3 times the current that R1 = 100 kohm
 * needed (critical IB4 near 2.1 uA at code 0 and 1.2 uA at code 15). Its Y capacitance with R1 is
-* a pole inside the loop. Z mirrors at L = 1 um for their own poles; NMOS IB sources W/L 8 at L = 3 um
-* keep their saturation margin up to the whole i4tail (4.3 uA) at the slow corner.
+* a pole inside the loop. Z mirrors at L = 1 um for their own poles; NMOS IB sources W/L 16 at L = 2 um
+* keep 50 mV of saturation margin at the running IB4 at the slow corner.
 xc4 y4 vcm zp4 y1 ib4 ln4 lp4 avdd avss vsine_cccii wtn=6u ltn=1u ngtn=1 wtp=24u ltp=1u ngtp=2
-+ wmn=4u lmn=1u wmp=8u lmp=1u wbn=24u lbn=3u wbp=24u lbp=6u wcn=0.5u lcn=2u wcp=1u lcp=2u
++ wmn=4u lmn=1u wmp=8u lmp=1u wbn=32u lbn=2u wbp=24u lbp=6u wcn=0.5u lcn=2u wcp=1u lcp=2u
 
 * zn4's limit: the cascodes at zn4 (0.5u/2u NMOS, 1u/2u PMOS, strong inversion) take their gates
 * from diodes of their own sizes at 3 IB4, so zn4 saturates near +-3 IB4 and the loop's swing stays
 * bounded and proportional to IB4. W/L 0.25 and 0.5 keep the Z copies under them in saturation at
 * the short length; the narrow width keeps their source poles fast.
-XML1 lp4 ib4 avss avss sg13_hv_nmos w=72u l=3u ng=12     $ 3 IB4: three times the ib4 diode
+XML1 lp4 ib4 avss avss sg13_hv_nmos w=96u l=2u ng=12     $ 3 IB4: three times the ib4 diode
 XML2 lp4 lp4 avdd avdd sg13_hv_pmos w=1u l=2u ng=1       $ PMOS diode at 3 IB4, as XMC10: gate cp
 XML3 ln4 lp4 avdd avdd sg13_hv_pmos w=1u l=2u ng=1       $ its copy
 XML4 ln4 ln4 avss avss sg13_hv_nmos w=0.5u l=2u ng=1       $ NMOS diode at 3 IB4, as XMC7: gate cn

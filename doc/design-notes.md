@@ -138,3 +138,81 @@ design, with the circuit as it stood then.
 - The own budget rows on the CCCII's inner pole (50 x f0) and Z match are not met; the design
   carries the excess phase and is centred on it. The core's saturation margins are 16 mV at
   their smallest (own rows want 20 and 50 mV).
+
+## Code range revision
+
+The first circuit spanned 2.1:1 at typical for a DAC of 3.73:1. The loop bench (benches/loop.sp)
+now opens the loop on the wire from zp3 to y4 by Tian's injection, so both sides keep their real
+loads and the DC loop stays closed, at a fixed PTAT IB4 that it moves to the critical value in
+three passes. It replaces the loop-gain AC runs above. It prints f360_mhz, the critical IB4, the
+excess phase against three ideal sections with the simulated RX (a replica section at the DAC's IB)
+and the measured C, and its split at f360: the gain stage with section 1's loss (ex_gain_deg),
+sections 2 and 3 with zp3 (ex_sec_deg), and the y4 node (ex_y4_deg, from its admittance).
+
+| Loop bench, code 0 / 15 | f360 (MHz) | IB4 crit (uA) | excess (deg) | gain / sections / y4 (deg) |
+|---|---|---|---|---|
+| first circuit, tt | 1.346 / 2.851 | 0.742 / 0.478 | 31.2 / 62.0 | 12.4 / 9.8 / 9.2 and 35.9 / 8.9 / 17.3 |
+| first circuit, slow | 1.011 / 2.295 | 0.625 / 0.401 | 29.1 / 56.0 | 10.6 / 11.1 / 7.7 and 30.1 / 10.3 / 15.7 |
+| first circuit, fast | 1.679 / 3.361 | 0.938 / 0.641 | 35.2 / 68.1 | 15.1 / 9.8 / 10.4 and 41.4 / 8.3 / 18.5 |
+| revision, tt | 1.047 / 3.684 | 1.94 / 1.05 | 17.1 / 41.8 | 1.1 / 11.5 / 4.8 and 13.8 / 13.2 / 14.8 |
+| revision, slow | 0.775 / 2.876 | 1.85 / 1.02 | 15.5 / 38.1 | 1.1 / 10.9 / 3.8 and 11.2 / 13.9 / 13.1 |
+| revision, fast | 1.344 / 4.442 | 2.25 / 1.20 | 19.5 / 46.4 | 1.3 / 12.8 / 5.6 and 17.2 / 13.4 / 15.9 |
+
+The revision rows are for C1..C3 of 56.4 um; the final 56.2 um raises every f360 by 0.7%.
+
+The fixed delay was the gain stage. Its zn path (two mirrors at L = 2 um and the 4 um long limit
+cascodes at 0.5 uA) cost 12 degrees at code 0 and 36 at code 15, and R1 with the 200 fF at y4
+(8 MHz) another 9 and 17. The sections' own excess phase stays near 12 degrees at both ends, so it
+offsets the frequency and compresses the range only 2%. The changes:
+
+- R1 is 56 kohm and CCCII4 runs at about 3 times its former current (same translinear devices):
+  the y4 pole moves to 12 to 15 MHz.
+- CCCII4's Z mirrors are at L = 1 um, its zn limit cascodes and their diodes at 0.5u/2u and 1u/2u,
+  its NMOS IB sources at 32u/2u (the ib4 diode, XMB1, XMB2; XML1 three times that).
+- The DAC is IB(code) = (6 + 2 code) x 50 nA, 0.30 to 1.80 uA, a span of 6.0:1. The two base
+  units taken off widen the low end; IB(15) fell from 2.05 to 1.80 uA, which lowers IC at code 15.
+- C1..C3 are 4.74 pF, centred between the fast corner at code 0 and the slow corner at code 15.
+- i4tail is (33 - code) units of 0.150 uA, PTAT: 4.99 uA at code 0, 2.72 uA at code 15 (dac bench,
+  tt), 2.5 times the critical IB4.
+
+Range budget (loop bench, cccii bench; compression = the ratio at code 0 over that at code 15):
+
+| | tt | slow |
+|---|---|---|
+| DAC span | 5.99 | 5.99 |
+| RX ratio (1.03 to 1.30 tt, 1.28 to 1.58 slow) | 1.27 | 1.23 |
+| sections' inner poles (excess 11.5 to 13.2 deg tt, 10.9 to 13.9 slow) | 1.02 | 1.04 |
+| gain stage and R1 C_y4 | 1.31 | 1.26 |
+| f360 span | 3.52 | 3.71 |
+
+Corner spread on f360: slow is 0.74x typical at code 0 and 0.78x at code 15, fast 1.28x and 1.21x.
+Both ends then hold at every corner with about 3% of margin. The osc bench agrees with the loop
+bench within 0.2% at code 0 and 1.7% at code 15 (tt, 1.041 and 3.639 MHz against 1.042 and 3.702).
+
+Failures and trials of this revision:
+
+21. *Critical IB4 rose faster than 1/R1.* At R1 = 33 kohm the critical IB4 was 5.1 uA at code 0
+    (6.9 times the first circuit's, loop bench, tt), because CCCII4 leaves weak inversion and less
+    excess phase raises the critical gain, while the range grew only 4% over 56 kohm. Fix: 56 kohm.
+22. *Short limit cascodes starved the Z copies.* At 1u/1u and 2u/1u (W/L 1 and 2) the limit
+    diodes at 3 IB4 sat too close to the cascodes' own V_GS: XMN5 of CCCII4 had -27 mV of margin
+    (headroom bench, slow, code 15) and the critical IB4 rose. Fix: W/L 0.25 and 0.5 at L = 2 um,
+    narrow for a fast source node (f360 1% lower than at L = 1 um, loop bench).
+23. *CCCII4's IB sink in triode at the slow corner.* At 3 times the current XMB1 (under the PMOS
+    diode) had -40 mV at the headroom bench's operating point, where the AGC gives IB4 the whole
+    tail (4.3 uA at slow code 0). Fix: W/L 16 at L = 2 um; 53 mV at the running IB4 (loop bench,
+    slow, code 0), 7 mV with the whole tail.
+24. *A U_T/R1 tail tracked worse than PTAT.* A beta multiplier of the gain stage's NMOS (3u/1u, K
+    = 4) on an rppd replica of R1 gave 0.71x typical at slow and 1.47x at fast (design runs), but
+    the critical IB4 goes 0.95x and 1.16x (code 0): at 3 times the current CCCII4's RX departs from
+    U_T/(2 IB4) as the sections' does (RX ratio 1.28 slow, 0.87 fast at IB(0)). The PTAT current
+    (0.78x, 1.33x) lands closer: i4tail over the critical IB4 is 2.18/2.15 slow, 2.57/2.59 tt and
+    2.82/2.88 fast at codes 0/15 (loop bench). The tail stays PTAT.
+25. *Wider sections meet the RX row but not the range.* Translinear devices at twice the width
+    give RX ratio 1.48 at slow code 15 (cccii bench) but the same f360 (2.880 against 2.889 MHz,
+    loop bench, slow, code 15): their inner-pole phase grows from 13.9 to 19.3 degrees. Not taken.
+26. *A wider CCCII4 PMOS for headroom* (48u) put 326 fF on y4 and cost 6% at code 15 (3.46 against
+    3.70 MHz, loop bench, tt). Not taken.
+27. *R_L and THD at code 0.* THD of i3 at code 0 rose from 0.21% to 1.12% with the revision (osc
+    bench, tt), and R_L = 560 kohm brought it to 0.74% but lengthened t90 to 44 us at both codes.
+    R_L stays at 360 kohm until the amplitude loop is redesigned.
