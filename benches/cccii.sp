@@ -12,7 +12,7 @@ vd y ym dc 0 ac 1
 vx x 0 {0.5*vdd}
 vzp zp 0 {0.5*vdd}
 vzn zn 0 {0.5*vdd}
-xc y x zp zn ib x x avdd avss vsine_cccii
+xc y x zp zn ib nbc pbc nbc pbc avdd avss vsine_cccii
 .control
 dc vd -0.002 0.002 0.0005
 let ut = 1.380649e-23*v(tk)[4]/1.602177e-19

@@ -41,7 +41,7 @@ vry yr vcm dc 0 ac 1
 vrx xr vcm dc 0
 vrp zpr vcm dc 0
 vrn znr vcm dc 0
-xrep yr xr zpr znr ibr xr xr avdd 0 vsine_cccii
+xrep yr xr zpr znr ibr nbr pbr nbr pbr avdd 0 vsine_cccii
 * replica tank: C1 and R1 at the corner
 vct t1 vcm dc 0 ac 1
 vrt t4 vcm dc 0 ac 1

@@ -1,6 +1,6 @@
 * vsine_bias: bias distribution of vsine
 *   ib1, ib2, ib3  IB(code) = (6 + 2*code) * Iu, Iu = 50 nA at 27 C (0.30 to 1.80 uA), PTAT
-*   i4tail         (33 - code) * 0.150 uA at 27 C, PTAT (4.96 to 2.70 uA): 2.5 times the critical
+*   i4tail         (35 - code) * 0.139 uA at 27 C, PTAT (4.86 to 2.77 uA): 2.5 times the critical
 *                  IB4 at typical (loop bench), into the AGC steering pair up to avdd - 0.6 V
 *   ivcm, iagc, ibuf  10 uA PTAT each
 * Controls are AVDD level. bias_en low: every output zero (the reference diode stays).
@@ -39,20 +39,20 @@ XSP2 p10 bias_en avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
 XMPV ivcm p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
 XMPA iagc p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
 XMPB ibuf p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
-* i4tail: (33 - code) units of 0.83u/3u (0.150 uA each), 2.5 times the critical IB4 at every
+* i4tail: (35 - code) units of 0.75u/3u (0.139 uA each), 2.5 times the critical IB4 at every
 * code. Its gate line pt is passed from p10 and pulled to avdd when the oscillator is off (gate
 * switching, no series switch in the fixed part).
 XSP3 p10 enob pt avdd sg13_hv_pmos w=1u l=0.45u ng=1
 XSP4 pt eno avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-XMT0 i4tail pt avdd avdd sg13_hv_pmos w=14.94u l=3u ng=18  $ 18 fixed units: the tail at code 15
+XMT0 i4tail pt avdd avdd sg13_hv_pmos w=15u l=3u ng=20     $ 20 fixed units: the tail at code 15
 * units added while their code bit is low: 1, 2, 4, 8
-XMT1 t1 pt avdd avdd sg13_hv_pmos w=0.83u l=3u ng=1
+XMT1 t1 pt avdd avdd sg13_hv_pmos w=0.75u l=3u ng=1
 XST1 i4tail b0 t1 avdd sg13_hv_pmos w=1u l=0.45u ng=1
-XMT2 t2 pt avdd avdd sg13_hv_pmos w=1.66u l=3u ng=2
+XMT2 t2 pt avdd avdd sg13_hv_pmos w=1.5u l=3u ng=2
 XST2 i4tail b1 t2 avdd sg13_hv_pmos w=1u l=0.45u ng=1
-XMT3 t3 pt avdd avdd sg13_hv_pmos w=3.32u l=3u ng=4
+XMT3 t3 pt avdd avdd sg13_hv_pmos w=3u l=3u ng=4
 XST3 i4tail b2 t3 avdd sg13_hv_pmos w=1u l=0.45u ng=1
-XMT4 t4 pt avdd avdd sg13_hv_pmos w=6.64u l=3u ng=8
+XMT4 t4 pt avdd avdd sg13_hv_pmos w=6u l=3u ng=8
 XST4 i4tail b3 t4 avdd sg13_hv_pmos w=1u l=0.45u ng=1
 
 * ---- DAC reference: THE SCALE CHOICE ----

@@ -10,9 +10,11 @@
 *   zp sources a copy of Ix (I3 copy out of a PMOS mirror, I4 copy into an NMOS mirror);
 *   zn gives -Ix (I3 and I4 each turned once more).
 *
-* cn, cp: gates of the two cascodes at zn. Tied to x they are plain cascodes. The gain stage
-* ties them to the gates of diodes that carry 3 IB4 (vsine_core): its zn then saturates near
-* +-3 IB4, so the loop's swing stays bounded and proportional to IB4 at any amplitude.
+* nbc, pbc: gates of the Z copies' cascodes, from two diode stacks at IB (a Z-mirror diode
+* under a cascode-sized diode), so every copy's drain sits at its own diode's V_GS. cn, cp: gates
+* of the two cascodes at zn; the sections tie them to nbc and pbc. The gain stage ties them to
+* the gates of diodes that carry 3 IB4 (vsine_core): its zn then saturates near +-3 IB4, so the
+* loop's swing stays bounded and proportional to IB4 at any amplitude.
 *
 * Size parameters (the gain stage CCCII4 takes its own sizes, moderate inversion at L = 1 um, so
 * that R1 with the capacitance at y stays a high pole; see vsine_core):
@@ -21,7 +23,7 @@
 *   wbn/lbn, wbp/lbp  IB sources (strong inversion, long for output resistance)
 *   wcn/lcn, wcp/lcp  the two cascodes at zn (as the Z-mirror units in the sections; narrow and
 *                     long in the gain stage, where they are also its current limit)
-.subckt vsine_cccii y x zp zn ib cn cp avdd avss
+.subckt vsine_cccii y x zp zn ib cn cp nbc pbc avdd avss
 + wtn=20u ltn=0.5u ngtn=4 wtp=40u ltp=0.5u ngtp=8
 + wmn=2u lmn=1u wmp=4u lmp=1u wbn=2u lbn=4u wbp=4u lbp=4u wcn=2u lcn=1u wcp=4u lcp=1u
 
@@ -33,31 +35,36 @@ XMB5 nc  nc  nb   avdd sg13_hv_pmos w={wbp} l={lbp} ng=1  $ level shift: holds X
 XMB3 nb  nb  avdd avdd sg13_hv_pmos w={wbp} l={lbp} ng=1  $ PMOS diode, W/L 1 for Vov near 0.25 V
 XMB4 n1  nb  avdd avdd sg13_hv_pmos w={wbp} l={lbp} ng=1  $ IB source into the NMOS diode M1
 
+* --- cascode bias: diode stacks at IB that repeat a Z diode and its cascode ---
+XMB6 pbc ib  avss avss sg13_hv_nmos w={wbn} l={lbn} ng=1  $ IB sunk from the PMOS stack
+XMS1 pbm pbm avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1  $ as XMP3
+XMS2 pbc pbc pbm  avdd sg13_hv_pmos w={wmp} l={lmp} ng=1  $ as XMC5
+XMB7 nbc nb  avdd avdd sg13_hv_pmos w={wbp} l={lbp} ng=1  $ IB sourced into the NMOS stack
+XMS3 nbc nbc nbm  avss sg13_hv_nmos w={wmn} l={lmn} ng=1  $ as XMC8
+XMS4 nbm nbm avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1  $ as XMN4
+
 * --- translinear quad (weak inversion; bulks at the rails) ---
 XM1 n1 n1 y  avss sg13_hv_nmos w={wtn} l={ltn} ng={ngtn}     $ NMOS diode at y
 XM2 n2 n2 y  avdd sg13_hv_pmos w={wtp} l={ltp} ng={ngtp}     $ PMOS diode at y, 2x W for the weaker PMOS
 XM3 d3 n1 x  avss sg13_hv_nmos w={wtn} l={ltn} ng={ngtn}     $ matched to M1: I3 = IB exp((Vy-Vx)/UT)
 XM4 d4 n2 x  avdd sg13_hv_pmos w={wtp} l={ltp} ng={ngtp}     $ matched to M2: I4 = IB exp((Vx-Vy)/UT)
 
-* --- Z mirrors: PMOS diode on I3, NMOS diode on I4; every copy cascoded by a device whose gate
-*     is at x (vcm): it holds the copy's drain near its diode's (about 0.9 V against the NMOS
-*     diode's 0.7 V, 2.6 V against the PMOS diode's 2.3 V). Uncascoded, the NMOS copy at zp saw
-*     1 V more VDS than its diode and ran 11% high (op at code 15): I3 - I4 then left 200 nA of
-*     DC at zp with y at x, against 140 nA of running signal ---
+* --- Z mirrors: PMOS diode on I3, NMOS diode on I4; every copy cascoded (gates nbc, pbc), so
+*     its drain sits at its diode's V_GS ---
 XMP3 d3 d3 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I3 diode; small gate for a fast pole
 XMP5 c5 d3 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I3 copy sourced into zp
-XMC5 zp x  c5   avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ its cascode
+XMC5 zp pbc c5  avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ its cascode
 XMP6 c6 d3 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I3 copy for the zn path
-XMC6 e3 x  c6   avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ its cascode
+XMC6 e3 pbc c6  avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ its cascode
 XMN3 e3 e3 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I3 turned to an NMOS diode
 XMN5 c7 e3 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I3 copy sunk from zn
 XMC7 zn cn c7   avss sg13_hv_nmos w={wcn} l={lcn} ng=1   $ its cascode (gate cn: x, or a limit)
 
 XMN4 d4 d4 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I4 diode
 XMN6 c8 d4 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I4 copy sunk from zp: zp = I3 - I4
-XMC8 zp x  c8   avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ its cascode
+XMC8 zp nbc c8  avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ its cascode
 XMN7 c9 d4 avss avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ I4 copy for the zn path
-XMC9 e4 x  c9   avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ its cascode
+XMC9 e4 nbc c9  avss sg13_hv_nmos w={wmn} l={lmn} ng=1    $ its cascode
 XMP4 e4 e4 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1    $ I4 turned to a PMOS diode
 XMP7 c10 e4 avdd avdd sg13_hv_pmos w={wmp} l={lmp} ng=1   $ I4 copy sourced into zn: zn = I4 - I3
 XMC10 zn cp c10 avdd sg13_hv_pmos w={wcp} l={lcp} ng=1    $ its cascode (gate cp: x, or a limit)

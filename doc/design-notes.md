@@ -154,40 +154,41 @@ sections 2 and 3 with zp3 (ex_sec_deg), and the y4 node (ex_y4_deg, from its adm
 | first circuit, tt | 1.346 / 2.851 | 0.742 / 0.478 | 31.2 / 62.0 | 12.4 / 9.8 / 9.2 and 35.9 / 8.9 / 17.3 |
 | first circuit, slow | 1.011 / 2.295 | 0.625 / 0.401 | 29.1 / 56.0 | 10.6 / 11.1 / 7.7 and 30.1 / 10.3 / 15.7 |
 | first circuit, fast | 1.679 / 3.361 | 0.938 / 0.641 | 35.2 / 68.1 | 15.1 / 9.8 / 10.4 and 41.4 / 8.3 / 18.5 |
-| revision, tt | 1.047 / 3.684 | 1.94 / 1.05 | 17.1 / 41.8 | 1.1 / 11.5 / 4.8 and 13.8 / 13.2 / 14.8 |
-| revision, slow | 0.775 / 2.876 | 1.85 / 1.02 | 15.5 / 38.1 | 1.1 / 10.9 / 3.8 and 11.2 / 13.9 / 13.1 |
-| revision, fast | 1.344 / 4.442 | 2.25 / 1.20 | 19.5 / 46.4 | 1.3 / 12.8 / 5.6 and 17.2 / 13.4 / 15.9 |
-
-The revision rows are for C1..C3 of 56.4 um; the final 56.2 um raises every f360 by 0.7%.
+| revision, tt | 1.036 / 3.740 | 1.84 / 1.05 | 19.7 / 42.3 | 2.0 / 13.2 / 4.7 and 14.0 / 13.3 / 15.0 |
+| revision, slow | 0.798 / 3.013 | 1.84 / 1.04 | 14.8 / 36.0 | 0.8 / 10.5 / 3.9 and 10.4 / 12.0 / 13.7 |
+| revision, fast | 1.292 / 4.414 | 2.08 / 1.19 | 24.5 / 48.7 | 3.1 / 16.2 / 5.4 and 18.0 / 15.0 / 15.7 |
 
 The fixed delay was the gain stage. Its zn path (two mirrors at L = 2 um and the 4 um long limit
 cascodes at 0.5 uA) cost 12 degrees at code 0 and 36 at code 15, and R1 with the 200 fF at y4
-(8 MHz) another 9 and 17. The sections' own excess phase stays near 12 degrees at both ends, so it
-offsets the frequency and compresses the range only 2%. The changes:
+(8 MHz) another 9 and 17. The sections' own excess phase is near 13 degrees at both ends, so it
+offsets the frequency and barely compresses the range. The changes:
 
 - R1 is 56 kohm and CCCII4 runs at about 3 times its former current (same translinear devices):
-  the y4 pole moves to 12 to 15 MHz.
+  the y4 pole moves to 11 to 15 MHz.
 - CCCII4's Z mirrors are at L = 1 um, its zn limit cascodes and their diodes at 0.5u/2u and 1u/2u,
   its NMOS IB sources at 32u/2u (the ib4 diode, XMB1, XMB2; XML1 three times that).
 - The DAC is IB(code) = (6 + 2 code) x 50 nA, 0.30 to 1.80 uA, a span of 6.0:1. The two base
   units taken off widen the low end; IB(15) fell from 2.05 to 1.80 uA, which lowers IC at code 15.
-- C1..C3 are 4.74 pF, centred between the fast corner at code 0 and the slow corner at code 15.
-- i4tail is (33 - code) units of 0.150 uA, PTAT: 4.99 uA at code 0, 2.72 uA at code 15 (dac bench,
-  tt), 2.5 times the critical IB4.
+- The Z copies' cascodes take their gates from diode stacks at IB (item 28).
+- C1..C3 are 4.67 pF, centred between the fast corner at code 0 and the slow corner at code 15.
+- i4tail is (35 - code) units of 0.139 uA, PTAT: 4.86 uA at code 0, 2.77 uA at code 15 (dac bench,
+  tt), about 2.6 times the critical IB4 at typical.
 
-Range budget (loop bench, cccii bench; compression = the ratio at code 0 over that at code 15):
+Range budget (loop bench, cccii bench; each compression is the ratio at code 0 over that at code
+15, and the f360 span is the DAC span divided by all three):
 
 | | tt | slow |
 |---|---|---|
 | DAC span | 5.99 | 5.99 |
 | RX ratio (1.03 to 1.30 tt, 1.28 to 1.58 slow) | 1.27 | 1.23 |
-| sections' inner poles (excess 11.5 to 13.2 deg tt, 10.9 to 13.9 slow) | 1.02 | 1.04 |
-| gain stage and R1 C_y4 | 1.31 | 1.26 |
-| f360 span | 3.52 | 3.71 |
+| sections' inner poles (excess 13.2 to 13.3 deg tt, 10.5 to 12.0 slow) | 1.00 | 1.02 |
+| gain stage and R1 C_y4 | 1.30 | 1.27 |
+| f360 span | 3.61 | 3.78 |
 
-Corner spread on f360: slow is 0.74x typical at code 0 and 0.78x at code 15, fast 1.28x and 1.21x.
-Both ends then hold at every corner with about 3% of margin. The osc bench agrees with the loop
-bench within 0.2% at code 0 and 1.7% at code 15 (tt, 1.041 and 3.639 MHz against 1.042 and 3.702).
+Corner spread on f360: slow is 0.77x typical at code 0 and 0.81x at code 15, fast 1.25x and 1.18x.
+Both ends hold at every corner with about 8% of margin (1.292 MHz at fast code 0, 3.013 MHz at slow
+code 15). The osc bench agreed with the loop bench within 0.2% at code 0 and 1.7% at code 15 (tt,
+1.041 and 3.639 MHz against 1.042 and 3.702, before item 28).
 
 Failures and trials of this revision:
 
@@ -200,14 +201,14 @@ Failures and trials of this revision:
     narrow for a fast source node (f360 1% lower than at L = 1 um, loop bench).
 23. *CCCII4's IB sink in triode at the slow corner.* At 3 times the current XMB1 (under the PMOS
     diode) had -40 mV at the headroom bench's operating point, where the AGC gives IB4 the whole
-    tail (4.3 uA at slow code 0). Fix: W/L 16 at L = 2 um; 53 mV at the running IB4 (loop bench,
-    slow, code 0), 7 mV with the whole tail.
+    tail (4.0 uA at slow code 0). Fix: W/L 16 at L = 2 um; 54 mV at the running IB4 (loop bench,
+    slow, code 0), 15 mV with the whole tail (headroom bench).
 24. *A U_T/R1 tail tracked worse than PTAT.* A beta multiplier of the gain stage's NMOS (3u/1u, K
     = 4) on an rppd replica of R1 gave 0.71x typical at slow and 1.47x at fast (design runs), but
-    the critical IB4 goes 0.95x and 1.16x (code 0): at 3 times the current CCCII4's RX departs from
+    the critical IB4 goes 1.00x and 1.13x (code 0): at 3 times the current CCCII4's RX departs from
     U_T/(2 IB4) as the sections' does (RX ratio 1.28 slow, 0.87 fast at IB(0)). The PTAT current
-    (0.78x, 1.33x) lands closer: i4tail over the critical IB4 is 2.18/2.15 slow, 2.57/2.59 tt and
-    2.82/2.88 fast at codes 0/15 (loop bench). The tail stays PTAT.
+    (0.78x, 1.33x) lands closer: i4tail over the critical IB4 is 2.15/2.18 slow, 2.63/2.64 tt and
+    2.95/2.94 fast at codes 0/15 (loop bench). The tail stays PTAT.
 25. *Wider sections meet the RX row but not the range.* Translinear devices at twice the width
     give RX ratio 1.48 at slow code 15 (cccii bench) but the same f360 (2.880 against 2.889 MHz,
     loop bench, slow, code 15): their inner-pole phase grows from 13.9 to 19.3 degrees. Not taken.
@@ -216,3 +217,8 @@ Failures and trials of this revision:
 27. *R_L and THD at code 0.* THD of i3 at code 0 rose from 0.21% to 1.12% with the revision (osc
     bench, tt), and R_L = 560 kohm brought it to 0.74% but lengthened t90 to 44 us at both codes.
     R_L stays at 360 kohm until the amplitude loop is redesigned.
+28. *Z copies referred to vcm.* With the cascode gates at x, the copies sat at vcm - V_GS and their
+    diodes at V_GS: zn against zp 2.7% at slow IB(15) and 2.6% at fast IB(0) (cccii bench). Fix:
+    nbc and pbc from a stack of a Z diode and a cascode-sized diode at IB in each CCCII: 0.60/0.73%
+    slow, 0.91/1.06% tt, 1.30/1.52% fast at IB(0)/IB(15). The loss path's zn gain is now within
+    2% of 1 at slow, which raised f360 at slow code 15 by 3%.
