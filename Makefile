@@ -8,7 +8,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all osc test check signoff pending cccii dac vcm ls buf_stb agc_stb headroom
+.PHONY: all osc test check signoff pending cccii cccii4 loop dac vcm ls buf_stb agc_stb headroom
 
 all: check
 
@@ -27,7 +27,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # Block benches and the loop and headroom benches, one corner (CORNER=slow or fast for the others).
-cccii dac vcm ls buf_stb agc_stb headroom: $(VENV)/ready
+cccii cccii4 loop dac vcm ls buf_stb agc_stb headroom: $(VENV)/ready
 	$(SIM) $@ --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # The whole check: tests, then signoff run on every configuration, then the open items.
