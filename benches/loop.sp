@@ -1,8 +1,9 @@
 * loop: the core's loop gain at code {code}
 * The loop is broken on the wire from zp3 to y4 by Tian's injection (a series voltage source and a
 * shunt current source, one AC run each), so both sides keep their true loads and the DC loop
-* stays closed. IB4 is a fixed PTAT current, first 1 uA at 27 C, then the critical value of the
-* first pass. A replica section and a replica tank give RX and C at the corner for the ideal loop.
+* stays closed. IB4 is a fixed current, 1 uA in the first of three passes and then the critical
+* value of the pass before. A replica section and a replica tank give RX and C at the corner for
+* the ideal loop.
 .include cells/vsine_core.sp
 .include cells/vsine.sp
 
