@@ -11,7 +11,7 @@ SIM := signoff sim $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 GDS := build/gds/vsine_core.gds
 
-.PHONY: all osc test check signoff pending gds rules cccii dac vcm ls buf_stb agc_stb headroom
+.PHONY: all osc test check signoff pending gds rules cccii cccii4 loop dac vcm ls buf_stb agc_stb headroom
 
 all: check
 
@@ -30,7 +30,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # Block benches and the loop and headroom benches, one corner (CORNER=slow or fast for the others).
-cccii dac vcm ls buf_stb agc_stb headroom: $(VENV)/ready
+cccii cccii4 loop dac vcm ls buf_stb agc_stb headroom: $(VENV)/ready
 	$(SIM) $@ --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # The drawn core: layout/vsine_core.py places the kit's PCells from the netlists.
