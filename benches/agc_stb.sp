@@ -8,6 +8,10 @@
 .include cells/vsine_core.sp
 .include cells/vsine.sp
 
+* 1 Tohm from every node to ground: with BIAS_EN low, or in standby, many nodes of the AGC and
+* the ready circuit carry no current, and the operating point did not converge without it
+.option rshunt=1e12
+
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 * the 10 uA PTAT bench reference, sunk by the IP

@@ -6,6 +6,10 @@
 .include cells/vsine_core.sp
 .include cells/vsine.sp
 
+* 1 Tohm from every node to ground: with BIAS_EN low, or in standby, many nodes of the AGC and
+* the ready circuit carry no current, and the operating point did not converge without it
+.option rshunt=1e12
+
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 * the 10 uA PTAT bench reference, sunk by the IP
@@ -40,7 +44,7 @@ Ccoil lc 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(coil) v(lc) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(be)
+save v(coil) v(lc) v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xagc.cmp) v(xip.xcore.xrdy.tm) v(xip.xcore.xrdy.tf) v(xip.vcm) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(be)
 tran 10n 200u
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)
@@ -49,5 +53,6 @@ let idvdd = -i(vdvdd)
 let vib4 = v(xip.ib4)
 let ven = v(be)
 wrdata osc.dat i3 vcoil iavdd idvdd ven vib4
+wrdata dbg.dat v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xagc.cmp) v(xip.xcore.xrdy.tm) v(xip.xcore.xrdy.tf) v(coil) v(xip.vcm)
 .endc
 .end

@@ -11,8 +11,8 @@ xls3 CODE3   b3 b3b DVDD AVDD AVSS vsine_ls
 xls4 BIAS_EN be beb DVDD AVDD AVSS vsine_ls
 xls5 OSC_EN  oe oeb DVDD AVDD AVSS vsine_ls
 
-xcore y1 y2 y3 y4 zp3 zp4 IREF b0 b1 b2 b3 be oe oei ib4 i4tail ivcm iagc ibuf vcm AVDD AVSS
-+ vsine_core
+xcore y1 y2 y3 y4 zp3 zp4 IREF b0 b1 b2 b3 be beb oe oei ib4 i4tail ivcm iagc ibuf vcm COIL AVDD
++ AVSS vsine_core
 
 * C1..C3: 5.4 pF each, 60 um square cap_cmim (1.5 fF/um2); top plate (PLUS) on the y node,
 * bottom plate on vcm. Sized to centre the code range on the simulated frequencies: at 10 pF

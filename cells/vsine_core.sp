@@ -1,15 +1,15 @@
-* vsine_core: the four CCCIIs and the bias mirrors, the hold switches on C1..C3 and the kick.
+* vsine_core: the four CCCIIs, the bias mirrors, the internal enable and the kick.
 * Not a leaf cell: the benches .include it; drawn as one cell in the layout step.
 *
 *  CCCII1..3: low-pass sections, x at vcm, zn back into their own y (the loss), zp on to the next y.
 *  CCCII4:    the inverting gain stage; y4 carries R1 (outside, at the top), zn4 sinks about 5 i3
 *             out of y1 (R1/RX4 at the critical gain) and the spare zp4 develops the buffer
 *             input across R_L (outside).
-*  oei:       the internal oscillator enable, osc_en AND bias_en (a NAND and an inverter), which
-*             releases the hold on C1..C3 and the AGC preset. IB1..IB3 and IB4's tail stay on in
-*             standby, so that the CCCIIs sit settled at their operating point before the release.
-.subckt vsine_core y1 y2 y3 y4 zp3 zp4 iref b0 b1 b2 b3 bias_en osc_en oei ib4 i4tail ivcm iagc
-+ ibuf vcm avdd avss
+*  oei:       the internal oscillator enable, osc_en AND bias_en AND rdy, which releases the AGC
+*             from its standby level. IB1..IB3 and IB4's tail stay on in standby, so that the
+*             CCCIIs sit settled at their own operating point before the release.
+.subckt vsine_core y1 y2 y3 y4 zp3 zp4 iref b0 b1 b2 b3 bias_en beb osc_en oei ib4 i4tail ivcm
++ iagc ibuf vcm coil avdd avss
 
 xbias iref b0 b1 b2 b3 bias_en bias_en ib1 ib2 ib3 i4tail ivcm iagc ibuf avdd avss vsine_bias
 
@@ -41,33 +41,22 @@ XML2 lp4 lp4 avdd avdd sg13_hv_pmos w=2u l=4u ng=1       $ PMOS diode at 3 IB4, 
 XML3 ln4 lp4 avdd avdd sg13_hv_pmos w=2u l=4u ng=1       $ its copy
 XML4 ln4 ln4 avss avss sg13_hv_nmos w=1u l=4u ng=1       $ NMOS diode at 3 IB4, as XMC7: gate cn
 
-* ib4's ripple pole: 5 pF on CCCII4's input diode (gm about 10 uS at 1 uA): 300 kHz. The
-* half-wave detector's ripple at f0 reaches the fast attack, which otherwise chopped IB4 from
-* 1.2 uA to zero within each cycle at code 0 and threw the core into a slow, large mode
-XCB4 ib4 avss cap_cmim w=57.7u l=57.7u
+* ib4's ripple pole: 2 pF on CCCII4's input diode (gm about 10 uS at 1 uA), 750 kHz, with the
+* AGC's own Cp the second pole on the 2 f0 ripple
+XCB4 ib4 avss cap_cmim w=36.5u l=36.5u
 
-* internal enable: oei = osc_en AND bias_en
+* ready: bias and COIL settled after BIAS_EN
+xrdy coil vcm bias_en beb rdy avdd avss vsine_ready
+
+* internal enable: oei = osc_en AND bias_en AND rdy
 XMA1 oeb osc_en na   avss sg13_hv_nmos w=1u l=0.5u ng=1
-XMA2 na  bias_en avss avss sg13_hv_nmos w=1u l=0.5u ng=1
-XMA3 oeb osc_en avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
-XMA4 oeb bias_en avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
-XMA5 oei oeb avss avss sg13_hv_nmos w=1u l=0.5u ng=1
-XMA6 oei oeb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
-
-* hold: transmission gates y1..y4 to vcm while oei is low (about 5 kohm: settles 5.4 pF in 0.1 us)
-XMH1 y1 oeb vcm avss sg13_hv_nmos w=2u l=0.5u ng=1
-XMH2 y1 oei vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XMH3 y2 oeb vcm avss sg13_hv_nmos w=2u l=0.5u ng=1
-XMH4 y2 oei vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XMH5 y3 oeb vcm avss sg13_hv_nmos w=2u l=0.5u ng=1
-XMH6 y3 oei vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
-* y4 too: with y4 at vcm in standby, CCCII4 carries only its own offset into the held C1
-XMH7 y4 oeb vcm avss sg13_hv_nmos w=2u l=0.5u ng=1
-XMH8 y4 oei vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
-
-* kick: the oei edge through 6 fF puts about 4 mV on C1 (5.4 pF); with the release of the held
-* nodes onto their DC operating point it starts the growth from a known state
-XCK oei y1 cap_cmim w=2u l=2u
+XMA2 na  bias_en nr  avss sg13_hv_nmos w=1u l=0.5u ng=1
+XMA3 nr  rdy    avss avss sg13_hv_nmos w=1u l=0.5u ng=1
+XMA4 oeb osc_en avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XMA5 oeb bias_en avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XMA6 oeb rdy    avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XMA7 oei oeb avss avss sg13_hv_nmos w=1u l=0.5u ng=1
+XMA8 oei oeb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
 
 * estimated wire loads (about 100 um of Metal2 each; vcm spans the cell)
 Cw1 y1 avss 15f
