@@ -13,30 +13,30 @@ XMA1 pa    ibias avss avss sg13_hv_nmos w=0.5u l=5u ng=1   $ 1 uA into the PMOS 
 XMA2 pa    pa    avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ PMOS diode at 1 uA, W/L 2
 XMA3 nb    pa    avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ 1 uA into a second NMOS diode
 XMA4 nb    nb    avss avss sg13_hv_nmos w=1u l=1u ng=1     $ W/L 1 at 1 uA: reference of the 40 nA tails
-XMT1 ds    ibias avss avss sg13_hv_nmos w=0.5u l=5u ng=1   $ detector, N half: 1 uA
-XMT2 rs    ibias avss avss sg13_hv_nmos w=0.5u l=5u ng=1   $ setpoint replica, N half
-XMT3 r8s   ibias avss avss sg13_hv_nmos w=0.5u l=5u ng=1   $ 0.8 replica, N half
-XMT4 dps   pa    avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ detector, P half: 1 uA
-XMT5 rps   pa    avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ setpoint replica, P half
-XMT6 r8ps  pa    avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ 0.8 replica, P half
-XMT7 ot    pa    avdd avdd sg13_hv_pmos w=0.8u l=10u ng=1  $ OTA PMOS pair: 40 nA (W/L 0.08 against 2)
-XMT8 ont   nb    avss avss sg13_hv_nmos w=0.5u l=12.5u ng=1 $ OTA NMOS pair: 40 nA (W/L 0.04)
+XMT1 ds    ibias avss avss sg13_hv_nmos w=1.5u l=5u ng=1   $ detector, N half: 3 uA
+XMT2 rs    ibias avss avss sg13_hv_nmos w=1.5u l=5u ng=1   $ setpoint replica, N half
+XMT3 r8s   ibias avss avss sg13_hv_nmos w=1.5u l=5u ng=1   $ 0.6 replica, N half
+XMT4 dps   pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ detector, P half: 3 uA
+XMT5 rps   pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ setpoint replica, P half
+XMT6 r8ps  pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ 0.6 replica, P half
+XMT7 ot    pa    avdd avdd sg13_hv_pmos w=2.4u l=10u ng=1  $ OTA PMOS pair: 120 nA (W/L 0.24 against 2)
+XMT8 ont   nb    avss avss sg13_hv_nmos w=1.2u l=10u ng=1  $ OTA NMOS pair: 120 nA (W/L 0.12)
 XMT9 ct    pa    avdd avdd sg13_hv_pmos w=2u l=5u ng=1     $ comparator PMOS pair: 200 nA
 XMT10 cnt  nb    avss avss sg13_hv_nmos w=1u l=5u ng=1     $ comparator NMOS pair: 200 nA
 
 * setpoint taps, a rppd chain from avdd through vcm to avss (the two halves carry equal
-* currents, so vcm takes none): vrp/vrm = vcm +- 21.0 mV and vr8p/vr8m = vcm +- 16.8 mV at 3.3 V,
+* currents, so vcm takes none): vrp/vrm = vcm +- 20.05 mV and vr8p/vr8m = vcm +- 12.0 mV (0.6 of it) at 3.3 V,
 * ratiometric to AVDD. A replica pair with +-v on its gates has the mean of a detector pair whose
 * gate carries a sine of peak v / 0.354 (both laws even, within 1% from 1 to 3 n U_T), and the
-* attenuator passes a third of COIL. The taps were then trimmed 9% down on the osc bench (tt,
-* code 0), for the pairs' gate load on sac and the replica's moderate inversion.
+* attenuator passes a third of COIL. The taps were then trimmed 13% down on the osc bench (tt,
+* codes 0 and 15), for the pairs' gate load on sac and the replica's moderate inversion.
 XMSW1 dtop enb avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1      $ off with en low
-XRA1 dtop vrp  avss rppd w=0.5u l=379.7u b=0                  $ 197.5 kohm
-XRB1 vrp  vr8p avss rppd w=4u l=7.83u b=0                     $ 0.51 kohm
-XRC1 vr8p vcm  avss rppd w=2u l=15.66u b=0                    $ 2.04 kohm
-XRC2 vcm  vr8m avss rppd w=2u l=15.66u b=0
-XRB2 vr8m vrm  avss rppd w=4u l=7.83u b=0
-XRA2 vrm  dbot avss rppd w=0.5u l=379.7u b=0
+XRA1 dtop vrp  avss rppd w=0.5u l=379.9u b=0                  $ 197.6 kohm
+XRB1 vrp  vr8p avss rppd w=2u l=7.48u b=0                     $ 0.97 kohm
+XRC1 vr8p vcm  avss rppd w=2u l=11.22u b=0                    $ 1.46 kohm
+XRC2 vcm  vr8m avss rppd w=2u l=11.22u b=0
+XRB2 vr8m vrm  avss rppd w=2u l=7.48u b=0
+XRA2 vrm  dbot avss rppd w=0.5u l=379.9u b=0
 XMSW3 dbot en avss avss sg13_hv_nmos w=2u l=0.5u ng=1
 
 * steering references, avdd to avss: vcas 0.40 AVDD, vb 0.30 AVDD
@@ -56,7 +56,9 @@ XMRS2 sac osc_en vcm avdd sg13_hv_pmos w=2u l=0.5u ng=1
 
 * full-wave detector: an NMOS pair follows the soft maximum of sac and vcm, a PMOS pair their
 * soft minimum; the difference of the two common sources is even in sac - vcm (ripple at 2 f0).
-* Bulks at the rails give both halves the same U_T scale.
+* Bulks at the rails give both halves the same U_T scale. The tails are 3 uA so that the common
+* sources follow a falling gate at 2.8 MHz: at 1 uA the detector read high at code 15 and the
+* coil settled 12% lower than at code 0 (osc runs, tt).
 XMD1 avdd sac ds  avss sg13_hv_nmos w=20u l=1u ng=2
 XMD2 avdd vcm ds  avss sg13_hv_nmos w=20u l=1u ng=2
 XMD3 avss sac dps avdd sg13_hv_pmos w=20u l=1u ng=2
@@ -81,7 +83,9 @@ XCF2 dpf avss cap_cmim w=23u l=23u
 
 * OTA: the PMOS pair compares the N halves, the NMOS pair the P halves; the NMOS pair's
 * currents are turned by PMOS mirrors so that both act on vint with one sign (into vint when
-* the detector is above the setpoint). gm about 0.5 uS each.
+* the detector is above the setpoint). gm about 1.7 uS each: at 0.6 uS the loop's proportional
+* gain was 0.5 and the coil took 40 us to creep the last 20% to its final value (agc_stb and
+* osc runs, tt, code 0).
 XMO1 o1   dnf ot  avdd sg13_hv_pmos w=10u l=2u ng=1
 XMO2 vint rs  ot  avdd sg13_hv_pmos w=10u l=2u ng=1
 XMO3 o1   o1  avss avss sg13_hv_nmos w=2u l=4u ng=1
@@ -98,8 +102,9 @@ XRZ vint nci avss rhigh w=0.5u l=390u b=0
 XCI nci avss cap_cmim w=81.6u l=81.6u
 XCP vint avss cap_cmim w=18.3u l=18.3u
 
-* level comparator: the OTA's structure against the 0.8 replica, output cmp high once the
-* detector passes 0.8 of the setpoint
+* level comparator: the OTA's structure against the 0.6 replica, output cmp high once the
+* detector passes 0.6 of the setpoint. At 0.8 the core at code 15 settled on its own at 0.9 of
+* the setpoint with IB4 at the preset and never released the hold (osc run, tt).
 XMC1 c1   dnf  ct  avdd sg13_hv_pmos w=10u l=2u ng=1
 XMC2 cmp  r8s  ct  avdd sg13_hv_pmos w=10u l=2u ng=1
 XMC3 c1   c1   avss avss sg13_hv_nmos w=2u l=4u ng=1
@@ -113,8 +118,19 @@ XMC10 c1  c6   avdd avdd sg13_hv_pmos w=4u l=4u ng=1
 XMC15 cmp  oeb  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1     $ low in standby: no floating gate
 XMC11 cmpb cmp avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMC12 cmpb cmp avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMC13 set  cmpb avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMC13 set  cmpb n13  avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMC16 n13  htl  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMC14 set  cmpb avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMC17 set  htl  avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+
+* hold timer: sets the run latch 5 us after the release whatever the level, so that a preset
+* that falls short of the threshold at some corner cannot hold the loop for good
+XMH1 htop oeb avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XRHT htop ht avss rhigh w=0.5u l=735u b=0                     $ 2 Mohm
+XCHT ht avss cap_cmim w=51.6u l=51.6u                         $ 4 pF
+XMH2 ht oeb avss avss sg13_hv_nmos w=1u l=0.5u ng=1
+XMH3 htl ht avss avss sg13_hv_nmos w=0.5u l=2u ng=1
+XMH4 htl ht avdd avdd sg13_hv_pmos w=1u   l=2u ng=1
 
 * run latch (NOR pair, reset-dominant): cleared while osc_en is low, set by the comparator.
 * While run is low the PI is held at the preset (vint and nci at vb).

@@ -13,10 +13,10 @@ XMT4 tml tm avdd avdd sg13_hv_pmos w=1u   l=2u ng=1
 XMT5 tmh tml avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMT6 tmh tml avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 
-* window comparators: the filtered COIL (cf) above vlo and below vhi (vcm -+ 50 mV). The 20 kHz
+* window comparators: the filtered COIL (cf) above vlo and below vhi (vcm -+ 50 mV). The 80 kHz
 * filter keeps them from toggling at f0 once the oscillator runs (a 200 mV swing leaves
-* +-3 mV at cf), so they need no gating. Bias 1.3 uA from avdd through 2 Mohm.
-XRCF coil cf avss rhigh w=0.5u l=735u b=0                       $ 2 Mohm
+* +-11 mV at cf at 1.4 MHz), so they need no gating. Bias 1.3 uA from avdd through 2 Mohm.
+XRCF coil cf avss rhigh w=0.5u l=183.75u b=0                    $ 0.5 Mohm
 XCCF cf vcm cap_cmim w=51.6u l=51.6u                            $ 4 pF, to vcm: with it to avss the operating point did not converge
 XMW7 wtop beb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
 XRW wtop wb avss rhigh w=0.5u l=735u b=0
