@@ -32,29 +32,35 @@ design, with the circuit as it stood then.
   at zn4 take their gates from diodes at 3 IB4, so the core's swing is bounded and proportional to
   IB4 at any amplitude, and taking IB4 down always takes the oscillation down.
 - **The Z mirrors are cascoded, gates at x.** See failure 12.
-- **IB1..IB3 and the IB4 tail stay on in standby**, so that the sections sit at their operating
-  point when the hold lets go; y4 is held at VCM too.
+- **IB1..IB3 and the IB4 tail stay on in standby**, and nothing holds y1..y4: each section sits
+  at its own DC point, so the release moves no node by more than the running swing.
 - **The IB4 tail follows the code: 2.5 uA - 0.55 IB(code).** The critical IB4 falls with the code
-  (excess phase grows with f0), so a fixed tail gave a preset 1.5x the critical at one end and 0.8x
-  at the other. The tail is 2.17 uA at code 0 and 1.34 uA at code 15 (dac bench), and the preset
-  is a fixed fraction of it.
-- **The preset is about 1.12x the running IB4, not 1.3x the gain.** With this much excess phase the
-  envelope grows about (loop gain)^3 a cycle; at 1.3x the running IB4 the core reached 2.5x the
-  setpoint within a microsecond of the release (osc runs).
-- **The detector is a half-wave soft maximum, AC-coupled and reset in standby.** A source-coupled
-  NMOS pair follows the larger of sense and vcm; its mean rises by about A/(pi n). The coupling (4
-  pF, 2 Mohm) keeps the core's DC error at COIL out; the coupling node is held at vcm while the
-  internal enable is low.
-- **The fast attack is a proportional limiter on IB4 itself**, at 1.5x the setpoint, behind a
-  second ripple pole: the excess of the fast pair's share over a threshold is stolen from ib4
-  ahead of CCCII4's input diode (70 uA/V of detector level), with no memory. The integrator (a
-  70 nA OTA into Rz 1.06 Mohm + Cint 10 pF, Cp 0.5 pF) retracts the preset meanwhile. The ib4
-  node carries 5 pF, a 300 kHz ripple pole.
-- **The internal enable waits for COIL.** oei = OSC_EN AND BIAS_EN AND rdy, where rdy is a latch
-  set once COIL is within about 45 mV of VCM (a window of two NMOS pairs) while both enables are
-  high, and cleared while either is low (second review, case 1).
+  (excess phase grows with f0). The tail is 2.17 uA at code 0 and 1.34 uA at code 15 (dac bench),
+  and every level of the amplitude loop that acts on IB4 is a fixed fraction of it (below).
+- **IB4 is steered in fractions of I4TAIL.** Equal PMOS units (2u/4u, gates at 0.40 AVDD) split the
+  tail: 4 of 20 go straight to ib4, 8 into a weak-inversion steering pair and 8 to avss. IB4 is
+  0.2 I4TAIL in standby (about 0.54 of the critical value, loop gain about 0.5), 0.4 I4TAIL at the
+  preset (vint at vb, about 1.08 of the critical value) and at most 0.6 I4TAIL (1.6x). No path can
+  take IB4 below 0.2 I4TAIL, so no large-signal path of the loop can collapse the oscillation, and
+  the fractions carry over if the tail is scaled with the critical IB4.
+- **There is no fast attack.** The zn4 limit bounds the core's swing, and the steering floor and
+  ceiling bound IB4; the PI alone corrects the start-up overshoot (failure 21).
+- **The detector is a full-wave pair of soft extremes, attenuated and even.** COIL - VCM reaches sac
+  through 2 pF against 4 pF (a third, about 2 n U_T at the setpoint), and sac is reset to vcm in
+  standby. An NMOS pair follows the soft maximum of sac and vcm, a PMOS pair the soft minimum; their
+  difference is even in the signal, with ripple at 2 f0. The replicas are the same pairs with vcm
+  + v and vcm - v on their gates (taps of a rppd chain through vcm, ratiometric to AVDD), so both
+  sides follow one even law and the slope factors drop out to first order.
+- **The PI is held at the preset until the level reaches 0.6 of the setpoint.** A latch, cleared
+  while the internal enable is low, holds vint and Cint at vb; it is set by a comparator against a
+  replica at 0.6 of the setpoint, or at the latest 5 us after the release by a timer.
+- **The internal enable waits for the bias and COIL.** oei = OSC_EN AND BIAS_EN AND rdy (cell
+  vsine_ready): rdy is set once a timer capacitor, emptied by the level-shifted BIAS_EN's complement
+  and charged through 2 Mohm, passes its inverter's threshold (about 15 us after BIAS_EN), and COIL,
+  filtered at 80 kHz, has stayed within vcm +- 50 mV for about 5 us. The latch is reset-dominant
+  while the timer is below its threshold, so a power-up or a short BIAS_EN low pulse restarts it.
 - **New ports.** vsine_agc has `en` (bias_en) to switch its dividers off; vsine_core exports `oei`
-  and takes `coil`; vsine_cccii has `cn`, `cp` (the zn cascodes' gates); vsine_bias has `icmp`.
+  and takes `coil` and `beb` (the level-shifted BIAS_EN's complement, for vsine_ready); vsine_cccii has `cn`, `cp` (the zn cascodes' gates); vsine_bias has `icmp`.
 
 ## Failures met, with cause and fix
 
@@ -122,6 +128,37 @@ design, with the circuit as it stood then.
     limited like zn4 (THD at tt up to 0.68%, fast unchanged); both taken back. Three attempts
     are recorded here (preset, zp4 limit, and the latch of item 19 for the related first
     power-up); the row stays pending until the whole specification is built.
+
+21. *Squegging* (fast corner, code 15, and tt at 125 C). The fast attack could take IB4 to zero
+    with about 1.8 us of lag and a loop gain near 20 at its 180-degree point: the oscillation died
+    within a microsecond and a burst rebuilt every 4 us. Fix: the fast attack is gone, and IB4 is
+    steered between fixed fractions of I4TAIL (0.2 to 0.6), so the loop has no authority to take
+    IB4 below about half its critical value.
+22. *A DC replica with the wrong law.* The first full-wave replica had vcm + v on one gate of each
+    pair and vcm on the other. Its mean then carries a linear term, v (1/n_N - 1/n_P) / 2, that the
+    sine's mean does not, and the coil settled at 245 mV (osc run, tt, code 0). Fix: vcm + v and
+    vcm - v on the replica's gates, an even law on both sides; 210 mV with the taps unchanged, then
+    the taps were trimmed.
+23. *The detector read the code.* With 1 uA tails the coil settled at 179 mV at code 15 and 207 mV
+    at code 0 (osc runs, tt): the common sources did not follow the falling gate at 2.8 MHz. Fix:
+    3 uA tails; 209 and 210 mV (osc runs, tt).
+24. *A kick into y4 of 20 fC* (6 fF from oei) put 100 mV on y4: i3_kick_ratio 31 (osc run, tt,
+    code 0). Fix: no kick. The step of IB4 from the standby level to the preset starts the
+    oscillation (i3_kick_ratio 1.17 at code 0 and 0.43 at code 15, osc, tt).
+25. *The hold never let go at code 15.* At the preset the core settled on its own at 0.9 of the
+    setpoint (179 mV) and the comparator at 0.8 never fired (osc run, tt, code 15). Fix: the
+    comparator at 0.6 of the setpoint, and a 5 us timer that sets the run latch whatever the level.
+26. *A slow tail after the overshoot.* The loop's proportional gain was about 0.5 (agc_stb, tt,
+    code 0: |T| 0.67 at 25 kHz and 0.44 at 50 kHz, phase margin 104 degrees at 15 kHz), so the coil
+    crept the last 20% in 40 us (t90 41 us, osc, tt, code 0). Fix: the OTA's tails at 120 nA in
+    place of 40 nA; t90 25 us at code 0 and 7.2 us at code 15, and 130 degrees at 41 kHz at code 15
+    (osc and agc_stb, tt).
+27. *Operating points that did not converge.* With BIAS_EN low, or in standby, many nodes of the new
+    AGC and ready circuit carry no current. The unit split of I4TAIL, the ready circuit's COIL
+    filter with its capacitor to avss, and unbiased comparator outputs each stopped the operating
+    point (op runs of the enable_seq and agc_stb decks). Fixes: a 100 kohm feed from i4tail into the
+    split, the filter capacitor to vcm, comparator outputs pulled to a state while unbiased, and
+    `.option rshunt=1e12` (1 Tohm on every node) in the benches of the whole oscillator.
 
 ## Open (listed in signoff/pending)
 
