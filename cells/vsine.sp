@@ -32,8 +32,8 @@ xls3 CODE3   b3 b3b DVDD AVDD AVSS vsine_ls
 xls4 BIAS_EN be beb DVDD AVDD AVSS vsine_ls
 xls5 OSC_EN  oe oeb DVDD AVDD AVSS vsine_ls
 
-xcore y1 y2 y3 y4 zp3 zp4 IREF b0 b1 b2 b3 be oe oei ib4 i4tail ivcm iagc ibuf vcm AVDD AVSS
-+ vsine_core
+xcore y1 y2 y3 y4 zp3 zp4 IREF b0 b1 b2 b3 be beb oe oei ib4 i4tail ivcm iagc ibuf vcm COIL AVDD
++ AVSS vsine_core
 
 xtank y1 y2 y3 y4 zp4 vcm AVSS vsine_tank
 
