@@ -39,11 +39,12 @@ XRB2 vr8m vrm  avss rppd w=2u l=7.48u b=0
 XRA2 vrm  dbot avss rppd w=0.5u l=379.9u b=0
 XMSW3 dbot en avss avss sg13_hv_nmos w=2u l=0.5u ng=1
 
-* steering references, avdd to avss: vcas 0.40 AVDD, vb 0.30 AVDD
+* steering references, avdd to avss: vcas 0.40 AVDD, vb 0.30 AVDD, vbl 150 mV under vb
 XMSW2 btop enb avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1
 XRVA btop vcas avss rppd w=0.5u l=380.8u b=0                  $ 198 kohm
 XRVB vcas vb   avss rppd w=0.5u l=63.5u b=0                   $ 33 kohm
-XRVC vb   avss avss rppd w=0.5u l=190.4u b=0                  $ 99 kohm
+XRVC1 vb  vbl  avss rppd w=0.5u l=28.85u b=0                  $ 15 kohm: vbl = vb - 150 mV
+XRVC2 vbl avss avss rppd w=0.5u l=161.55u b=0                 $ 84 kohm
 
 * attenuator: COIL - VCM to a third at sac, so that the detector's swing stays near 2 n U_T
 * where its law is known. Rh to vcm sets the DC (12 us); sac is reset to vcm in standby so that
@@ -166,6 +167,13 @@ XMU3 avss vcas st avdd sg13_hv_pmos w=16u l=4u ng=8
 Rwvg vint vg 20
 Cwvg vg avss 20f
 XMS1 sd1  vg s2 avdd sg13_hv_pmos w=20u l=1u ng=2
-XMS2 avss vb s2 avdd sg13_hv_pmos w=20u l=1u ng=2
+XMS2 avss vbr s2 avdd sg13_hv_pmos w=20u l=1u ng=2
+* soft release: the pair's reference vbr sits at vbl (150 mV under vb, the pair's whole 8 units
+* to avss) in standby and rises to vb in about 1.5 us after the release, so IB4 moves from the
+* floor to the preset over a few cycles. A step of IB4 moves CCCII4's X offset, which over its
+* RX (7 kohm at code 0) kicked i3 to 4 times its running amplitude (osc run, tt, code 0).
+XRR vb vbr avss rhigh w=0.5u l=183.75u b=0                    $ 0.5 Mohm
+XCR vbr avss cap_cmim w=25.8u l=25.8u                         $ 1 pF
+XMR9 vbr oeb vbl avss sg13_hv_nmos w=1u l=0.5u ng=1            $ standby: vbr at vbl
 XMS3 ib4  oeb sd1 avdd sg13_hv_pmos w=2u l=0.5u ng=1          $ open in standby
 .ends vsine_agc

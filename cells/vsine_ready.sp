@@ -13,7 +13,8 @@ XMT4 tml tm avdd avdd sg13_hv_pmos w=1u   l=2u ng=1
 XMT5 tmh tml avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMT6 tmh tml avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 
-* window comparators: the filtered COIL (cf) above vlo and below vhi (vcm -+ 50 mV). The 80 kHz
+* window comparators: the filtered COIL (cf) above vlo and below vhi (vcm -+ 150 mV; the core's
+* own offset puts COIL up to 56 mV off vcm in standby at typical, osc runs). The 80 kHz
 * filter keeps them from toggling at f0 once the oscillator runs (a 200 mV swing leaves
 * +-11 mV at cf at 1.4 MHz), so they need no gating. Bias 1.3 uA from avdd through 2 Mohm.
 XRCF coil cf avss rhigh w=0.5u l=183.75u b=0                    $ 0.5 Mohm
@@ -25,10 +26,10 @@ XMW9 wb beb avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1           $ tails off with
 
 * window taps: a 0.8 Mohm rppd chain through vcm, so the two halves carry equal currents
 XMW10 vtop beb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
-XRW1 vtop vhi avss rppd w=0.5u l=746u b=0                       $ 387.9 kohm
-XRW2 vhi  vcm avss rppd w=0.5u l=23.3u b=0                      $ 12.1 kohm
-XRW3 vcm  vlo avss rppd w=0.5u l=23.3u b=0
-XRW4 vlo  vbot avss rppd w=0.5u l=746u b=0
+XRW1 vtop vhi avss rppd w=0.5u l=699.5u b=0                     $ 363.7 kohm
+XRW2 vhi  vcm avss rppd w=0.5u l=69.9u b=0                      $ 36.3 kohm
+XRW3 vcm  vlo avss rppd w=0.5u l=69.9u b=0
+XRW4 vlo  vbot avss rppd w=0.5u l=699.5u b=0
 XMW11 vbot be avss avss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * COIL above vlo: ca high
