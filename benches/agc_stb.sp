@@ -5,7 +5,6 @@
 * 100 kHz: one, two, four and eight whole periods in the Fourier window 80 to 160 us.
 * T = -Vint/Vg at each tone (meas/agc_post.py); the crossover lies between two tones and
 * the phase margin is read there. Tones and window are those of the post command.
-.include cells/vsine_core.sp
 .include cells/vsine.sp
 
 * 1 Tohm from every node to ground: with BIAS_EN low, or in standby, many nodes of the AGC and

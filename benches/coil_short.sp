@@ -1,7 +1,6 @@
 * coil_short: the whole oscillator at code {code}, the coil shorted for 20 us while running
 * OSC_EN rises at 10 us; a bench switch (0.1 ohm) shorts the coil node to ground from 60 to
 * 80 us. ven marks the end of the short, so t90_us is the recovery time (meas/osc_post.py).
-.include cells/vsine_core.sp
 .include cells/vsine.sp
 
 * 1 Tohm from every node to ground: with BIAS_EN low, or in standby, many nodes of the AGC and

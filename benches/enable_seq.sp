@@ -3,7 +3,6 @@
 * preset the AGC until COIL has settled, and then start as from standby. The run ends 200 us
 * after BIAS_EN. meas/osc_post.py reads osc.dat as for the osc bench, with BIAS_EN as the
 * enable edge: t90_us is counted from BIAS_EN.
-.include cells/vsine_core.sp
 .include cells/vsine.sp
 
 * 1 Tohm from every node to ground: with BIAS_EN low, or in standby, many nodes of the AGC and
@@ -44,7 +43,7 @@ Ccoil lc 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(coil) v(lc) v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xagc.cmp) v(xip.xcore.xrdy.tm) v(xip.xcore.xrdy.tf) v(xip.vcm) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(be)
+save v(coil) v(lc) v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xagc.cmp) v(xip.xrdy.tm) v(xip.xrdy.tf) v(xip.vcm) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(be)
 tran 10n 200u
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)
@@ -53,6 +52,6 @@ let idvdd = -i(vdvdd)
 let vib4 = v(xip.ib4)
 let ven = v(be)
 wrdata osc.dat i3 vcoil iavdd idvdd ven vib4
-wrdata dbg.dat v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xagc.cmp) v(xip.xcore.xrdy.tm) v(xip.xcore.xrdy.tf) v(coil) v(xip.vcm)
+wrdata dbg.dat v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xagc.cmp) v(xip.xrdy.tm) v(xip.xrdy.tf) v(coil) v(xip.vcm)
 .endc
 .end

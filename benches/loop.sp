@@ -12,13 +12,12 @@ vvcm vcm 0 {0.5*vdd}
 * the 10 uA PTAT bench reference, sunk by the IP
 Biref avdd iref i=10u*(temper+273.15)/300.15
 Rirefp avdd iref 10Meg
-* controls at AVDD level: bias and oscillator enabled, the code static
+* controls at AVDD level: bias enabled, the code static
 Vb0 b0 0 {vdd*(code-2*floor(code/2))}
 Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vb3 b3 0 {vdd*floor(code/8)}
 Vbe be 0 {vdd}
-Voe oe 0 {vdd}
 * bias outputs into their loads: the AGC steering pair's source near avdd - 0.75 V for i4tail
 vtail i4tail 0 {vdd-0.75}
 vlv ivcm 0 0.85
@@ -28,8 +27,7 @@ vlb ibuf 0 0.85
 iib4 avdd ib4 dc 1u
 btk tk 0 v=temper+273.15
 
-xcore y1 y2 y3 y4 zp3 zp4 iref b0 b1 b2 b3 be oe oei ib4 i4tail ivcm iagc ibuf vcm avdd 0
-+ vsine_core
+xcore y1 y2 y3 y4 zp3 zp4 iref b0 b1 b2 b3 be ib4 i4tail ivcm iagc ibuf vcm avdd 0 vsine_core
 xtank y1 y2 y3 y4 zp4 vcm 0 vsine_tank
 
 * the break: y4 - zp3 = vinj, iinj into y4

@@ -4,7 +4,6 @@
 * are those of the datasheet's application: COIL pin 5 pF, C_DC 100 nF, 22 uH with 18.43 ohm,
 * 5 pF across the coil.
 * meas/osc_post.py reads osc.dat and prints f_mhz, thd_pct, coil_mv, t90_us, idd_ma, osc_ok.
-.include cells/vsine_core.sp
 .include cells/vsine.sp
 
 * 1 Tohm from every node to ground: with BIAS_EN low, or in standby, many nodes of the AGC and
@@ -43,7 +42,7 @@ Ccoil lc 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(coil) v(lc) v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xagc.cmp) v(xip.xcore.xrdy.tm) v(xip.xcore.xrdy.tf) v(xip.vcm) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(oe)
+save v(coil) v(lc) v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xagc.cmp) v(xip.xrdy.tm) v(xip.xrdy.tf) v(xip.vcm) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(oe)
 tran 10n 120u
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)
@@ -52,6 +51,6 @@ let idvdd = -i(vdvdd)
 let vib4 = v(xip.ib4)
 let ven = v(oe)
 wrdata osc.dat i3 vcoil iavdd idvdd ven vib4
-wrdata dbg.dat v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xagc.cmp) v(xip.xcore.xrdy.tm) v(xip.xcore.xrdy.tf) v(coil) v(xip.vcm)
+wrdata dbg.dat v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xagc.cmp) v(xip.xrdy.tm) v(xip.xrdy.tf) v(coil) v(xip.vcm)
 .endc
 .end

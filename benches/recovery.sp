@@ -6,7 +6,6 @@
 * 4  code 15 running, the code steps to 0 at 60 us
 * ven marks the event (the OSC_EN edge, the integrator's release or the code step), so the
 * osc figures count t90_us and i3_kick_ratio from it (meas/osc_post.py).
-.include cells/vsine_core.sp
 .include cells/vsine.sp
 
 * 1 Tohm from every node to ground: with BIAS_EN low, or in standby, many nodes of the AGC and

@@ -19,8 +19,9 @@ XR1 y4 vcm avss rppd w=0.5u l=110u b=0
 XRL zp4 vcm avss rppd w=0.5u l=692u b=0
 .ends vsine_tank
 
-* vsine: the top. The core, C1..C3 (cap_cmim), R1 and R_L (rppd), the AGC, the coil buffer, the
-* VCM source and six level shifters. vi3 is a 0 V probe on the wire from zp3 to y4.
+* vsine: the top. The core, C1..C3 (cap_cmim), R1 and R_L (rppd), the ib4 capacitor, the AGC, the
+* ready circuit and the internal enable, the coil buffer, the VCM source and six level shifters.
+* vi3 is a 0 V probe on the wire from zp3 to y4 (a wire in the layout).
 * Not a leaf cell: the benches .include it after cells/vsine_core.sp.
 .subckt vsine AVDD AVSS DVDD IREF CODE0 CODE1 CODE2 CODE3 BIAS_EN OSC_EN COIL
 
@@ -32,8 +33,24 @@ xls3 CODE3   b3 b3b DVDD AVDD AVSS vsine_ls
 xls4 BIAS_EN be beb DVDD AVDD AVSS vsine_ls
 xls5 OSC_EN  oe oeb DVDD AVDD AVSS vsine_ls
 
-xcore y1 y2 y3 y4 zp3 zp4 IREF b0 b1 b2 b3 be beb oe oei ib4 i4tail ivcm iagc ibuf vcm COIL AVDD
-+ AVSS vsine_core
+xcore y1 y2 y3 y4 zp3 zp4 IREF b0 b1 b2 b3 be ib4 i4tail ivcm iagc ibuf vcm AVDD AVSS vsine_core
+
+* ib4's ripple pole: 2 pF on CCCII4's input diode (gm about 10 uS at 1 uA), 750 kHz, with the
+* AGC's own Cp the second pole on the 2 f0 ripple
+XCB4 ib4 AVSS cap_cmim w=36.5u l=36.5u
+
+* ready: bias and COIL settled after BIAS_EN
+xrdy COIL vcm be beb rdy AVDD AVSS vsine_ready
+
+* internal enable: oei = OSC_EN AND BIAS_EN AND rdy, which releases the AGC from its standby level
+XMA1 oen oe  na   AVSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMA2 na  be  nr   AVSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMA3 nr  rdy AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMA4 oen oe  AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMA5 oen be  AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMA6 oen rdy AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMA7 oei oen AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMA8 oei oen AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1
 
 xtank y1 y2 y3 y4 zp4 vcm AVSS vsine_tank
 

@@ -19,8 +19,8 @@ XMT3 r8s   ibias avss avss sg13_hv_nmos w=1.5u l=5u ng=1   $ 0.6 replica, N half
 XMT4 dps   pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ detector, P half: 3 uA
 XMT5 rps   pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ setpoint replica, P half
 XMT6 r8ps  pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ 0.6 replica, P half
-XMT7 ot    pa    avdd avdd sg13_hv_pmos w=2.4u l=10u ng=1  $ OTA PMOS pair: 120 nA (W/L 0.24 against 2)
-XMT8 ont   nb    avss avss sg13_hv_nmos w=1.2u l=10u ng=1  $ OTA NMOS pair: 120 nA (W/L 0.12)
+XMT7 ot    pa    avdd avdd sg13_hv_pmos w=3.6u l=10u ng=1  $ OTA PMOS pair: 180 nA (W/L 0.36 against 2)
+XMT8 ont   nb    avss avss sg13_hv_nmos w=1.8u l=10u ng=1  $ OTA NMOS pair: 180 nA (W/L 0.18)
 XMT9 ct    pa    avdd avdd sg13_hv_pmos w=2u l=5u ng=1     $ comparator PMOS pair: 200 nA
 XMT10 cnt  nb    avss avss sg13_hv_nmos w=1u l=5u ng=1     $ comparator NMOS pair: 200 nA
 

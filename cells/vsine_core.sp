@@ -1,15 +1,14 @@
-* vsine_core: the four CCCIIs, the bias mirrors, the internal enable and the kick.
-* Not a leaf cell: the benches .include it; drawn as one cell in the layout step.
+* vsine_core: the four CCCIIs and the bias mirrors, the drawn cell (MOS only).
+* C1..C3, R1, R_L and the ib4 capacitor are outside it, in cells/vsine.sp.
 *
 *  CCCII1..3: low-pass sections, x at vcm, zn back into their own y (the loss), zp on to the next y.
 *  CCCII4:    the inverting gain stage; y4 carries R1 (outside, at the top), zn4 sinks about 5 i3
 *             out of y1 (R1/RX4 at the critical gain) and the spare zp4 develops the buffer
 *             input across R_L (outside).
-*  oei:       the internal oscillator enable, osc_en AND bias_en AND rdy, which releases the AGC
-*             from its standby level. IB1..IB3 and IB4's tail stay on in standby, so that the
-*             CCCIIs sit settled at their own operating point before the release.
-.subckt vsine_core y1 y2 y3 y4 zp3 zp4 iref b0 b1 b2 b3 bias_en beb osc_en oei ib4 i4tail ivcm
-+ iagc ibuf vcm coil avdd avss
+*  IB1..IB3 and IB4's tail stay on in standby, so that the CCCIIs sit settled at their own
+*  operating point before the AGC releases IB4.
+.subckt vsine_core y1 y2 y3 y4 zp3 zp4 iref b0 b1 b2 b3 bias_en ib4 i4tail ivcm iagc ibuf vcm
++ avdd avss
 
 xbias iref b0 b1 b2 b3 bias_en bias_en ib1 ib2 ib3 i4tail ivcm iagc ibuf avdd avss vsine_bias
 
@@ -33,28 +32,4 @@ XML2 lp4 lp4 avdd avdd sg13_hv_pmos w=1u l=2u ng=1       $ PMOS diode at 3 IB4, 
 XML3 ln4 lp4 avdd avdd sg13_hv_pmos w=1u l=2u ng=1       $ its copy
 XML4 ln4 ln4 avss avss sg13_hv_nmos w=0.5u l=2u ng=1       $ NMOS diode at 3 IB4, as XMC7: gate cn
 
-* ib4's ripple pole: 2 pF on CCCII4's input diode (gm about 10 uS at 1 uA), 750 kHz, with the
-* AGC's own Cp the second pole on the 2 f0 ripple
-XCB4 ib4 avss cap_cmim w=36.5u l=36.5u
-
-* ready: bias and COIL settled after BIAS_EN
-xrdy coil vcm bias_en beb rdy avdd avss vsine_ready
-
-* internal enable: oei = osc_en AND bias_en AND rdy
-XMA1 oeb osc_en na   avss sg13_hv_nmos w=1u l=0.5u ng=1
-XMA2 na  bias_en nr  avss sg13_hv_nmos w=1u l=0.5u ng=1
-XMA3 nr  rdy    avss avss sg13_hv_nmos w=1u l=0.5u ng=1
-XMA4 oeb osc_en avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
-XMA5 oeb bias_en avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
-XMA6 oeb rdy    avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
-XMA7 oei oeb avss avss sg13_hv_nmos w=1u l=0.5u ng=1
-XMA8 oei oeb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
-
-* estimated wire loads (about 100 um of Metal2 each; vcm spans the cell)
-Cw1 y1 avss 15f
-Cw2 y2 avss 15f
-Cw3 y3 avss 15f
-Cw4 y4 avss 10f
-Cwz zp4 avss 10f
-Cwv vcm avss 100f
 .ends vsine_core

@@ -249,7 +249,7 @@ def draw(top_name, out_path, cells_dir):
 
 
 def draw_bank(core, top, bank, bi, y0, x_left, x_right, tracks):
-    """One bank: ptap strip, NMOS row, channel of tracks, PMOS row, ntap strip."""
+    """One bank: ptap strip, NMOS row, ptap strip, channel of tracks, PMOS row, ntap strip."""
     nets_n = {d[k] for d in bank["n"] for k in (2, 3, 4)}
     nets_p = {d[k] for d in bank["p"] for k in (2, 3, 4)}
     signal = sorted((nets_n | nets_p) - set(RAILS))
@@ -260,7 +260,8 @@ def draw_bank(core, top, bank, bi, y0, x_left, x_right, tracks):
     ptap_y = y0 + 1.0
     tap_strip(core, top, x_left - 4.0, x_right, ptap_y, pwell=True)
     row_n = ptap_y + 2.2
-    chan0 = row_n + wf_n + 1.6
+    ptap_hi = row_n + wf_n + 1.2    # a second substrate tie above the NMOS row (LU.b: 20 um)
+    chan0 = ptap_hi + 0.8 + 1.6
     y_avss = chan0 + RAIL / 2
     y_avdd = y_avss + RAIL + 1.0
     ys = {"avss": y_avss, "avdd": y_avdd}
@@ -312,13 +313,15 @@ def draw_bank(core, top, bank, bi, y0, x_left, x_right, tracks):
 
     # ties: ptap to avss by M2, ntap to avdd by M4, at both ends of the rows
     for xt in (x_left - 2.5, x_right - 1.0):
-        core.shape(top, "Via1", square(xt, ptap_y + 0.4, VIA))
-        column("avss", xt, ptap_y + 0.4, "Metal2")
+        for yt in (ptap_y + 0.4, ptap_hi + 0.4):
+            core.shape(top, "Via1", square(xt, yt, VIA))
+            column("avss", xt, yt, "Metal2")
         for yt in (ntap_y + 0.4, ntap_low + 0.4):
             for v, m in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4")):
                 core.shape(top, v, square(xt, yt, VIA))
                 core.shape(top, m, box(xt - VPAD / 2, yt - 0.25, xt + VPAD / 2, yt + 0.25))
         column("avdd", xt, ntap_y + 0.4, "Metal4")
+    tap_strip(core, top, x_left - 4.0, x_right, ptap_hi, pwell=True)
     tap_strip(core, top, x_left - 4.0, x_right, ntap_y, pwell=False)
     tap_strip(core, top, x_left - 4.0, x_right, ntap_low, pwell=False)
 
@@ -332,7 +335,7 @@ def draw_bank(core, top, bank, bi, y0, x_left, x_right, tracks):
     core.shape(top, "NWell", box(x_left - 4.0 - 1.0, ntap_low - 1.0, x_right + 1.0,
                                  ntap_y + 0.8 + 1.0))
     core.shape(top, "ThickGateOx", box(x_left - 4.0 - 0.6, ptap_y - 0.6, x_right + 0.6,
-                                       row_n + wf_n + 1.0))
+                                       ptap_hi + 0.8 + 0.6))
     core.shape(top, "ThickGateOx", box(x_left - 4.0 - 0.6, ntap_low - 0.6, x_right + 0.6,
                                        ntap_y + 0.8 + 0.6))
     return ntap_y + 0.8 + 3.0
