@@ -28,7 +28,9 @@ TRACK_PITCH = 0.80
 RAIL = 2.0            # avdd and avss tracks
 GATE_X = -0.50        # gate contact, left of the first finger
 GAP = 1.30            # between neighbouring devices
-ROW_WIDTH = 420.0     # a bank's row is closed past this width
+ROW_WIDTH = 180.0     # a bank's row is closed past this width
+BREAK = None          # in the placement order: close the bank (each section and the gain
+                      # stage in a bank of its own, so its nets run short columns and tracks)
 SPINE_PITCH = 1.0
 RAILS = ("avdd", "avss")
 
@@ -104,28 +106,27 @@ class Core:
 
 
 def order(devices):
-    """Placement order. The sections' devices go role by role, each role split in two halves and
-    placed A B C C B A (common centroid) between two dummies; then the gain stage and the
-    enables; the DAC's units interleaved bit by bit between dummies; the IB mirror with its
-    diode in the middle of its copies; the rest of the bias."""
+    """Placement order. Each section in a bank of its own, so that its inner nets (the
+    translinear gates n1 and n2, the Z-mirror diodes d3 and d4) run short columns and tracks:
+    its devices role by role, each role split in two halves and placed mirror-symmetric about
+    the section's centre (common centroid), between two dummies; then the gain stage and the
+    enables in a bank of their own; the DAC's units interleaved bit by bit between dummies;
+    the IB mirror with its diode in the middle of its copies; the rest of the bias."""
     sections = [d for d in devices if d[0].split("/")[0] in ("xc1", "xc2", "xc3")]
-    roles = []
-    for d in sections:
-        role = d[0].split("/", 1)[1]
-        if role not in roles:
-            roles.append(role)
     placed = []
-    for role in roles:
-        group = [d for d in sections if d[0].split("/", 1)[1] == role]
+    for sec in ("xc1", "xc2", "xc3"):
         halves = []
-        for d in group:
+        for d in sections:
+            if d[0].split("/")[0] != sec:
+                continue
             if d[8] >= 2 and d[8] % 2 == 0:
                 half = d[:6] + (d[6] / 2, d[7], d[8] // 2)
                 halves.append((half, half))
             else:
                 halves.append((d, None))
         row = [h[0] for h in halves] + [h[1] for h in reversed(halves) if h[1] is not None]
-        placed += framed(row)
+        placed += framed([d for d in row if d[1] == "sg13_hv_nmos"])
+        placed += framed([d for d in row if d[1] == "sg13_hv_pmos"]) + [BREAK]
     rest = [d for d in devices if d not in sections]
     units = [d for d in rest if d[0].startswith("xbias/XU")]
     by_bit = {}
@@ -143,8 +144,8 @@ def order(devices):
     others = [d for d in rest if d not in units and d not in mirror]
     core = [d for d in others if not d[0].startswith("xbias/")]
     bias = [d for d in others if d[0].startswith("xbias/")]
-    ordered = placed + core + framed(units) + framed(mirror) + bias
-    return [part for d in ordered for part in split(d)]
+    ordered = placed + core + [BREAK] + framed(units) + framed(mirror) + bias
+    return [part for d in ordered for part in (split(d) if d is not BREAK else [d])]
 
 
 def framed(group):
@@ -187,6 +188,10 @@ def draw(top_name, out_path, cells_dir):
     # split into banks of one NMOS and one PMOS row each
     banks = [{"n": [], "p": [], "wn": 0.0, "wp": 0.0}]
     for d in order(devices):
+        if d is BREAK:
+            if banks[-1]["n"] or banks[-1]["p"]:
+                banks.append({"n": [], "p": [], "wn": 0.0, "wp": 0.0})
+            continue
         pmos = d[1] == "sg13_hv_pmos"
         _, _, _, width = core.device(d[1], d[6], d[7], d[8], pmos)
         bank = banks[-1]
