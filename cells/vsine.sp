@@ -3,12 +3,12 @@
 * C1..C3, R1 and R_L, outside the drawn core. The loop bench takes the same
 * subcircuit, so the loop it opens is the one that runs here.
 .subckt vsine_tank y1 y2 y3 y4 zp4 vcm avss
-* C1..C3: 4.67 pF each, 55.8 um square cap_cmim; top plate (PLUS) on the y node, bottom plate
-* on vcm. Sized so that the loop bench's f360 keeps about 8% from 1.4 MHz at fast code 0 and from
-* 2.8 MHz at slow code 15
-XC1 y1 vcm cap_cmim w=55.8u l=55.8u
-XC2 y2 vcm cap_cmim w=55.8u l=55.8u
-XC3 y3 vcm cap_cmim w=55.8u l=55.8u
+* C1..C3: 4.49 pF each, 54.7 um square cap_cmim; top plate (PLUS) on the y node, bottom plate
+* on vcm. Sized on the extracted core so that the osc bench clears 2.8 MHz at slow code 15 and
+* keeps clear of 1.4 MHz at fast code 0
+XC1 y1 vcm cap_cmim w=54.7u l=54.7u
+XC2 y2 vcm cap_cmim w=54.7u l=54.7u
+XC3 y3 vcm cap_cmim w=54.7u l=54.7u
 * R1: 56 kohm rppd (110 um at 0.5 um). With the 210 to 230 fF at y4 it makes a pole near 13 MHz;
 * a lower R1 speeds that pole but raises the critical IB4 faster than in proportion (CCCII4 leaves
 * weak inversion): 33 kohm needed 5.1 uA at code 0

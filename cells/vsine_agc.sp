@@ -19,8 +19,8 @@ XMT3 r8s   ibias avss avss sg13_hv_nmos w=1.5u l=5u ng=1   $ 0.6 replica, N half
 XMT4 dps   pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ detector, P half: 3 uA
 XMT5 rps   pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ setpoint replica, P half
 XMT6 r8ps  pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ 0.6 replica, P half
-XMT7 ot    pa    avdd avdd sg13_hv_pmos w=3.6u l=10u ng=1  $ OTA PMOS pair: 180 nA (W/L 0.36 against 2)
-XMT8 ont   nb    avss avss sg13_hv_nmos w=1.8u l=10u ng=1  $ OTA NMOS pair: 180 nA (W/L 0.18)
+XMT7 ot    pa    avdd avdd sg13_hv_pmos w=7.2u l=10u ng=1  $ OTA PMOS pair: 360 nA (W/L 0.72 against 2)
+XMT8 ont   nb    avss avss sg13_hv_nmos w=3.6u l=10u ng=1  $ OTA NMOS pair: 360 nA (W/L 0.36)
 XMT9 ct    pa    avdd avdd sg13_hv_pmos w=2u l=5u ng=1     $ comparator PMOS pair: 200 nA
 XMT10 cnt  nb    avss avss sg13_hv_nmos w=1u l=5u ng=1     $ comparator NMOS pair: 200 nA
 
@@ -98,9 +98,9 @@ XMO8 vint o5  avdd avdd sg13_hv_pmos w=4u l=4u ng=1
 XMO9 o6   o6  avdd avdd sg13_hv_pmos w=4u l=4u ng=1
 XMO10 o1  o6  avdd avdd sg13_hv_pmos w=4u l=4u ng=1
 
-* PI: Rz (rhigh, 1.06 Mohm) in series with Cint (10 pF), Cp (0.5 pF) across
+* PI: Rz (rhigh, 1.06 Mohm) in series with Cint (5 pF), Cp (0.5 pF) across
 XRZ vint nci avss rhigh w=0.5u l=390u b=0
-XCI nci avss cap_cmim w=81.6u l=81.6u
+XCI nci avss cap_cmim w=57.7u l=57.7u
 XCP vint avss cap_cmim w=18.3u l=18.3u
 
 * level comparator: the OTA's structure against the 0.6 replica, output cmp high once the

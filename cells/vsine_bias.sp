@@ -44,15 +44,15 @@ XMPB ibuf p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
 * switching, no series switch in the fixed part).
 XSP3 p10 enob pt avdd sg13_hv_pmos w=1u l=0.45u ng=1
 XSP4 pt eno avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-XMT0 i4tail pt avdd avdd sg13_hv_pmos w=15u l=3u ng=20     $ 20 fixed units: the tail at code 15
+XMT0 i4tail pt avdd avdd sg13_hv_pmos w=15u l=3.65u ng=20     $ 20 fixed units: the tail at code 15
 * units added while their code bit is low: 1, 2, 4, 8
-XMT1 t1 pt avdd avdd sg13_hv_pmos w=0.75u l=3u ng=1
+XMT1 t1 pt avdd avdd sg13_hv_pmos w=0.75u l=3.65u ng=1
 XST1 i4tail b0 t1 avdd sg13_hv_pmos w=1u l=0.45u ng=1
-XMT2 t2 pt avdd avdd sg13_hv_pmos w=1.5u l=3u ng=2
+XMT2 t2 pt avdd avdd sg13_hv_pmos w=1.5u l=3.65u ng=2
 XST2 i4tail b1 t2 avdd sg13_hv_pmos w=1u l=0.45u ng=1
-XMT3 t3 pt avdd avdd sg13_hv_pmos w=3u l=3u ng=4
+XMT3 t3 pt avdd avdd sg13_hv_pmos w=3u l=3.65u ng=4
 XST3 i4tail b2 t3 avdd sg13_hv_pmos w=1u l=0.45u ng=1
-XMT4 t4 pt avdd avdd sg13_hv_pmos w=6u l=3u ng=8
+XMT4 t4 pt avdd avdd sg13_hv_pmos w=6u l=3.65u ng=8
 XST4 i4tail b3 t4 avdd sg13_hv_pmos w=1u l=0.45u ng=1
 
 * ---- DAC reference: THE SCALE CHOICE ----
