@@ -11,12 +11,13 @@ SIM := signoff sim $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 GDS := build/gds/vsine_core.gds
 
-.PHONY: all osc test check signoff pending gds rules cccii cccii4 loop dac vcm ls buf_stb agc_stb headroom
+.PHONY: all osc test check signoff pending gds rules layout picture core_loop \
+	cccii cccii4 loop dac vcm ls headroom buf_stb agc_stb enable_seq recovery coil_short
 
 all: check
 
 # The main job: the whole oscillator at the typical corner, both end codes, with its figures.
-osc: $(VENV)/ready
+osc: $(VENV)/ready $(GDS)
 	$(SIM) osc --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # The project's own tests (measurement code).
@@ -29,9 +30,24 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/python3 -m pip install -q -r requirements.txt
 	touch $@
 
-# Block benches and the loop and headroom benches, one corner (CORNER=slow or fast for the others).
-cccii cccii4 loop dac vcm ls buf_stb agc_stb headroom: $(VENV)/ready
+# Block benches (schematic cells), one corner (CORNER=slow or fast for the others).
+cccii cccii4 loop dac vcm ls headroom: $(VENV)/ready
+	signoff sim signoff/vsine_blocks.toml $@ --corner $(CORNER) --samples 0 -j $(JOBS)
+
+# Benches of the whole oscillator on the extracted core, one corner.
+buf_stb agc_stb enable_seq recovery coil_short: $(VENV)/ready $(GDS)
 	$(SIM) $@ --corner $(CORNER) --samples 0 -j $(JOBS)
+
+# The drawn core alone: its loop frequency (extracted), and DRC, LVS and extraction.
+core_loop: $(VENV)/ready $(GDS)
+	signoff sim signoff/vsine_core.toml core_loop --corner $(CORNER) --samples 0 -j $(JOBS)
+
+layout: $(VENV)/ready $(GDS)
+	signoff run signoff/vsine_core.toml --only drc,lvs,pex
+
+# The layout picture of the documents (committed; made by layout/render.py).
+picture: $(GDS)
+	klayout -zz -r layout/render.py -rd gds=$(GDS) -rd out=doc/vsine_core_layout.png
 
 # The drawn core: layout/vsine_core.py places the kit's PCells from the netlists.
 gds: $(GDS)

@@ -1,8 +1,9 @@
 * core_loop: the drawn core's loop frequency at code {code}
 * vsine_core alone with its tank (C1..C3, R1, R_L), its loop opened on the wire zp3 -> y4 by Tian's
 * injection as in the loop bench, but with no device probe, so that it runs on the extracted core.
-* IB4 is a fixed current, 1 uA in the first of three passes and then the critical value of the
-* pass before. Prints f360_mhz (the frequency of 360 degrees) and ib4crit_ua.
+* IB4 is a fixed current, 1 uA in the first of five passes and then the critical value of the
+* pass before. Prints f360_mhz (the frequency of 360 degrees), ib4crit_ua and tail_ratio (i4tail
+* over the critical IB4).
 .include cells/vsine.sp
 
 vavdd avdd 0 {vdd}
@@ -34,17 +35,19 @@ iinj 0 y4 dc 0 ac 0
 .control
 set ibs = 1e-6
 let pass = 0
-while pass < 3
+while pass < 5
   alter iib4 dc = $ibs
   op
+  let tail = i(vtail)
+  set pop = $curplot
   alter vinj ac = 1
   alter iinj ac = 0
-  ac dec 200 100k 100meg
+  ac dec 200 1k 100meg
   set pv = $curplot
   let vb1 = v(y4)
   alter vinj ac = 0
   alter iinj ac = 1
-  ac dec 200 100k 100meg
+  ac dec 200 1k 100meg
   let vb1 = {$pv}.vb1
   let i2 = -i(vinj)
   let t = (i2+vb1)/(1+i2+vb1)
@@ -58,7 +61,10 @@ while pass < 3
 end
 let f360_mhz = f360/1e6
 let ib4crit_ua = $ibs*1e6
+let tail = {$pop}.tail
+let tail_ratio = tail/$ibs
 echo "f360_mhz = $&f360_mhz"
 echo "ib4crit_ua = $&ib4crit_ua"
+echo "tail_ratio = $&tail_ratio"
 .endc
 .end

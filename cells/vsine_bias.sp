@@ -1,7 +1,7 @@
 * vsine_bias: bias distribution of vsine
 *   ib1, ib2, ib3  IB(code) = (6 + 2*code) * Iu, Iu = 50 nA at 27 C (0.30 to 1.80 uA), PTAT
-*   i4tail         (35 - code) * 0.139 uA at 27 C, PTAT (4.86 to 2.77 uA): 2.5 times the critical
-*                  IB4 at typical (loop bench), into the AGC steering pair up to avdd - 0.6 V
+*   i4tail         (35 - code) * 0.114 uA at 27 C, PTAT (4.00 to 2.28 uA): 2.5 times the drawn
+*                  core's critical IB4 at typical, into the AGC steering pair up to avdd - 0.6 V
 *   ivcm, iagc, ibuf  10 uA PTAT each
 * Controls are AVDD level. bias_en low: every output zero (the reference diode stays).
 * osc_en low: ib1..ib3 and i4tail zero.
@@ -39,8 +39,8 @@ XSP2 p10 bias_en avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
 XMPV ivcm p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
 XMPA iagc p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
 XMPB ibuf p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
-* i4tail: (35 - code) units of 0.75u/3u (0.139 uA each), 2.5 times the critical IB4 at every
-* code. Its gate line pt is passed from p10 and pulled to avdd when the oscillator is off (gate
+* i4tail: (35 - code) units of 0.75u/3.65u (0.114 uA each), 2.5 times the extracted core's
+* critical IB4 at every code. Its gate line pt is passed from p10 and pulled to avdd when the oscillator is off (gate
 * switching, no series switch in the fixed part).
 XSP3 p10 enob pt avdd sg13_hv_pmos w=1u l=0.45u ng=1
 XSP4 pt eno avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
