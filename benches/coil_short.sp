@@ -1,6 +1,6 @@
 * coil_short: the whole oscillator at code {code}, the coil shorted for 20 us while running
-* OSC_EN rises at 10 us; a bench switch (0.1 ohm) shorts the coil node to ground from 60 to
-* 80 us. ven marks the end of the short, so t90_us is the recovery time (meas/osc_post.py).
+* OSC_EN rises at 10 us; a bench switch (0.1 ohm) shorts the coil node to ground from 50 to
+* 70 us. ven marks the end of the short, so t90_us is the recovery time (meas/osc_post.py).
 .include cells/vsine.sp
 
 * 1 Tohm from every node to ground: with BIAS_EN low, or in standby, many nodes of the AGC and
@@ -38,17 +38,17 @@ Ccoil lc 0 5p
 
 * the short
 .model swshort sw vt=0.5 vh=0.1 ron=0.1 roff=1e13
-Vsh sh 0 pwl(0 0 60u 0 60.002u 1 80u 1 80.002u 0)
+Vsh sh 0 pwl(0 0 50u 0 50.002u 1 70u 1 70.002u 0)
 Ssh lc 0 sh 0 swshort
 
 * event marker: the end of the short
-Vmark mark 0 pwl(0 0 80u 0 80.002u 1)
+Vmark mark 0 pwl(0 0 70u 0 70.002u 1)
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(coil) v(lc) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(mark) v(xip.xagc.vint)
-tran 10n 220u
+tran 10n 160u
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)
 let iavdd = -i(vavdd)

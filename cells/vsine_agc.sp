@@ -19,8 +19,8 @@ XMT3 r8s   ibias avss avss sg13_hv_nmos w=1.5u l=5u ng=1   $ 0.6 replica, N half
 XMT4 dps   pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ detector, P half: 3 uA
 XMT5 rps   pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ setpoint replica, P half
 XMT6 r8ps  pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ 0.6 replica, P half
-XMT7 ot    pa    avdd avdd sg13_hv_pmos w=7.2u l=10u ng=1  $ OTA PMOS pair: 360 nA (W/L 0.72 against 2)
-XMT8 ont   nb    avss avss sg13_hv_nmos w=3.6u l=10u ng=1  $ OTA NMOS pair: 360 nA (W/L 0.36)
+XMT7 ot    pq    avdd avdd sg13_hv_pmos w=3.38u l=10u ng=1 $ OTA PMOS pair: 0.169 of qd (W/L 0.338 against 2)
+XMT8 ont   qd    avss avss sg13_hv_nmos w=1.69u l=10u ng=1 $ OTA NMOS pair: 0.169 of qd (W/L 0.169)
 XMT9 ct    pa    avdd avdd sg13_hv_pmos w=2u l=5u ng=1     $ comparator PMOS pair: 200 nA
 XMT10 cnt  nb    avss avss sg13_hv_nmos w=1u l=5u ng=1     $ comparator NMOS pair: 200 nA
 
@@ -28,8 +28,8 @@ XMT10 cnt  nb    avss avss sg13_hv_nmos w=1u l=5u ng=1     $ comparator NMOS pai
 * currents, so vcm takes none): vrp/vrm = vcm +- 20.05 mV and vr8p/vr8m = vcm +- 12.0 mV (0.6 of it) at 3.3 V,
 * ratiometric to AVDD. A replica pair with +-v on its gates has the mean of a detector pair whose
 * gate carries a sine of peak v / 0.354 (both laws even, within 1% from 1 to 3 n U_T), and the
-* attenuator passes a third of COIL. The taps were then trimmed 13% down on the osc bench (tt,
-* codes 0 and 15), for the pairs' gate load on sac and the replica's moderate inversion.
+* attenuator passes a third of COIL. The taps sit 13% under that, for the pairs' gate load on
+* sac and the replica's moderate inversion.
 XMSW1 dtop enb avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1      $ off with en low
 XRA1 dtop vrp  avss rppd w=0.5u l=379.9u b=0                  $ 197.6 kohm
 XRB1 vrp  vr8p avss rppd w=2u l=7.48u b=0                     $ 0.97 kohm
@@ -58,8 +58,7 @@ XMRS2 sac osc_en vcm avdd sg13_hv_pmos w=2u l=0.5u ng=1
 * full-wave detector: an NMOS pair follows the soft maximum of sac and vcm, a PMOS pair their
 * soft minimum; the difference of the two common sources is even in sac - vcm (ripple at 2 f0).
 * Bulks at the rails give both halves the same U_T scale. The tails are 3 uA so that the common
-* sources follow a falling gate at 2.8 MHz: at 1 uA the detector read high at code 15 and the
-* coil settled 12% lower than at code 0 (osc runs, tt).
+* sources follow a falling gate at the top code.
 XMD1 avdd sac ds  avss sg13_hv_nmos w=20u l=1u ng=2
 XMD2 avdd vcm ds  avss sg13_hv_nmos w=20u l=1u ng=2
 XMD3 avss sac dps avdd sg13_hv_pmos w=20u l=1u ng=2
@@ -84,9 +83,9 @@ XCF2 dpf avss cap_cmim w=23u l=23u
 
 * OTA: the PMOS pair compares the N halves, the NMOS pair the P halves; the NMOS pair's
 * currents are turned by PMOS mirrors so that both act on vint with one sign (into vint when
-* the detector is above the setpoint). gm about 1.7 uS each: at 0.6 uS the loop's proportional
-* gain was 0.5 and the coil took 40 us to creep the last 20% to its final value (agc_stb and
-* osc runs, tt, code 0).
+* the detector is above the setpoint). The tails are 0.068 I4TAIL (270 nA at code 0, 154 nA at
+* code 15): the envelope's gain to IB4 grows with f0, about three times from code 0 to code 15,
+* and a tail that falls with the code keeps the crossover below the loop's upper poles.
 XMO1 o1   dnf ot  avdd sg13_hv_pmos w=10u l=2u ng=1
 XMO2 vint rs  ot  avdd sg13_hv_pmos w=10u l=2u ng=1
 XMO3 o1   o1  avss avss sg13_hv_nmos w=2u l=4u ng=1
@@ -98,14 +97,14 @@ XMO8 vint o5  avdd avdd sg13_hv_pmos w=4u l=4u ng=1
 XMO9 o6   o6  avdd avdd sg13_hv_pmos w=4u l=4u ng=1
 XMO10 o1  o6  avdd avdd sg13_hv_pmos w=4u l=4u ng=1
 
-* PI: Rz (rhigh, 1.06 Mohm) in series with Cint (5 pF), Cp (0.5 pF) across
+* PI: Rz (rhigh, 1.06 Mohm) in series with Cint (10 pF, zero at 10.6 us), Cp (0.25 pF) across
 XRZ vint nci avss rhigh w=0.5u l=390u b=0
-XCI nci avss cap_cmim w=57.7u l=57.7u
-XCP vint avss cap_cmim w=18.3u l=18.3u
+XCI nci avss cap_cmim w=81.6u l=81.6u
+XCP vint avss cap_cmim w=12.9u l=12.9u
 
 * level comparator: the OTA's structure against the 0.6 replica, output cmp high once the
-* detector passes 0.6 of the setpoint. At 0.8 the core at code 15 settled on its own at 0.9 of
-* the setpoint with IB4 at the preset and never released the hold (osc run, tt).
+* detector passes 0.6 of the setpoint. It is that low because at the preset the core can settle
+* on its own near 0.9 of the setpoint.
 XMC1 c1   dnf  ct  avdd sg13_hv_pmos w=10u l=2u ng=1
 XMC2 cmp  r8s  ct  avdd sg13_hv_pmos w=10u l=2u ng=1
 XMC3 c1   c1   avss avss sg13_hv_nmos w=2u l=4u ng=1
@@ -152,16 +151,20 @@ XMP4 nci  run  vb avdd sg13_hv_pmos w=2u l=0.5u ng=1
 
 * steering. i4tail is split by equal PMOS units (2u/4u, gates at vcas) into fixed fractions:
 * 4 of 20 straight into ib4 (the floor and standby level, 0.54 of the critical IB4), 8 into the
-* steering pair and 8 into avss. The pair moves its 8 between ib4 and avss: vint at vb (the
-* preset) gives 0.40 i4tail (1.08 critical), vint low at most 0.60 (1.6 critical). Every
-* level is a fraction of i4tail, which follows the critical IB4 over the codes. In standby
-* the pair's ib4 side is opened, so IB4 is the floor alone.
+* steering pair and 8 into the OTA's bias (qd). The pair moves its 8 between ib4 and avss:
+* vint at vb (the preset) gives 0.40 i4tail (1.08 critical), vint low at most 0.60 (1.6
+* critical). Every level is a fraction of i4tail, which follows the critical IB4 over the codes.
+* In standby the pair's ib4 side is opened, so IB4 is the floor alone.
 * st is fed from i4tail through 100 kohm: with BIAS_EN low every device here carries no
-* current, and without this resistor the operating point did not converge (0.22 V drop at 2.2 uA)
+* current, and the operating point does not converge without this resistor (0.22 V at 2.2 uA)
 XRT i4tail st avss rppd w=0.5u l=192u b=0
 XMU1 ib4  vcas st avdd sg13_hv_pmos w=8u l=4u ng=4
 XMU2 s2   vcas st avdd sg13_hv_pmos w=16u l=4u ng=8
-XMU3 avss vcas st avdd sg13_hv_pmos w=16u l=4u ng=8
+XMU3 qd   vcas st avdd sg13_hv_pmos w=16u l=4u ng=8
+* the 8 units that bypass ib4 bias the OTA: 0.4 I4TAIL into qd, turned once for the PMOS tail
+XMQ1 qd   qd   avss avss sg13_hv_nmos w=2u l=2u ng=1     $ diode, W/L 1 at 1.6 uA (code 0)
+XMQ2 pq   qd   avss avss sg13_hv_nmos w=2u l=2u ng=1     $ its copy into the PMOS diode
+XMQ3 pq   pq   avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ PMOS diode, W/L 2
 * vint reaches the steering gate over a route (its metal resistance and load modelled; the
 * agc_stb bench opens it to inject in series)
 Rwvg vint vg 20
@@ -170,8 +173,8 @@ XMS1 sd1  vg s2 avdd sg13_hv_pmos w=20u l=1u ng=2
 XMS2 avss vbr s2 avdd sg13_hv_pmos w=20u l=1u ng=2
 * soft release: the pair's reference vbr sits at vbl (150 mV under vb, the pair's whole 8 units
 * to avss) in standby and rises to vb in about 1.5 us after the release, so IB4 moves from the
-* floor to the preset over a few cycles. A step of IB4 moves CCCII4's X offset, which over its
-* RX (7 kohm at code 0) kicked i3 to 4 times its running amplitude (osc run, tt, code 0).
+* floor to the preset over a few cycles. A step of IB4 would move CCCII4's X offset at once, and
+* over its RX (7 kohm at code 0) kick i3 to several times its running amplitude.
 XRR vb vbr avss rhigh w=0.5u l=183.75u b=0                    $ 0.5 Mohm
 XCR vbr avss cap_cmim w=25.8u l=25.8u                         $ 1 pF
 XMR9 vbr oeb vbl avss sg13_hv_nmos w=1u l=0.5u ng=1            $ standby: vbr at vbl

@@ -14,7 +14,7 @@ XMT5 tmh tml avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMT6 tmh tml avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 
 * window comparators: the filtered COIL (cf) above vlo and below vhi (vcm -+ 150 mV; the core's
-* own offset puts COIL up to 56 mV off vcm in standby at typical, osc runs). The 80 kHz
+* own offset can put COIL some 60 mV off vcm in standby). The 80 kHz
 * filter keeps them from toggling at f0 once the oscillator runs (a 200 mV swing leaves
 * +-11 mV at cf at 1.4 MHz), so they need no gating. Bias 1.3 uA from avdd through 2 Mohm.
 XRCF coil cf avss rhigh w=0.5u l=183.75u b=0                    $ 0.5 Mohm
