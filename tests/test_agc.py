@@ -68,6 +68,25 @@ def test_drift_is_removed():
     assert pm == pytest.approx(55.0, abs=4.0)
 
 
+def test_lag_past_180_at_the_lowest_tone():
+    # a pole at 10 kHz and a zero at 40 kHz put the lowest tone near -191 deg, which np.angle
+    # reads as +169
+    def lagging(f):
+        f = np.asarray(f)
+        return 4 * model_T(f, fc=30e3, pm=45.0) * (1 + 1j * f / 40e3) / (1 + 1j * f / 10e3)
+
+    tones = TONES + [200e3]
+    fc, pm, T = agc_margin(*record(lagging, tones=tones), tones, T0, T1)
+    assert np.degrees(np.angle(T[0])) > 90
+    # the exact crossover and margin on a dense grid, phase unwrapped from 1 kHz
+    f = np.logspace(3, np.log10(200e3), 4000)
+    g = lagging(f)
+    k = np.nonzero(np.abs(g) < 1)[0][0]
+    exact = 180 + np.degrees(np.unwrap(np.angle(g)) - 2 * np.pi)[k]
+    assert fc == pytest.approx(f[k], rel=0.1)
+    assert pm == pytest.approx(exact, abs=5.0)
+
+
 def test_swapped_sign_refused():
     with pytest.raises(MeasError, match="sign"):
         agc_margin(*record(lambda f: -model_T(f)), TONES, T0, T1)

@@ -88,6 +88,10 @@ def loop_margin(f, T, sign_check=True):
     u = (0.0 - lm[i]) / (lm[i + 1] - lm[i])
     ugf = float(np.exp(lf[i] + u * (lf[i + 1] - lf[i])))
     ph = np.unwrap(np.angle(T))
+    # start the unwrapped phase at or under +90 degrees: a loop with two integrators can lag
+    # past -180 at its lowest frequency, which np.angle returns as a lead near +180
+    if ph[0] > np.pi / 2:
+        ph -= 2 * np.pi
     phase = ph[i] + u * (ph[i + 1] - ph[i])
     pm = float(180.0 + np.degrees(phase))
     return ugf, pm, int(down.size)
