@@ -47,13 +47,21 @@ layout: $(VENV)/ready $(GDS)
 
 # The layout picture of the documents (committed; made by layout/render.py).
 picture: $(GDS)
-	klayout -zz -r layout/render.py -rd gds=$(GDS) -rd out=doc/vsine_core_layout.png
+	@mkdir -p build/tmp
+	$(KLAYOUT) -zz -r layout/render.py -rd gds=$(GDS) -rd out=doc/vsine_core_layout.png
 
 # The drawn core: layout/vsine_core.py places the kit's PCells from the netlists.
 gds: $(GDS)
 
+# The kit's PCell library writes preprocessed modules under the temporary folder and deletes them,
+# so two KLayout runs at once (a planted fault's copy beside the project) need folders of their own.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp klayout
+
 $(GDS): layout/vsine_core.py layout/netlist.py cells/vsine_core.sp cells/vsine_cccii.sp cells/vsine_bias.sp
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vsine_core.py -rd out=$@
+	@mkdir -p build/tmp
+	rm -f $@
+	$(KLAYOUT) -zz -r layout/vsine_core.py -rd out=$@
+	@test -s $@ || { echo "make: $@ was not written"; exit 1; }
 
 # The kit's LU.b and wide-metal rules, measured by the project's own script.
 rules: $(GDS) $(VENV)/ready
@@ -66,7 +74,7 @@ check: test gds rules signoff pending
 signoff: $(VENV)/ready $(GDS)
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c; done
+	  echo "== signoff run $$c"; signoff run $$c -j $(JOBS); done
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending

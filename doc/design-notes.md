@@ -34,9 +34,11 @@ design, with the circuit as it stood then.
 - **The Z mirrors are cascoded, gates at x.** See failure 12.
 - **IB1..IB3 and the IB4 tail stay on in standby**, and nothing holds y1..y4: each section sits
   at its own DC point, so the release moves no node by more than the running swing.
-- **The IB4 tail follows the code: 2.5 uA - 0.55 IB(code).** The critical IB4 falls with the code
-  (excess phase grows with f0). The tail is 2.17 uA at code 0 and 1.34 uA at code 15 (dac bench),
-  and every level of the amplitude loop that acts on IB4 is a fixed fraction of it (below).
+- **The IB4 tail follows the code: (35 - code) units, PTAT.** The critical IB4 falls with the
+  code (excess phase grows with f0). The tail is 3.92 uA at code 0 and 2.24 uA at code 15 (dac
+  bench, tt), 2.05 to 2.91 times the drawn core's critical IB4 over the corners (core_loop,
+  extracted), and every level of the amplitude loop that acts on IB4 is a fixed fraction of it
+  (below).
 - **IB4 is steered in fractions of I4TAIL.** Equal PMOS units (2u/4u, gates at 0.40 AVDD) split the
   tail: 4 of 20 go straight to ib4, 8 into a weak-inversion steering pair and 8 to avss. IB4 is
   0.2 I4TAIL in standby (about 0.54 of the critical value, loop gain about 0.5), 0.4 I4TAIL at the
@@ -59,8 +61,12 @@ design, with the circuit as it stood then.
   and charged through 2 Mohm, passes its inverter's threshold (about 15 us after BIAS_EN), and COIL,
   filtered at 80 kHz, has stayed within vcm +- 50 mV for about 5 us. The latch is reset-dominant
   while the timer is below its threshold, so a power-up or a short BIAS_EN low pulse restarts it.
-- **New ports.** vsine_agc has `en` (bias_en) to switch its dividers off; vsine_core exports `oei`
-  and takes `coil` and `beb` (the level-shifted BIAS_EN's complement, for vsine_ready); vsine_cccii has `cn`, `cp` (the zn cascodes' gates); vsine_bias has `icmp`.
+- **The release is soft.** The steering pair's reference rises from 150 mV under vb to vb over
+  about 1.5 us after the release (0.5 Mohm, 1 pF), so IB4 moves from the floor to the preset over
+  a few cycles (item 41).
+- **New ports.** vsine_agc has `en` (bias_en) to switch its dividers off; vsine_cccii has `cn`,
+  `cp` (the zn cascodes' gates). vsine_core holds the MOS core alone; vsine_ready, the enable gate
+  and the ib4 capacitor are at the top level (section "The drawn core" below).
 
 ## Failures met, with cause and fix
 
@@ -160,22 +166,6 @@ design, with the circuit as it stood then.
     split, the filter capacitor to vcm, comparator outputs pulled to a state while unbiased, and
     `.option rshunt=1e12` (1 Tohm on every node) in the benches of the whole oscillator.
 
-## Open (listed in signoff/pending)
-
-- **The fast corner and the first power-up** (items 19, 20): a large, slow mode of the core that
-  the AGC does not leave. Next: the sections' DC error at 125 C at its cause (M1 against M3 V_DS
-  at L = 0.5 um), a softer release of the hold, and the large-state recovery bench.
-- **THD over mismatch** (second review, case 2): 0.29 to 3.46% over 8 samples at tt, 6 of 16 over
-  2%. Next: the offset budget of the gain stage and its IB sources (about 1 mV, 1 sigma).
-- **Code range over the corners.** The simulated range is 2.1:1 (1.34 to 2.84 MHz at tt, 1.01
-  to 2.28 MHz at slow); with capacitor and process spread both ends cannot hold at every corner.
-  Next: less excess phase at the top code (the sections' inner poles near 15 MHz at IB(0) and
-  35 MHz at IB(15), cccii bench), or a wider DAC span.
-- **Start-up at slow code 15**: t90 54 us (40 allowed).
-- The own budget rows on the CCCII's inner pole (50 x f0) and Z match are not met; the design
-  carries the excess phase and is centred on it. The core's saturation margins are 16 mV at
-  their smallest (own rows want 20 and 50 mV).
-
 ## Code range revision
 
 The first circuit spanned 2.1:1 at typical for a DAC of 3.73:1. The loop bench (benches/loop.sp)
@@ -206,7 +196,7 @@ offsets the frequency and barely compresses the range. The changes:
   its NMOS IB sources at 32u/2u (the ib4 diode, XMB1, XMB2; XML1 three times that).
 - The DAC is IB(code) = (6 + 2 code) x 50 nA, 0.30 to 1.80 uA, a span of 6.0:1. The two base
   units taken off widen the low end; IB(15) fell from 2.05 to 1.80 uA, which lowers IC at code 15.
-- The Z copies' cascodes take their gates from diode stacks at IB (item 28).
+- The Z copies' cascodes take their gates from diode stacks at IB (item 36).
 - C1..C3 are 4.67 pF, centred between the fast corner at code 0 and the slow corner at code 15.
 - i4tail is (35 - code) units of 0.139 uA, PTAT: 4.86 uA at code 0, 2.77 uA at code 15 (dac bench,
   tt), about 2.6 times the critical IB4 at typical.
@@ -225,37 +215,124 @@ Range budget (loop bench, cccii bench; each compression is the ratio at code 0 o
 Corner spread on f360: slow is 0.77x typical at code 0 and 0.81x at code 15, fast 1.25x and 1.18x.
 Both ends hold at every corner with about 8% of margin (1.292 MHz at fast code 0, 3.013 MHz at slow
 code 15). The osc bench agreed with the loop bench within 0.2% at code 0 and 1.7% at code 15 (tt,
-1.041 and 3.639 MHz against 1.042 and 3.702, before item 28).
+1.041 and 3.639 MHz against 1.042 and 3.702, before item 36).
 
 Failures and trials of this revision:
 
-21. *Critical IB4 rose faster than 1/R1.* At R1 = 33 kohm the critical IB4 was 5.1 uA at code 0
+29. *Critical IB4 rose faster than 1/R1.* At R1 = 33 kohm the critical IB4 was 5.1 uA at code 0
     (6.9 times the first circuit's, loop bench, tt), because CCCII4 leaves weak inversion and less
     excess phase raises the critical gain, while the range grew only 4% over 56 kohm. Fix: 56 kohm.
-22. *Short limit cascodes starved the Z copies.* At 1u/1u and 2u/1u (W/L 1 and 2) the limit
+30. *Short limit cascodes starved the Z copies.* At 1u/1u and 2u/1u (W/L 1 and 2) the limit
     diodes at 3 IB4 sat too close to the cascodes' own V_GS: XMN5 of CCCII4 had -27 mV of margin
     (headroom bench, slow, code 15) and the critical IB4 rose. Fix: W/L 0.25 and 0.5 at L = 2 um,
     narrow for a fast source node (f360 1% lower than at L = 1 um, loop bench).
-23. *CCCII4's IB sink in triode at the slow corner.* At 3 times the current XMB1 (under the PMOS
+31. *CCCII4's IB sink in triode at the slow corner.* At 3 times the current XMB1 (under the PMOS
     diode) had -40 mV at the headroom bench's operating point, where the AGC gives IB4 the whole
     tail (4.0 uA at slow code 0). Fix: W/L 16 at L = 2 um; 54 mV at the running IB4 (loop bench,
     slow, code 0), 15 mV with the whole tail (headroom bench).
-24. *A U_T/R1 tail tracked worse than PTAT.* A beta multiplier of the gain stage's NMOS (3u/1u, K
+32. *A U_T/R1 tail tracked worse than PTAT.* A beta multiplier of the gain stage's NMOS (3u/1u, K
     = 4) on an rppd replica of R1 gave 0.71x typical at slow and 1.47x at fast (design runs), but
     the critical IB4 goes 1.00x and 1.13x (code 0): at 3 times the current CCCII4's RX departs from
     U_T/(2 IB4) as the sections' does (RX ratio 1.28 slow, 0.87 fast at IB(0)). The PTAT current
     (0.78x, 1.33x) lands closer: i4tail over the critical IB4 is 2.15/2.18 slow, 2.63/2.64 tt and
     2.95/2.94 fast at codes 0/15 (loop bench). The tail stays PTAT.
-25. *Wider sections meet the RX row but not the range.* Translinear devices at twice the width
+33. *Wider sections meet the RX row but not the range.* Translinear devices at twice the width
     give RX ratio 1.48 at slow code 15 (cccii bench) but the same f360 (2.880 against 2.889 MHz,
     loop bench, slow, code 15): their inner-pole phase grows from 13.9 to 19.3 degrees. Not taken.
-26. *A wider CCCII4 PMOS for headroom* (48u) put 326 fF on y4 and cost 6% at code 15 (3.46 against
+34. *A wider CCCII4 PMOS for headroom* (48u) put 326 fF on y4 and cost 6% at code 15 (3.46 against
     3.70 MHz, loop bench, tt). Not taken.
-27. *R_L and THD at code 0.* THD of i3 at code 0 rose from 0.21% to 1.12% with the revision (osc
+35. *R_L and THD at code 0.* THD of i3 at code 0 rose from 0.21% to 1.12% with the revision (osc
     bench, tt), and R_L = 560 kohm brought it to 0.74% but lengthened t90 to 44 us at both codes.
     R_L stays at 360 kohm until the amplitude loop is redesigned.
-28. *Z copies referred to vcm.* With the cascode gates at x, the copies sat at vcm - V_GS and their
+36. *Z copies referred to vcm.* With the cascode gates at x, the copies sat at vcm - V_GS and their
     diodes at V_GS: zn against zp 2.7% at slow IB(15) and 2.6% at fast IB(0) (cccii bench). Fix:
     nbc and pbc from a stack of a Z diode and a cascode-sized diode at IB in each CCCII: 0.60/0.73%
     slow, 0.91/1.06% tt, 1.30/1.52% fast at IB(0)/IB(15). The loss path's zn gain is now within
     2% of 1 at slow, which raised f360 at slow code 15 by 3%.
+
+## The drawn core and the amplitude loop on it
+
+The osc, agc_stb, enable_seq, recovery and coil_short benches simulate the extracted core
+(signoff/vsine.toml), and core_loop opens the loop of the extracted core alone
+(signoff/vsine_core.toml). The core holds the four CCCIIs and the bias; vsine_ready, the enable
+gate and the ib4 capacitor moved to the top level (cells/vsine.sp), and vsine_core's ports are
+y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avdd and avss.
+
+37. *Wiring capacitance on the sections' inner nodes.* The first drawing placed the three sections
+    role by role across one 420 um bank, so every inner net (the translinear gates n1 and n2, the
+    Z diodes d3 and d4) ran a track across the row and its columns crossed a channel of about 80
+    tracks: 80 to 105 fF a net (extraction). The osc bench then gave 2.50 MHz at slow code 15
+    (extracted, C1..C3 4.67 pF) against 2.8 needed. Design runs of core_loop at slow code 15 with
+    the extracted capacitance removed net by net put the loss in the sections' d3 and d4, the gain
+    stage's inner nets and y1..y3, in that order. Fix: each section and the gain stage in a bank
+    of its own, so that their columns and tracks are short (24 to 39 fF on the inner nets);
+    2.77 MHz at slow code 15 (osc, extracted, 4.67 pF).
+38. *Start-up overshoot on the extracted core.* The wiring also lowers the critical IB4: about
+    0.82 of the schematic's at tt and slow code 15 (core_loop in its first form, item 40, on the
+    extracted and the schematic core). I4TAIL, sized
+    on the schematic, put the preset near 1.3 times the critical IB4 and the PI, at 180 nA and 10
+    pF, took long to pull it back. At slow code 0 the coil overshot to 600 mV and was still 2%
+    off its final value at 120 us (osc, slow, extracted, first drawing); at tt code 0 the
+    overshoot was 2.35 times the setpoint with t90 39.6 us (osc, tt, extracted, OTA at 180 nA).
+    Fix: the I4TAIL units at L = 3.65 um in place of
+    3 um (0.82 times, so the tail is again 2.5 times the critical IB4 of the drawn core), and the
+    OTA's tails at 360 nA with Cint 5 pF (the PI's zero at 5.3 us, twice the proportional gain).
+    The overshoot at tt code 0 fell to 1.84 times, and t90 is 20.7 and 25.9 us at tt, 26.8 and
+    39.4 us at slow and 12.1 and 15.4 us at fast, codes 0 and 15 (osc, extracted).
+39. *Code 15 just under 2.8 MHz at slow.* With the compact drawing the osc bench gave 2.773 MHz at
+    slow code 15 (extracted, C1..C3 4.67 pF). Fix: C1..C3 4.49 pF; 2.846 MHz at slow code 15,
+    1.245 MHz at fast code 0 (osc, extracted).
+40. *A loop bench referred to 100 kHz.* core_loop first swept from 100 kHz and took the phase
+    there as the reference, where the three sections already turn about 10 degrees at code 0:
+    its f360 read 1.26 MHz at tt code 0 against 0.99 in the osc bench. Fix: the sweep starts at 1
+    kHz as in the loop bench; 1.019 and 3.528 MHz at tt (core_loop, extracted), against 0.991 and
+    3.413 in the osc bench. The figures of items 37 and 38 from core_loop are from the first form
+    and are compared only with each other.
+
+41. *The release kicked the core.* IB4 stepped from the floor to the preset at the release, and
+    the step moved CCCII4's X offset at once: over its RX (7 kohm at code 0) i3 jumped to 4 times
+    its running amplitude (osc run, tt, code 0, schematic). Fix: the soft release above;
+    i3_kick_ratio 0.76 at code 0 and 0.25 at code 15 (osc, tt, extracted).
+42. *A ready window narrower than the core's own offset.* With vcm +- 50 mV the window could miss
+    COIL, which the core's offset puts up to about 56 mV off vcm in standby at tt (osc runs,
+    schematic). Fix: vcm +- 150 mV; the 80 kHz filter still keeps the comparators from toggling
+    at f0.
+
+43. *The amplitude loop's phase margin at code 15.* The envelope's gain to IB4 grows with f0,
+    about three times from code 0 to code 15 (agc_stb, tt and slow), so one PI cannot give
+    both ends the same crossover. The fix of item 38 (OTA 360 nA, Cint 5 pF) left 41.8 degrees at
+    slow code 0 and no crossover under 100 kHz at code 15. Five further PIs were run (agc_stb at
+    tt and slow, codes 0 and 15, with a 200 kHz tone added; osc at slow), figures as phase
+    margin at tt code 0 / slow code 0 / tt code 15 / slow code 15:
+
+    | OTA tails | Rz, Cint, Cp | margins (deg) | osc at slow, codes 0 / 15 |
+    |---|---|---|---|
+    | 360 nA | 1.06 Mohm, 10 pF, 0.5 pF | 52 / 48 / 23 / 19 | t90 27.9 / 32.0 us |
+    | 180 nA | 1.06 Mohm, 10 pF, 0.5 pF | 57 / 58 / 43 / 35 | code 0 not settled (1.3% drift) |
+    | 270 nA | 1.06 Mohm, 10 pF, 0.5 pF | 54 / 53 / 31 / 27 | t90 34.7 / 31.4 us |
+    | 0.09 I4TAIL | 0.53 Mohm, 15 pF, 0.5 pF | 49 / 48 / 62 / 52 | code 0 not settled (2.0%), t90 54 us at code 15 |
+    | 0.068 I4TAIL | 1.06 Mohm, 10 pF, 0.25 pF | 58 / 50 / RESULT_TT15 / 41 | t90 31.5 / 28.9 us |
+
+    The OTA's tails now come from the eight units of I4TAIL that used to go to avss (0.4 I4TAIL
+    into a diode, 0.068 I4TAIL in each tail: 270 nA at code 0 and 154 nA at code 15 at tt), so
+    the PI's gain falls with the code, and Cp is 0.25 pF so that its pole (600 kHz) lags less at
+    the crossover. The last row is the circuit. The margin at slow code 15 stays under 45
+    degrees and is listed in signoff/pending; a tail that falls faster with the code (the
+    remaining factor of about 1.7) is the next step.
+
+## Open (listed in signoff/pending)
+
+- **The fast corner and the first power-up** (items 19, 20): a large, slow mode of the core that
+  the AGC does not leave. Next: the sections' DC error at 125 C at its cause (M1 against M3 V_DS
+  at L = 0.5 um), a softer release of the hold, and the large-state recovery bench.
+- **THD over mismatch** (second review, case 2): 0.29 to 3.46% over 8 samples at tt, 6 of 16 over
+  2%. Next: the offset budget of the gain stage and its IB sources (about 1 mV, 1 sigma).
+- **Code range over the corners.** The simulated range is 2.1:1 (1.34 to 2.84 MHz at tt, 1.01
+  to 2.28 MHz at slow); with capacitor and process spread both ends cannot hold at every corner.
+  Next: less excess phase at the top code (the sections' inner poles near 15 MHz at IB(0) and
+  35 MHz at IB(15), cccii bench), or a wider DAC span.
+- **Start-up at slow code 15**: t90 54 us (40 allowed).
+- The own budget rows on the CCCII's inner pole (50 x f0) and Z match are not met; the design
+  carries the excess phase and is centred on it. The core's saturation margins are 16 mV at
+  their smallest (own rows want 20 and 50 mV).
+

@@ -1,5 +1,31 @@
 # layout
 
+## vsine_core.py: the drawn core
+
+    make gds      # build/gds/vsine_core.gds
+
+The script reads cells/vsine_core.sp, vsine_cccii.sp and vsine_bias.sp, flattens vsine_core to
+its MOS devices and places the kit's SG13_dev PCells (nmosHV, pmosHV) in banks of one NMOS and
+one PMOS row. Each row sits between substrate ties (or well ties), so every N+ area lies within
+20 um of a tie (LU.b). A net runs on one Metal3 track in the bank's channel, reached by a Metal2 (NMOS)
+or Metal4 (PMOS) column from each terminal; tracks of the same net in several banks are joined
+by a Metal4 spine at the right. Every port is labelled on Metal3 in the top cell.
+
+Placement is fixed by the netlist. Each section (xc1, xc2, xc3) and the gain stage have a bank of
+their own, so that their inner nets stay short: a device with an even number of fingers is split
+in two halves placed mirror-symmetric about the bank's centre (common centroid), with a dummy
+finger at each end of every matched group. The DAC's unit devices are interleaved bit by bit, and
+the IB mirror's diode sits in the middle of its copies. C1..C3, the ib4 capacitor, R1 and R_L are
+outside the cell (cells/vsine.sp).
+
+The kit's PCell library writes preprocessed modules into the temporary folder and deletes them
+afterwards, so two KLayout runs at once can break each other. The Makefile gives each run
+build/tmp as TMPDIR.
+
+## render.py: the layout picture
+
+    make picture  # doc/vsine_core_layout.png, 420 pixels wide, the kit's layer colours
+
 ## rules.py: the kit's latch-up and wide-metal rules, measured by the project
 
     python3 layout/rules.py build/gds/vsine_core.gds --top vsine_core
