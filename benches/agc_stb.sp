@@ -1,8 +1,8 @@
 * agc_stb: the amplitude loop's gain on transistors at code {code}, by series injection.
 * The whole oscillator of the osc bench runs from the OSC_EN edge at 10 us. The route from the
 * AGC's integrator output vint to its steering gate vg (Rwvg in vsine_agc) is opened (alter)
-* and closed by Binj, 0 V until 60 us and then five tones of 3 mV each, 12.5, 25, 50, 100 and
-* 200 kHz: 1, 2, 4, 8 and 16 whole periods in the Fourier window 80 to 160 us.
+* and closed by Binj, 0 V until 60 us and then five tones of 3 mV each, 25, 50, 100, 200 and
+* 400 kHz: 1, 2, 4, 8 and 16 whole periods in the Fourier window 70 to 110 us.
 * T = -Vint/Vg at each tone (meas/agc_post.py); the crossover lies between two tones and
 * the phase margin is read there. Tones and window are those of the post command.
 .include cells/vsine.sp
@@ -41,16 +41,16 @@ Rcoil lr 0 18.43
 Ccoil lc 0 5p
 
 * the injection, in series between vint and the steering gate
-Binj xip.xagc.vg xip.xagc.vint V = u(time-60e-6)*3e-3*(sin(2*pi*12.5e3*(time-60e-6))
-+ + sin(2*pi*25e3*(time-60e-6)) + sin(2*pi*50e3*(time-60e-6)) + sin(2*pi*100e3*(time-60e-6))
-+ + sin(2*pi*200e3*(time-60e-6)))
+Binj xip.xagc.vg xip.xagc.vint V = u(time-60e-6)*3e-3*(sin(2*pi*25e3*(time-60e-6))
++ + sin(2*pi*50e3*(time-60e-6)) + sin(2*pi*100e3*(time-60e-6)) + sin(2*pi*200e3*(time-60e-6))
++ + sin(2*pi*400e3*(time-60e-6)))
 
 .control
 set wr_singlescale
 set wr_vecnames
 alter r.xip.xagc.rwvg resistance=1e15
 save v(xip.xagc.vint) v(xip.xagc.vg) v(lc)
-tran 10n 160u
+tran 10n 110u
 let vint = v(xip.xagc.vint)
 let vg = v(xip.xagc.vg)
 wrdata agc.dat vint vg

@@ -7,6 +7,10 @@
 .include cells/vsine_core.sp
 .include cells/vsine.sp
 
+* 1 Tohm from every node to ground, as in the other benches of the whole oscillator: the AGC's
+* bias split and the ready circuit's comparators stop the operating point without it
+.option rshunt=1e12
+
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 * the 10 uA PTAT bench reference, sunk by the IP
