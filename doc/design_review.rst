@@ -6,8 +6,8 @@ specification and the plan: once before any circuit (R1 to R6), once after the f
 second review's two cases and R7 to R12), and once on the changes for the corners (N1 to N5). Each
 finding below gives its failing case, its severity, the fix or the reason for none, and the run that
 covers it. Results name their run: ``signoff sim signoff/vsine.toml BENCH --corner C`` or the
-sign-off run ``signoff run signoff/vsine.toml``. Every figure is from the schematic unless it says
-extracted.
+sign-off run ``signoff run signoff/vsine.toml`` on the circuits of commit fa571de, whose core is
+the extracted layout (marked extracted); block benches are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -23,27 +23,27 @@ extracted.
        lands below 2.8 MHz at slow.
      - serious
      - Range centred on the simulated f(IB); loop bench for the excess phase; lower R1.
-     - ``loop`` bench and the code_range rows: see RESULT_R1.
+     - ``loop`` bench and the code_range rows: met: f360 at code 15 3.53 / 2.87 / 4.14 MHz at tt / slow / fast (core_loop, extracted); osc 0.80 to 1.22 MHz at code 0 and 2.85 to 4.10 MHz at code 15 over the corners (extracted).
    * - R2
      - Moderate inversion is an offset: RX/(U_T/2IB) 1.34 at code 15 (tt), 1.62 at slow.
      - serious
      - IC kept low at IB(15); the rest centred out; crossings at the frequency extremes.
-     - ``cccii`` bench rx_ratio; doc/crossings.md: see RESULT_R2.
+     - ``cccii`` bench rx_ratio; doc/crossings.md: open: rx_ratio 1.58 at slow code 15 (cccii, schematic; pending); the range holds at the frequency extremes (doc/crossings.md: 3.05 MHz at f_lowest, 1.21 MHz at f_highest).
    * - R3
      - The AGC cannot retract a maximum-gain preset; the expanding sinh law latches the core.
      - serious
      - Preset near the critical IB4; zn4 limited to 3 IB4; bounded fast attack.
-     - ``osc`` start-up at every corner and ``recovery`` bench: see RESULT_R3.
+     - ``osc`` start-up at every corner and ``recovery`` bench: met at the corners: t90 22.7 to 35.2 us (osc, extracted); recovery cases 2 to 4 recover in 20 to 87 us; case 1 does not restart at slow (integrator wind-up, pending).
    * - R4
      - AGC ripple and crossover budgets contradict each other.
      - moderate
      - Full-wave rectifier, ripple pole; IB4 ripple printed.
-     - ``agc_stb`` at both codes and every corner; ``osc`` ib4_ripple_pct: see RESULT_R4.
+     - ``agc_stb`` at both codes and every corner; ``osc`` ib4_ripple_pct: open: phase margin 41.4 deg at slow code 15, 49.9 to 72.8 deg elsewhere (agc_stb, extracted); IB4 ripple 0.87% or less (osc).
    * - R5
      - A shorted coil leaves the buffer near 1 degree of margin, then the AGC winds up.
      - serious
      - 10 ohm isolation resistor, feedback inside it.
-     - ``buf_stb`` pm_deg, pm_open_deg, pm_short_deg; ``coil_short`` bench: see RESULT_R5.
+     - ``buf_stb`` pm_deg, pm_open_deg, pm_short_deg; ``coil_short`` bench: met: 64.5 / 74.8 / 86.9 deg at their lowest (buf_stb); coil_short recovers in 16 to 21 us at every corner and both codes (extracted).
    * - R6
      - CI time had no budget.
      - moderate
@@ -53,19 +53,19 @@ extracted.
      - BIAS_EN rising with OSC_EN high skips the preset and the hold.
      - serious
      - The internal enable waits for the bias and COIL (rdy).
-     - ``enable_seq`` at every corner: see RESULT_S1.
+     - ``enable_seq`` at every corner: met: osc_ok 1, t90 from BIAS_EN 33 to 57 us at every corner and both codes (enable_seq, extracted).
    * - S2
      - CCCII4's offset puts DC through the sections (HD2).
      - serious
      - Cascoded Z copies; offset budget; THD over 8 mismatch samples.
-     - ``osc`` thd_pct over 8 samples: see RESULT_S2.
+     - ``osc`` thd_pct over 8 samples: open: THD 0.20 to 3.40% over 8 samples at tt, and 5 of 16 runs do not settle: the amplitude loop's offsets dominate (pending).
    * - R7
      - Squegging at fast code 15: the fast attack takes IB4 to zero, bursts every 4 us; the first
        power-up falls into the same cycle.
      - serious
      - Large-signal loop gain at most 0.5 at its 180-degree point, or bounded authority; growth
        a cycle to the lag at most 1.3.
-     - ``osc`` amp_ratio (steady_amplitude row), ``recovery``, ``enable_seq``: see RESULT_R7.
+     - ``osc`` amp_ratio (steady_amplitude row), ``recovery``, ``enable_seq``: met at the corners: amp_ratio 0.9968 or more (osc), no bursts in enable_seq, coil_short or recovery cases 2 to 4; slow recovery case 1 open (pending).
    * - R8
      - A run that does not oscillate steadily passes rows (fast code 0 met code_range_low with
        bursts).
@@ -76,18 +76,18 @@ extracted.
      - The release from standby kicks the core: zp3 carries 301 nA in standby at fast code 15.
      - serious
      - Sections free in standby, no hold on y1..y3; the release only raises IB4.
-     - ``osc`` i3_kick_ratio (release_kick row, at most 1.5): see RESULT_R9.
+     - ``osc`` i3_kick_ratio (release_kick row, at most 1.5): met: i3_kick_ratio 0.23 to 1.10 at the corners (osc, extracted).
    * - R10
      - The code range is compressed three ways: 1.344 to 2.835 MHz at tt for a 3.73:1 DAC.
      - serious
      - Range budget; faster gain stage with a lower R1; wider DAC.
-     - ``loop`` bench; code_range rows at every corner and over mismatch: see RESULT_R10.
+     - ``loop`` bench; code_range rows at every corner and over mismatch: met at the corners (core_loop and osc, extracted); over mismatch the code range rows get no value where the amplitude loop fails (pending).
    * - R11
      - A half-wave detector where a full-wave rectifier is specified; its ripple at f0 fired the
        fast attack.
      - serious
      - Full-wave rectifier, ripple at 2 f0.
-     - ``osc`` ib4_ripple_pct (ib4_ripple row): see RESULT_R11.
+     - ``osc`` ib4_ripple_pct (ib4_ripple row): met: ib4_ripple_pct 0.43 to 0.87% at code 0, under 0.01% at code 15 (osc, extracted).
    * - R12
      - Records disagree with the netlists (zp3 in standby, a COIL latch that was not there).
      - minor
@@ -100,28 +100,28 @@ extracted.
      - serious
      - Find the fixed delay with the loop bench and cut it; take the DAC span from the
        multiplied budget (5.1:1 for zero margin if the delay stays).
-     - ``loop`` bench at tt, slow and fast; code_range rows: see RESULT_N1.
+     - ``loop`` bench at tt, slow and fast; code_range rows: met: f360 at code 15 2.87 MHz at slow (core_loop, extracted); fast code 0 at 1.22 MHz (osc).
    * - N2
      - A DC replica at the setpoint against a sine settles the coil 20 to 70% high, outside
        150 to 250 mV at fast.
      - serious
      - Replica driven with the same law (mean-to-peak ratio), pair kept in weak inversion.
-     - ``osc`` coil_mv at every corner and both codes: see RESULT_N2.
+     - ``osc`` coil_mv at every corner and both codes: met at the corners: 172 to 239 mV (osc, extracted); over mismatch 153 to 313 mV (pending).
    * - N3
      - The preset (a PTAT fraction) cannot follow the critical IB4 (U_T/R1) across corners, and
        the PI adds to IB4 during the growth.
      - serious
      - I4TAIL tracks U_T/R1; PI held at the preset until the level nears the setpoint.
-     - ``osc`` t90 and i3_kick_ratio at slow and fast: see RESULT_N3.
+     - ``osc`` t90 and i3_kick_ratio at slow and fast: met: t90 31.5 / 28.9 us slow and 22.7 / 28.9 us fast, kick 0.68 / 0.24 and 1.10 / 0.32 (osc, extracted); the preset follows the drawn core's critical IB4 (core_tail_ratio 2.05 to 2.91).
    * - N4
      - rdy has no defined power-up state and its delays no reset: AVDD ramping under high pins,
        or a short BIAS_EN low pulse, skips the preset.
      - serious
      - Reset-dominant latch, its timer discharged by the inverted BIAS_EN.
-     - ``enable_seq`` at every corner and both codes: see RESULT_N4.
+     - ``enable_seq`` at every corner and both codes: met: every corner and both codes (enable_seq, extracted).
    * - N5
      - A 4 mV kick into y1 is 1.8x the running swing at code 15, and a turn-on from zero IB4
        adds skew.
      - moderate
      - Standby IB4 at about half the critical value; a kick that scales with the running swing.
-     - ``osc`` i3_kick_ratio at every corner: see RESULT_N5.
+     - ``osc`` i3_kick_ratio at every corner: met: i3_kick_ratio 1.10 at most (osc, extracted).

@@ -5,15 +5,13 @@ vsine is analog IP that excites the coil of an inductive position sensor: a sine
 125 C. Three cascaded current-mode low-pass sections, each a translinear class-AB second-generation
 current conveyor (CCCII) in weak inversion with a grounded X terminal and a cap_cmim capacitor, and
 an inverting CCCII gain stage with the rppd resistor R1, close a loop that oscillates where each
-section gives 60 degrees. PTAT bias makes RX = U_T/(2 IB) flat in temperature; IB1..IB3 set the
-frequency and IB4 alone sets the oscillation condition, under an amplitude loop (AGC). A two-stage
+section gives 60 degrees. PTAT bias makes RX = U_T/(2 IB) flat in temperature. IB1..IB3 set the
+frequency, and IB4 alone sets the oscillation condition under an amplitude loop (AGC). A two-stage
 class-AB buffer drives the coil.
 
-**State: first cut, not signed off.** Every block exists as transistors, and the whole circuit
-oscillates as specified at the typical corner at both end codes (`function_tt` met). It also runs
-at the slow corner; at the fast corner (3.6 V, 125 C, ff) it falls into a large, distorted mode,
-and the code range, THD over mismatch and the first power-up with OSC_EN high are not met yet.
-`signoff/pending` is the one list of what is unmet or unbuilt.
+**State: not signed off.** The whole oscillator runs at the three locked corners at both end codes,
+with the core drawn, checked and extracted. `signoff/pending` is the one list of what is unmet or
+not built yet; the results below say which rows those are.
 
 ## Block diagram
 
@@ -21,79 +19,114 @@ and the code range, THD over mismatch and the first power-up with OSC_EN high ar
  CODE[3:0] BIAS_EN OSC_EN (DVDD)        IREF (10 uA PTAT, sunk by the IP)
      |        |      |                    |
  [vsine_ls x6] --> AVDD-level controls --> [vsine_bias] -- IB1 = IB2 = IB3 = IB(code) --+
-                                             |  |  +-- I4TAIL --> [vsine_agc] --IB4--+  |
-                                             |  +----- biases: vcm, agc, buf         |  |
+                 |                           |  |  +-- I4TAIL --> [vsine_agc] --IB4--+  |
+                 +--> [vsine_ready] -- rdy   |  +----- biases: vcm, agc, buf         |  |
+                        OSC_EN AND BIAS_EN AND rdy = internal enable (to vsine_agc)   |  |
                            VCM <-- [vsine_vcm]                                        v  v
- vsine_core = 4 x vsine_cccii + vsine_bias + hold switches + kick        i3 (probe vi3)
+ vsine_core (drawn) = 4 x vsine_cccii + vsine_bias                       i3 (probe vi3)
   +->(Y1,C1)[CCCII1]-zp->(Y2,C2)[CCCII2]-zp->(Y3,C3)[CCCII3]-zp-->(Y4,R1)[CCCII4]-zp-> R_L -> BUF_IN
   |   zn->Y1            zn->Y2             zn->Y3                  |
   +------------------- zn (about -5 i3, limited to +-3 IB4) --------+
   X1..X4, C1..C3, R1 and R_L return to VCM
  BUF_IN -> [vsine_buf] -> COIL -> C_DC 100 nF -> 22 uH + 18.4 ohm (5 pF across) -> ground
-                            +--> [vsine_agc: detector, PI integrator, steering of I4TAIL] --+
+                            +--> [vsine_agc: detector, PI, steering of I4TAIL] --IB4--+
 ```
 
 Cells (cells/, one block a file, hand-written SPICE): `vsine_cccii`, `vsine_bias`, `vsine_agc`,
-`vsine_buf`, `vsine_vcm`, `vsine_ls` (the leaf cells), `vsine_core` and `vsine` (the levels above).
+`vsine_buf`, `vsine_vcm`, `vsine_ls`, `vsine_ready` (the leaf cells), `vsine_core` (the four
+CCCIIs and the bias, drawn by layout/vsine_core.py) and `vsine` (the top: the core, C1..C3, R1,
+R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shifters).
 
 ## Results
 
-Figures from `signoff run signoff/vsine.toml` on the circuits of commit 44c62cd (the run `make
-check` makes), marked **schematic**: simulated from the SPICE netlists, no layout drawn or
-extracted. Typical corner (tt, 3.3 V, 27 C), nominal devices; the other corners in the last
-column. The verdict of that run is SIGNOFF OPEN, with every unmet row in signoff/pending.
+Figures from `signoff run signoff/vsine.toml` on the circuits of commit fa571de (the amplitude
+loop and core of this revision; the agc_stb tones and the step limit of the long benches changed
+after it), marked **extracted**: the core (vsine_core) is simulated from the netlist that Magic
+extracts from its drawn GDS, with wiring capacitance, and the other cells from their schematics.
+The block rows are from `signoff run signoff/vsine_blocks.toml` (**schematic**), and the core's
+own rows from `signoff run signoff/vsine_core.toml` (**extracted**). The verdicts of those runs
+were SIGNOFF FAIL, because signoff/pending was rewritten after them; every row that failed stands
+in it now.
 
-| row | figure, tt, code 0 | figure, tt, code 15 | limit | other corners (schematic) |
-|---|---|---|---|---|
-| function_tt (osc_ok) | 1 | 1 | 1 | slow 1, 1; fast 0, 0 (pending) |
-| frequency (f_mhz) | 1.344 MHz | 2.835 MHz | code 0 <= 1.4, code 15 >= 2.8 | slow 1.011, 2.277; fast: large mode (pending) |
-| THD of i3, 32 cycles (thd_pct) | 0.21% | 0.45% | 2% (0.5% stretch at tt) | slow 0.28%, 1.56%; 8 samples at tt up to 3.46% (pending) |
-| coil amplitude (coil_mv) | 202 mV | 202 mV | 150 to 250 mV | slow 176, 173 mV |
-| start-up, OSC_EN to 90..110% (t90_us) | 8.6 us | 29.2 us | 40 us | slow 29.1, 54.0 us (pending) |
-| supply current AVDD + DVDD (idd_ma) | 0.87 mA | 0.74 mA | 2.5 mA at code 15 | |
-| amplitude loop phase margin (agc_stb pm_deg) | 70 deg at 44 kHz | 96 deg at 54 kHz | 45 deg | slow 50, 53 deg; fast 58 deg, code 15 no value (pending) |
-| buffer phase margin, coil / open / shorted (buf_stb) | 72 / 81 / 87 deg (no code) | | 45 deg | coil 64 to 78, open 75 to 86, shorted 87 deg over the corners |
-| core saturation margin (headroom) | 46 mV | 16 mV | own row 20 mV | slow 16 mV (pending) |
+| Row (figure) | tt, code 0 | tt, code 15 | slow, codes 0 / 15 | fast, codes 0 / 15 | Limit | View |
+|---|---|---|---|---|---|---|
+| function (osc_ok) | 1 | 1 | 1 / 1 | 1 / 1 | 1 | extracted |
+| frequency (f_mhz) | 0.997 MHz | 3.500 MHz | 0.801 / 2.849 | 1.220 / 4.096 | code 0 <= 1.4, code 15 >= 2.8 | extracted |
+| THD of i3, 32 cycles (thd_pct) | 0.51% | 0.50% | 1.02 / 0.45% | 0.71 / 0.55% | 2% (0.5% stretch at tt) | extracted |
+| coil amplitude (coil_mv) | 202.6 mV | 200.7 mV | 172.5 / 171.9 | 238.5 / 235.6 | 150 to 250 mV | extracted |
+| start-up, OSC_EN to 90..110% (t90_us) | 35.2 us | 27.1 us | 31.5 / 28.9 | 22.7 / 28.9 | 40 us | extracted |
+| supply current (idd_ma) | 1.05 mA | 0.79 mA | 0.92 / 0.61 | 1.26 / 1.06 | 2.5 mA | extracted |
+| amplitude loop phase margin (agc_stb pm_deg) | 58.4 deg | 51.2 deg | 49.9 / **41.4** | 53.0 / 72.8 | 45 deg | extracted |
+| buffer phase margin, coil / open / shorted | 72.2 / 81.4 / 86.9 deg | | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
+| release kick (i3_kick_ratio) | 0.66 | 0.23 | 0.68 / 0.24 | 1.10 / 0.32 | 1.5 | extracted |
+| IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.62% | 0.007% | 0.87 / 0.007% | 0.43 / 0.008% | 1% | extracted |
+| first power-up, BIAS_EN to 90..110% (enable_seq t90_us) | 51.5 us | 43.9 us | 56.7 / 54.3 | 33.4 / 40.1 | 100 us | extracted |
+| coil short, recovery (coil_short t90_us) | 19.7 us | 21.0 us | 16.2 / 17.4 | 20.0 / 18.0 | 100 us | extracted |
+| core loop at code 15 (core_loop f360_mhz) | | 3.53 MHz | 2.87 | 4.14 | 2.8 MHz | extracted |
 
+Open (signoff/pending): over the 8 mismatch samples at tt the coil settles at 153 to 313 mV and
+three samples do not oscillate steadily at one code or both, so the four mismatch rows fail; the
+amplitude loop's margin at slow code 15 is 41 degrees; the recovery bench's first case (C1 0.5 V
+off VCM) does not restart at slow; the block rows on RX, the sections' inner pole and Z match, and
+the headroom bench, whose operating point does not converge at tt and slow. The recovery bench's
+other cases recover in 20 to 87 us (100 allowed).
+
+The drawn core (doc/vsine_core_layout.png, 262 x 601 um): DRC clean (the kit's KLayout deck), LVS
+match, extraction with capacitance only, and the own rule script (layout/rules.py): no LU.b or
+wide-metal violation, largest N+ to tie distance 17.3 um. Both planted faults of
+signoff/vsine_core.toml (a translinear device's length, swapped tie implants) are caught.
 
 ## Commands
 
-On a fresh machine with the kit under PDK_ROOT, ngspice and signoff installed:
+On a machine with the kit under PDK_ROOT, ngspice, KLayout and signoff installed:
 
     make osc      # the main job: the whole oscillator at typical, codes 0 and 15, with its figures
-    make test     # the project's tests (the measurement code)
+    make test     # the project's tests (the measurement code and the own rule script)
 
-`make check` (what `.ci/run` calls) runs the tests, then `signoff run` on every configuration in
-signoff/, then prints signoff/pending. Block benches are make targets too: `make cccii`, `make dac`,
-`make vcm`, `make ls`, `make buf_stb`, `make agc_stb`, `make headroom` (at `CORNER=tt`, `slow` or
-`fast`).
+Both set up what they use: a virtual environment under build/ with the pinned packages of
+requirements.txt, and for `make osc` the core's GDS (`make gds`, from layout/vsine_core.py). `make
+check` (what `.ci/run` calls) runs the tests, draws the core, runs the own rule script on it, runs
+`signoff run` on every configuration in signoff/ and prints signoff/pending. Other targets, each
+at `CORNER=tt` (or `slow`, `fast`):
+
+| Target | What it runs |
+|---|---|
+| `make cccii`, `cccii4`, `loop`, `dac`, `vcm`, `ls`, `headroom` | block benches on the schematic cells (signoff/vsine_blocks.toml) |
+| `make buf_stb`, `agc_stb`, `enable_seq`, `recovery`, `coil_short` | benches of the whole oscillator on the extracted core (signoff/vsine.toml) |
+| `make core_loop` | the drawn core's opened loop (signoff/vsine_core.toml) |
+| `make layout` | DRC, LVS and extraction of the drawn core |
+| `make rules` | the own LU.b and wide-metal spacing script (layout/rules.py) on the core's GDS |
+| `make picture` | doc/vsine_core_layout.png from the GDS (layout/render.py) |
+
+The corner crossings (crossings/vsine_crossings.toml) run outside CI; doc/crossings.md lists every
+command and its result.
 
 ## Sign-off
 
-The project needs `signoff`, its sign-off tool: `signoff run signoff/vsine.toml` simulates every
-bench at the corners of signoff/vsine.limits.toml (an exact copy of the locked limits) and holds
-each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF
-OPEN means that everything that failed stands in signoff/pending.
+The project needs `signoff`, its sign-off tool. Three configurations:
 
-The IP has no clocked logic: its control is static pins through six transistor-level level
-shifters. The check's logic items (a self-checking bench, a reset test, the OpenROAD flow, a logic
-fault) therefore do not apply.
+| Configuration | Kind | What it holds |
+|---|---|---|
+| signoff/vsine.toml | models | the whole oscillator on the extracted core, with the locked limits (signoff/vsine.limits.toml, an exact copy of the locked file) and the own rows |
+| signoff/vsine_core.toml | analog | the drawn core: DRC, LVS, extraction, its loop row and two planted faults |
+| signoff/vsine_blocks.toml | models | the block benches and their own rows, on the schematic cells |
+
+`signoff run CONFIG` simulates every bench at the corners and holds each figure to its row. Its
+last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+that failed stands in signoff/pending. The IP has no clocked logic: its control is static pins
+through six transistor-level level shifters, so the check's logic items do not apply.
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME took 14 min 47 s for `make check` on 8 cores: the
-tests 5 s, `signoff run signoff/vsine.toml` 882 s (its spec check; 84 min of CPU in an earlier
-run of the same circuits). The osc bench's step rate, measured on its netlist at tt code 0
-(one ngspice thread, `rusage`): 12 123 accepted steps in 75.5 s of transient, about 160 steps/s.
-Runs x steps of that sign-off: osc 22 runs (3 corners x 2 codes, 8 mismatch samples x 2 codes at
-tt), 279 thousand steps; agc_stb 6 runs, 107 thousand; enable_seq 6 runs, 182 thousand; the block
-benches (cccii, dac, vcm, ls, buf_stb, headroom) are DC, AC or short transients. At 160 steps/s
-that is about 59 CPU minutes of long transients, spread over the 8 cores.
+@@CITIME@@
 
 ## Documents
 
-- docs/design-notes.md: each design failure met, with its cause and fix, and where the design left
-  the plan.
-- docs/review.md: the review table, one line for each finding of the design review.
-- doc/design_review.rst: the cases of the second review that held, as design rules.
+- doc/design-notes.md: where the design left the plan, each design failure with its cause and
+  fix, the code range budget, the drawn core, and what is open.
+- doc/design_review.rst: the review table, one line for each finding of the three reviews, with
+  its run and result.
+- doc/crossings.md: the corner crossings, every command and its result.
+- doc/vsine_core_layout.png: the drawn core (made by `make picture`).
 - meas/README.md: the measurement code (THD over 32 cycles, envelope and t90, loop-gain margin).
+- layout/README.md: the layout script and the own rule script.

@@ -1,12 +1,13 @@
 # vsine: design notes
 
 Each design failure met so far, with its cause and fix, and each place where the design left the
-plan (architecture and budgets) and why. Every figure is from a schematic simulation with the
-kit's models at the typical corner (tt, 3.3 V, 27 C) unless a line says otherwise. The benches
-named are in benches/ and run with `signoff sim signoff/vsine.toml BENCH --corner tt`; "loop-gain
-AC runs" are design runs of the core with the loop opened at y4 (IB4 from an ideal source, not a
-bench of the project: their deck is not kept), and "osc runs" are runs of the osc bench during the
-design, with the circuit as it stood then.
+plan (architecture and budgets) and why. Items 1 to 36 are figures of schematic simulations with
+the kit's models at the typical corner (tt, 3.3 V, 27 C) unless a line says otherwise; from item 37
+on the whole oscillator runs on the extracted core, and the figures say so. The benches named are
+in benches/ and run with `signoff sim CONFIG BENCH --corner C` on the configuration that holds
+them (README). "Loop-gain AC runs" were early design runs of the core with the loop opened at y4
+and an ideal IB4; the loop bench (benches/loop.sp) replaced them, and its figures supersede theirs.
+"osc runs" are runs of the osc bench during the design, with the circuit as it stood then.
 
 ## Where the design left the plan
 
@@ -197,7 +198,8 @@ offsets the frequency and barely compresses the range. The changes:
 - The DAC is IB(code) = (6 + 2 code) x 50 nA, 0.30 to 1.80 uA, a span of 6.0:1. The two base
   units taken off widen the low end; IB(15) fell from 2.05 to 1.80 uA, which lowers IC at code 15.
 - The Z copies' cascodes take their gates from diode stacks at IB (item 36).
-- C1..C3 are 4.67 pF, centred between the fast corner at code 0 and the slow corner at code 15.
+- C1..C3 are 4.67 pF, centred between the fast corner at code 0 and the slow corner at code 15
+  (4.49 pF on the extracted core, item 39).
 - i4tail is (35 - code) units of 0.139 uA, PTAT: 4.86 uA at code 0, 2.77 uA at code 15 (dac bench,
   tt), about 2.6 times the critical IB4 at typical.
 
@@ -311,28 +313,48 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     | 180 nA | 1.06 Mohm, 10 pF, 0.5 pF | 57 / 58 / 43 / 35 | code 0 not settled (1.3% drift) |
     | 270 nA | 1.06 Mohm, 10 pF, 0.5 pF | 54 / 53 / 31 / 27 | t90 34.7 / 31.4 us |
     | 0.09 I4TAIL | 0.53 Mohm, 15 pF, 0.5 pF | 49 / 48 / 62 / 52 | code 0 not settled (2.0%), t90 54 us at code 15 |
-    | 0.068 I4TAIL | 1.06 Mohm, 10 pF, 0.25 pF | 58 / 50 / RESULT_TT15 / 41 | t90 31.5 / 28.9 us |
+    | 0.068 I4TAIL | 1.06 Mohm, 10 pF, 0.25 pF | 58 / 50 / 51 / 41 | t90 31.5 / 28.9 us |
 
     The OTA's tails now come from the eight units of I4TAIL that used to go to avss (0.4 I4TAIL
     into a diode, 0.068 I4TAIL in each tail: 270 nA at code 0 and 154 nA at code 15 at tt), so
     the PI's gain falls with the code, and Cp is 0.25 pF so that its pole (600 kHz) lags less at
-    the crossover. The last row is the circuit. The margin at slow code 15 stays under 45
-    degrees and is listed in signoff/pending; a tail that falls faster with the code (the
-    remaining factor of about 1.7) is the next step.
+    the crossover. The last row is the circuit (fast: 53 and 73 degrees). The margin at slow
+    code 15 stays under 45 degrees and is listed in signoff/pending; a tail that falls faster
+    with the code (the remaining factor of about 1.7) is the next step. The bench's tones now
+    start at 25 kHz over a 40 us window, to shorten the run: 53.0 and 40.0 degrees at slow codes
+    0 and 15 (agc_stb, slow, extracted), against 49.9 and 41.4 with the tones from 12.5 kHz.
+44. *agc_stb read a 411-degree margin.* With the lowest tone past -180 degrees (fast code 0 in one
+    trial), np.angle returns a lead near +180 and the unwrapped phase started a turn high. Fix: the
+    unwrapped phase starts at or under +90 degrees (meas/vsine_meas/stb.py), with a test whose
+    lowest tone sits at -191 degrees.
+45. *Parallel KLayout runs broke each other.* The planted layout fault was built beside the circuit
+    fault, and the kit's PCell library, which writes its preprocessed modules to the temporary
+    folder and deletes them, lost a module: the fault's copy kept the old GDS and DRC passed.
+    Fix: each make gds gets build/tmp as TMPDIR, removes the GDS first and checks that it was
+    written.
 
 ## Open (listed in signoff/pending)
 
-- **The fast corner and the first power-up** (items 19, 20): a large, slow mode of the core that
-  the AGC does not leave. Next: the sections' DC error at 125 C at its cause (M1 against M3 V_DS
-  at L = 0.5 um), a softer release of the hold, and the large-state recovery bench.
-- **THD over mismatch** (second review, case 2): 0.29 to 3.46% over 8 samples at tt, 6 of 16 over
-  2%. Next: the offset budget of the gain stage and its IB sources (about 1 mV, 1 sigma).
-- **Code range over the corners.** The simulated range is 2.1:1 (1.34 to 2.84 MHz at tt, 1.01
-  to 2.28 MHz at slow); with capacitor and process spread both ends cannot hold at every corner.
-  Next: less excess phase at the top code (the sections' inner poles near 15 MHz at IB(0) and
-  35 MHz at IB(15), cccii bench), or a wider DAC span.
-- **Start-up at slow code 15**: t90 54 us (40 allowed).
+- **Mismatch.** Over the 8 samples at tt the coil settles at 161 to 313 mV, THD reaches 3.4%, and
+  two samples do not oscillate steadily (one dies at code 0, one settles at 86 mV at code 15), so
+  the mismatch rows of code range, THD and amplitude fail (osc, tt, extracted). The cause is the
+  amplitude loop's resolution: at the setpoint the detector's common source moves only about 5 mV
+  from zero amplitude (a replica at +-20 mV against n U_T of about 35 mV), and the offsets of the
+  OTA's input pairs (about 1.6 mV, 1 sigma, at 10u/2u) and of the detector and replica pairs are a
+  large part of it. Next: a larger detector swing (less attenuation at sac, replica taps in
+  proportion) and input pairs of four times the area, with the IB4 ripple held under 1% by the
+  detector filter.
+- **Integrator wind-up.** In the recovery bench at slow, case 1 (C1 released 0.5 V off VCM), the
+  release transient drives vint 340 mV past the preset; with no amplitude the OTA then pulls it back
+  at about 1.4 mV/us (tens of nA into 10 pF), and the core does not restart within the run. The
+  same slow pull sets the 80 to 87 us recovery after a code step from 0 to 15. Next: a clamp of
+  vint near the end of the steering pair's range, and the larger detector swing above.
+- **Phase margin of the amplitude loop at slow code 15** (item 43): 40 to 41 degrees.
+- **Start-up at the f_lowest crossing** (ss, wcs, 125 C, 3.0 V, code 15): t90 43.4 us
+  (doc/crossings.md).
+- **The headroom bench's operating point** (the whole oscillator with OSC_EN high) no longer
+  converges at tt and slow, with or without the 1 Tohm shunts; at fast the smallest margin is
+  102 mV (headroom, fast, schematic). The bench needs a start from a transient or node sets.
 - The own budget rows on the CCCII's inner pole (50 x f0) and Z match are not met; the design
-  carries the excess phase and is centred on it. The core's saturation margins are 16 mV at
-  their smallest (own rows want 20 and 50 mV).
-
+  carries the excess phase and is centred on it (loop bench, core_loop). The core's saturation
+  margins are listed with their figures.
