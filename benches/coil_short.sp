@@ -48,7 +48,7 @@ Vmark mark 0 pwl(0 0 70u 0 70.002u 1)
 set wr_singlescale
 set wr_vecnames
 save v(coil) v(lc) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(mark) v(xip.xagc.vint)
-tran 20n 160u
+tran 10n 160u
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)
 let iavdd = -i(vavdd)
