@@ -6,7 +6,7 @@ specification and the plan: once before any circuit (R1 to R6), once after the f
 second review's two cases and R7 to R12), and once on the changes for the corners (N1 to N5). Each
 finding below gives its failing case, its severity, the fix or the reason for none, and the run that
 covers it. Results name their run: ``signoff sim signoff/vsine.toml BENCH --corner C`` or the
-sign-off run ``signoff run signoff/vsine.toml`` on the circuits of commit fa571de, whose core is
+sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit 9b0d4a3, whose core is
 the extracted layout (marked extracted); block benches are schematic.
 
 .. list-table::
@@ -38,7 +38,7 @@ the extracted layout (marked extracted); block benches are schematic.
      - AGC ripple and crossover budgets contradict each other.
      - moderate
      - Full-wave rectifier, ripple pole; IB4 ripple printed.
-     - ``agc_stb`` at both codes and every corner; ``osc`` ib4_ripple_pct: open: phase margin 41.4 deg at slow code 15, 49.9 to 72.8 deg elsewhere (agc_stb, extracted); IB4 ripple 0.87% or less (osc).
+     - ``agc_stb`` at both codes and every corner; ``osc`` ib4_ripple_pct: open: phase margin 40.0 deg at slow code 15, 48.9 to 72.7 deg elsewhere (agc_stb, extracted); IB4 ripple 0.87% or less (osc).
    * - R5
      - A shorted coil leaves the buffer near 1 degree of margin, then the AGC winds up.
      - serious

@@ -39,14 +39,13 @@ R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shi
 
 ## Results
 
-Figures from `signoff run signoff/vsine.toml` on the circuits of commit fa571de (the amplitude
-loop and core of this revision; the agc_stb tones and the step limit of the long benches changed
-after it), marked **extracted**: the core (vsine_core) is simulated from the netlist that Magic
-extracts from its drawn GDS, with wiring capacitance, and the other cells from their schematics.
-The block rows are from `signoff run signoff/vsine_blocks.toml` (**schematic**), and the core's
-own rows from `signoff run signoff/vsine_core.toml` (**extracted**). The verdicts of those runs
-were SIGNOFF FAIL, because signoff/pending was rewritten after them; every row that failed stands
-in it now.
+Figures from the `signoff run` of each configuration that `.ci/run` made on a clean clone of
+commit 9b0d4a3. The rows of signoff/vsine.toml are marked **extracted**: the core (vsine_core) is
+simulated from the netlist that Magic extracts from its drawn GDS, with wiring capacitance, and the
+other cells from their schematics. The block rows of signoff/vsine_blocks.toml are **schematic**,
+and the core's own rows of signoff/vsine_core.toml are **extracted**. The verdicts were SIGNOFF
+OPEN for vsine and vsine_blocks, with every failed row in signoff/pending, and SIGNOFF PASS for
+vsine_core.
 
 | Row (figure) | tt, code 0 | tt, code 15 | slow, codes 0 / 15 | fast, codes 0 / 15 | Limit | View |
 |---|---|---|---|---|---|---|
@@ -56,7 +55,7 @@ in it now.
 | coil amplitude (coil_mv) | 202.6 mV | 200.7 mV | 172.5 / 171.9 | 238.5 / 235.6 | 150 to 250 mV | extracted |
 | start-up, OSC_EN to 90..110% (t90_us) | 35.2 us | 27.1 us | 31.5 / 28.9 | 22.7 / 28.9 | 40 us | extracted |
 | supply current (idd_ma) | 1.05 mA | 0.79 mA | 0.92 / 0.61 | 1.26 / 1.06 | 2.5 mA | extracted |
-| amplitude loop phase margin (agc_stb pm_deg) | 58.4 deg | 51.2 deg | 49.9 / **41.4** | 53.0 / 72.8 | 45 deg | extracted |
+| amplitude loop phase margin (agc_stb pm_deg) | 61.1 deg | 48.9 deg | 53.0 / **40.0** | 54.7 / 72.7 | 45 deg | extracted |
 | buffer phase margin, coil / open / shorted | 72.2 / 81.4 / 86.9 deg | | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
 | release kick (i3_kick_ratio) | 0.66 | 0.23 | 0.68 / 0.24 | 1.10 / 0.32 | 1.5 | extracted |
 | IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.62% | 0.007% | 0.87 / 0.007% | 0.43 / 0.008% | 1% | extracted |
@@ -66,8 +65,8 @@ in it now.
 
 Open (signoff/pending): over the 8 mismatch samples at tt the coil settles at 153 to 313 mV and
 three samples do not oscillate steadily at one code or both, so the four mismatch rows fail; the
-amplitude loop's margin at slow code 15 is 41 degrees; the recovery bench's first case (C1 0.5 V
-off VCM) does not restart at slow; the block rows on RX, the sections' inner pole and Z match, and
+amplitude loop's margin at slow code 15 is 40 degrees; the recovery bench's first case (C1 0.5 V
+off VCM) does not restart at slow, and at tt it stops with a time step too small; the block rows on RX, the sections' inner pole and Z match, and
 the headroom bench, whose operating point does not converge at tt and slow. The recovery bench's
 other cases recover in 20 to 87 us (100 allowed).
 
@@ -118,7 +117,13 @@ through six transistor-level level shifters, so the check's logic items do not a
 
 ## CI time
 
-@@CITIME@@
+`.ci/run` on a clean clone of commit 9b0d4a3 with an empty HOME took 45 min 27 s on 8 cores (286
+CPU-minutes), over the 30 minutes it should take; signoff/pending lists it as ci-time. The parts:
+the tests 7 s; `signoff run signoff/vsine.toml` 41 min (its spec check, 2434 s); vsine_blocks about
+2 min; vsine_core about 3 min, with its two planted faults. The whole-oscillator runs dominate:
+osc 22 runs of 120 us (3 corners x 2 codes, and the 8 locked mismatch samples x 2 codes at tt),
+recovery 12 runs of 220 us, enable_seq and agc_stb 6 runs each, coil_short 6 runs. A run of the
+osc bench at code 15 takes 4 to 5 minutes on one ngspice thread.
 
 ## Documents
 

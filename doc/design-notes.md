@@ -333,6 +333,12 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     Fix: each make gds gets build/tmp as TMPDIR, removes the GDS first and checks that it was
     written.
 
+46. *A coarser step for the long benches.* To shorten CI, enable_seq, recovery and coil_short ran
+    at a 20 ns step limit, and recovery from 50 us events over 160 us. enable_seq at fast code 15
+    then stopped with a time step too small at the enable edge (node iref), and recovery at tt
+    case 3 had not settled by the end of the run (CI run on a clean clone). Both were taken back:
+    10 ns, and recovery over 220 us with its events at 60 us.
+
 ## Open (listed in signoff/pending)
 
 - **Mismatch.** Over the 8 samples at tt the coil settles at 161 to 313 mV, THD reaches 3.4%, and
