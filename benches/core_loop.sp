@@ -3,7 +3,7 @@
 * injection as in the loop bench, but with no device probe, so that it runs on the extracted core.
 * IB4 is a fixed current, 1 uA in the first of five passes and then the critical value of the
 * pass before. Prints f360_mhz (the frequency of 360 degrees), ib4crit_ua and tail_ratio (i4tail
-* over the critical IB4).
+* over the critical IB4), and none of them if the last pass is more than 5% off the critical IB4.
 .include cells/vsine.sp
 
 vavdd avdd 0 {vdd}
@@ -59,12 +59,17 @@ while pass < 5
   set ibs = $&ibnext
   let pass = pass+1
 end
+* print the figures only if the last pass ran within 5% of the critical IB4
 let f360_mhz = f360/1e6
 let ib4crit_ua = $ibs*1e6
 let tail = {$pop}.tail
 let tail_ratio = tail/$ibs
-echo "f360_mhz = $&f360_mhz"
-echo "ib4crit_ua = $&ib4crit_ua"
-echo "tail_ratio = $&tail_ratio"
+if abs(g360-1) < 0.05
+  echo "f360_mhz = $&f360_mhz"
+  echo "ib4crit_ua = $&ib4crit_ua"
+  echo "tail_ratio = $&tail_ratio"
+else
+  echo "core_loop: IB4 not converged to the critical value (loop gain $&g360 at f360)"
+end
 .endc
 .end

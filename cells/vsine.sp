@@ -10,12 +10,12 @@ XC1 y1 vcm cap_cmim w=54.7u l=54.7u
 XC2 y2 vcm cap_cmim w=54.7u l=54.7u
 XC3 y3 vcm cap_cmim w=54.7u l=54.7u
 * R1: 56 kohm rppd (110 um at 0.5 um). With the 210 to 230 fF at y4 it makes a pole near 13 MHz;
-* a lower R1 speeds that pole but raises the critical IB4 faster than in proportion (CCCII4 leaves
-* weak inversion): 33 kohm needed 5.1 uA at code 0
+* a lower R1 speeds that pole but raises the critical IB4 faster than in proportion, because
+* CCCII4 leaves weak inversion
 XR1 y4 vcm avss rppd w=0.5u l=110u b=0
 * R_L: 360 kohm rppd (692 um at 0.5 um): BUF_IN = vcm + zp4 R_L. The AGC sets the coil's
 * amplitude, so R_L sets the core's own signal level: 0.55 uA at zp4 for 200 mV, which keeps
-* CCCII4 within its linear range and clear of its limit (at 180 kohm it ran at 2.5 IB4 at code 15)
+* CCCII4 within its linear range and clear of its limit (0.6 to 0.9 IB4 over the codes)
 XRL zp4 vcm avss rppd w=0.5u l=692u b=0
 .ends vsine_tank
 

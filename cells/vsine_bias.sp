@@ -40,11 +40,11 @@ XMPV ivcm p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
 XMPA iagc p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
 XMPB ibuf p10 avdd avdd sg13_hv_pmos w=60u l=3u ng=20
 * i4tail: (35 - code) units of 0.75u/3.65u (0.114 uA each), 2.5 times the extracted core's
-* critical IB4 at every code. Its gate line pt is passed from p10 and pulled to avdd when the oscillator is off (gate
-* switching, no series switch in the fixed part).
+* critical IB4 at every code. Its gate line pt is passed from p10 and pulled to avdd when the
+* oscillator is off (gate switching, no series switch in the fixed part).
 XSP3 p10 enob pt avdd sg13_hv_pmos w=1u l=0.45u ng=1
 XSP4 pt eno avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-XMT0 i4tail pt avdd avdd sg13_hv_pmos w=15u l=3.65u ng=20     $ 20 fixed units: the tail at code 15
+XMT0 i4tail pt avdd avdd sg13_hv_pmos w=15u l=3.65u ng=20  $ 20 fixed units: the tail at code 15
 * units added while their code bit is low: 1, 2, 4, 8
 XMT1 t1 pt avdd avdd sg13_hv_pmos w=0.75u l=3.65u ng=1
 XST1 i4tail b0 t1 avdd sg13_hv_pmos w=1u l=0.45u ng=1

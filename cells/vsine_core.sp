@@ -16,9 +16,8 @@ xbias iref b0 b1 b2 b3 bias_en bias_en ib1 ib2 ib3 i4tail ivcm iagc ibuf avdd av
 xc1 y1 vcm y2  y1 ib1 nb1 pb1 nb1 pb1 avdd avss vsine_cccii
 xc2 y2 vcm y3  y2 ib2 nb2 pb2 nb2 pb2 avdd avss vsine_cccii
 xc3 y3 vcm zp3 y3 ib3 nb3 pb3 nb3 pb3 avdd avss vsine_cccii
-* gain stage: moderate inversion at L = 1 um, at about 3 times the current that R1 = 100 kohm
-* needed (critical IB4 near 2.1 uA at code 0 and 1.2 uA at code 15). Its Y capacitance with R1 is
-* a pole inside the loop. Z mirrors at L = 1 um for their own poles; NMOS IB sources W/L 16 at L = 2 um
+* gain stage: moderate inversion at L = 1 um, sized for a critical IB4 of about 1.5 uA at code 0
+* and 0.85 uA at code 15 with R1 = 56 kohm. Its Y capacitance with R1 is a pole inside the loop. Z mirrors at L = 1 um for their own poles; NMOS IB sources W/L 16 at L = 2 um
 * keep 50 mV of saturation margin at the running IB4 at the slow corner.
 xc4 y4 vcm zp4 y1 ib4 ln4 lp4 nb4 pb4 avdd avss vsine_cccii wtn=6u ltn=1u ngtn=1 wtp=24u ltp=1u ngtp=2
 + wmn=4u lmn=1u wmp=8u lmp=1u wbn=32u lbn=2u wbp=24u lbp=6u wcn=0.5u lcn=2u wcp=1u lcp=2u

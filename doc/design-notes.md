@@ -279,8 +279,9 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     Fix: the I4TAIL units at L = 3.65 um in place of
     3 um (0.82 times, so the tail is again 2.5 times the critical IB4 of the drawn core), and the
     OTA's tails at 360 nA with Cint 5 pF (the PI's zero at 5.3 us, twice the proportional gain).
-    The overshoot at tt code 0 fell to 1.84 times, and t90 is 20.7 and 25.9 us at tt, 26.8 and
-    39.4 us at slow and 12.1 and 15.4 us at fast, codes 0 and 15 (osc, extracted).
+    With that PI the overshoot at tt code 0 fell to 1.84 times, and t90 was 20.7 and 25.9 us at
+    tt, 26.8 and 39.4 us at slow and 12.1 and 15.4 us at fast, codes 0 and 15 (osc, extracted).
+    Its phase margin was too low, and item 43 replaced the PI.
 39. *Code 15 just under 2.8 MHz at slow.* With the compact drawing the osc bench gave 2.773 MHz at
     slow code 15 (extracted, C1..C3 4.67 pF). Fix: C1..C3 4.49 pF; 2.846 MHz at slow code 15,
     1.245 MHz at fast code 0 (osc, extracted).
