@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 GDS := build/gds/vsine_core.gds
 
 .PHONY: all osc test check signoff pending gds rules layout picture core_loop \
-	cccii cccii4 loop dac vcm ls headroom buf_stb agc_stb enable_seq recovery coil_short
+	cccii cccii4 loop dac vcm ls headroom agc_set buf_stb agc_stb enable_seq recovery coil_short
 
 all: check
 
@@ -31,7 +31,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # Block benches (schematic cells), one corner (CORNER=slow or fast for the others).
-cccii cccii4 loop dac vcm ls headroom: $(VENV)/ready
+cccii cccii4 loop dac vcm ls headroom agc_set: $(VENV)/ready
 	signoff sim signoff/vsine_blocks.toml $@ --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # Benches of the whole oscillator on the extracted core, one corner.

@@ -11,10 +11,11 @@
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-* the 10 uA PTAT bench reference, sunk by the IP
+* the 10 uA PTAT bench reference, sunk by the IP; 10 pF at the pin (pad and trace) because with
+* 1 pF the run stopped with a time step too small at node iref (tt, code 15)
 Biref avdd iref i=10u*(temper+273.15)/300.15
 Rirefp avdd iref 10Meg
-Cirefp avdd iref 1p
+Cirefp avdd iref 10p
 * controls at DVDD levels through 1 kohm, 2 ns edges; OSC_EN high throughout, BIAS_EN rising
 * at 0.2 us; the code bits are static
 Vb0 c0s 0 {dvdd*(code-2*floor(code/2))}

@@ -13,29 +13,28 @@ XMA1 pa    ibias avss avss sg13_hv_nmos w=0.5u l=5u ng=1   $ 1 uA into the PMOS 
 XMA2 pa    pa    avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ PMOS diode at 1 uA, W/L 2
 XMA3 nb    pa    avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ 1 uA into a second NMOS diode
 XMA4 nb    nb    avss avss sg13_hv_nmos w=1u l=1u ng=1     $ W/L 1 at 1 uA: reference of the 40 nA tails
-XMT1 ds    ibias avss avss sg13_hv_nmos w=1.5u l=5u ng=1   $ detector, N half: 3 uA
-XMT2 rs    ibias avss avss sg13_hv_nmos w=1.5u l=5u ng=1   $ setpoint replica, N half
+XMT1 ds    ibias avss avss sg13_hv_nmos w=3u l=10u ng=1   $ detector, N half: 3 uA, area for the offset
+XMT2 rs    ibias avss avss sg13_hv_nmos w=3u l=10u ng=1   $ setpoint replica, N half
 XMT3 r8s   ibias avss avss sg13_hv_nmos w=1.5u l=5u ng=1   $ 0.6 replica, N half
-XMT4 dps   pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ detector, P half: 3 uA
-XMT5 rps   pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ setpoint replica, P half
+XMT4 dps   pa    avdd avdd sg13_hv_pmos w=24u l=4u ng=2    $ detector, P half: 3 uA
+XMT5 rps   pa    avdd avdd sg13_hv_pmos w=24u l=4u ng=2    $ setpoint replica, P half
 XMT6 r8ps  pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ 0.6 replica, P half
-XMT7 ot    pq    avdd avdd sg13_hv_pmos w=3.38u l=10u ng=1 $ OTA PMOS pair: 0.169 of qd (W/L 0.338 against 2)
-XMT8 ont   qd    avss avss sg13_hv_nmos w=1.69u l=10u ng=1 $ OTA NMOS pair: 0.169 of qd (W/L 0.169)
+XMT7 ot    pq    avdd avdd sg13_hv_pmos w=5.5u l=10u ng=1  $ OTA PMOS tail: 0.275 of qd (W/L 0.55 against 2)
+XMT8 ont   qd    avss avss sg13_hv_nmos w=2.75u l=10u ng=1 $ OTA NMOS tail: 0.275 of qd (W/L 0.275)
 XMT9 ct    pa    avdd avdd sg13_hv_pmos w=2u l=5u ng=1     $ comparator PMOS pair: 200 nA
 XMT10 cnt  nb    avss avss sg13_hv_nmos w=1u l=5u ng=1     $ comparator NMOS pair: 200 nA
 
 * setpoint taps, a rppd chain from avdd through vcm to avss (the two halves carry equal
-* currents, so vcm takes none): vrp/vrm = vcm +- 20.05 mV and vr8p/vr8m = vcm +- 12.0 mV (0.6 of it) at 3.3 V,
+* currents, so vcm takes none): vrp/vrm = vcm +- 44.1 mV and vr8p/vr8m = vcm +- 26.5 mV (0.6 of it) at 3.3 V,
 * ratiometric to AVDD. A replica pair with +-v on its gates has the mean of a detector pair whose
-* gate carries a sine of peak v / 0.354 (both laws even, within 1% from 1 to 3 n U_T), and the
-* attenuator passes a third of COIL. The taps sit 13% under that, for the pairs' gate load on
-* sac and the replica's moderate inversion.
+* gate carries a sine of peak v / 0.34 (0.354 at small and 0.318 at large signals, so the
+* amplitude moves under 2% from -40 to 125 C), and the attenuator passes two thirds of COIL.
 XMSW1 dtop enb avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1      $ off with en low
 XRA1 dtop vrp  avss rppd w=0.5u l=379.9u b=0                  $ 197.6 kohm
-XRB1 vrp  vr8p avss rppd w=2u l=7.48u b=0                     $ 0.97 kohm
-XRC1 vr8p vcm  avss rppd w=2u l=11.22u b=0                    $ 1.46 kohm
-XRC2 vcm  vr8m avss rppd w=2u l=11.22u b=0
-XRB2 vr8m vrm  avss rppd w=2u l=7.48u b=0
+XRB1 vrp  vr8p avss rppd w=2u l=16.7u b=0                     $ 2.17 kohm
+XRC1 vr8p vcm  avss rppd w=2u l=25.05u b=0                    $ 3.26 kohm
+XRC2 vcm  vr8m avss rppd w=2u l=25.05u b=0
+XRB2 vr8m vrm  avss rppd w=2u l=16.7u b=0
 XRA2 vrm  dbot avss rppd w=0.5u l=379.9u b=0
 XMSW3 dbot en avss avss sg13_hv_nmos w=2u l=0.5u ng=1
 
@@ -46,11 +45,11 @@ XRVB vcas vb   avss rppd w=0.5u l=63.5u b=0                   $ 33 kohm
 XRVC1 vb  vbl  avss rppd w=0.5u l=28.85u b=0                  $ 15 kohm: vbl = vb - 150 mV
 XRVC2 vbl avss avss rppd w=0.5u l=161.55u b=0                 $ 84 kohm
 
-* attenuator: COIL - VCM to a third at sac, so that the detector's swing stays near 2 n U_T
-* where its law is known. Rh to vcm sets the DC (12 us); sac is reset to vcm in standby so that
-* a power-up step at COIL is not read as amplitude at the release.
-XCC sense sac cap_cmim w=36.5u l=36.5u                        $ 2 pF
-XCG sac avss cap_cmim w=51.6u l=51.6u                         $ 4 pF with the pairs' gates
+* attenuator: COIL - VCM to two thirds at sac, so that 1 mV of offset in the detector and OTA
+* moves the amplitude 2.8%. Rh to vcm sets the DC (12 us); sac is reset to
+* vcm in standby so that a power-up step at COIL is not read as amplitude at the release.
+XCC sense sac cap_cmim w=51.6u l=51.6u                        $ 4 pF
+XCG sac avss cap_cmim w=36.5u l=36.5u                         $ 2 pF with the pairs' gates
 XRH sac vcm avss rhigh w=0.5u l=735u b=0                      $ 2 Mohm
 XMRS1 sac oeb    vcm avss sg13_hv_nmos w=1u l=0.5u ng=1
 XMRS2 sac osc_en vcm avdd sg13_hv_pmos w=2u l=0.5u ng=1
@@ -75,32 +74,34 @@ XMR6 avdd vr8m r8s  avss sg13_hv_nmos w=20u l=1u ng=2
 XMR7 avss vr8p r8ps avdd sg13_hv_pmos w=20u l=1u ng=2
 XMR8 avss vr8m r8ps avdd sg13_hv_pmos w=20u l=1u ng=2
 
-* detector filters: 200 kohm with 0.8 pF, 1 MHz
+* detector filters: 200 kohm with 1.3 pF, 610 kHz, for the IB4 ripple at 2 f0 of code 0
 XRF1 ds  dnf avss rhigh w=0.5u l=73.5u b=0
 XRF2 dps dpf avss rhigh w=0.5u l=73.5u b=0
-XCF1 dnf avss cap_cmim w=23u l=23u
-XCF2 dpf avss cap_cmim w=23u l=23u
+XCF1 dnf avss cap_cmim w=29.4u l=29.4u
+XCF2 dpf avss cap_cmim w=29.4u l=29.4u
 
 * OTA: the PMOS pair compares the N halves, the NMOS pair the P halves; the NMOS pair's
 * currents are turned by PMOS mirrors so that both act on vint with one sign (into vint when
-* the detector is above the setpoint). The tails are 0.068 I4TAIL (270 nA at code 0, 154 nA at
-* code 15): the envelope's gain to IB4 grows with f0, about three times from code 0 to code 15,
-* and a tail that falls with the code keeps the crossover below the loop's upper poles.
-XMO1 o1   dnf ot  avdd sg13_hv_pmos w=10u l=2u ng=1
-XMO2 vint rs  ot  avdd sg13_hv_pmos w=10u l=2u ng=1
-XMO3 o1   o1  avss avss sg13_hv_nmos w=2u l=4u ng=1
-XMO4 vint o1  avss avss sg13_hv_nmos w=2u l=4u ng=1
-XMO5 o5   rps ont avss sg13_hv_nmos w=10u l=2u ng=1
-XMO6 o6   dpf ont avss sg13_hv_nmos w=10u l=2u ng=1
-XMO7 o5   o5  avdd avdd sg13_hv_pmos w=4u l=4u ng=1
-XMO8 vint o5  avdd avdd sg13_hv_pmos w=4u l=4u ng=1
-XMO9 o6   o6  avdd avdd sg13_hv_pmos w=4u l=4u ng=1
-XMO10 o1  o6  avdd avdd sg13_hv_pmos w=4u l=4u ng=1
+* the detector is above the setpoint). The tails are 0.275 (0.4 I4TAIL - 0.62 uA), 260 to 310 nA
+* at code 0 and 80 to 110 nA at code 15: the envelope's gain to IB4 grows with f0, about three
+* times from code 0 to code 15, and a tail that falls with the code keeps the crossover below the
+* loop's upper poles. Pairs of 80 um2 and mirrors in strong inversion (1u/8u) hold the offset;
+* longer mirrors put their poles near f0, and the f0 of the two halves no longer cancels.
+XMO1 o1   dnf ot  avdd sg13_hv_pmos w=20u l=4u ng=2     $ 80 um2: 0.5 mV a device (1 sigma)
+XMO2 vint rs  ot  avdd sg13_hv_pmos w=20u l=4u ng=2
+XMO3 o1   o1  avss avss sg13_hv_nmos w=1u l=8u ng=1      $ strong inversion: offset about 0.45x of the pair's
+XMO4 vint o1  avss avss sg13_hv_nmos w=1u l=8u ng=1
+XMO5 o5   rps ont avss sg13_hv_nmos w=20u l=4u ng=2     $ 80 um2: 0.8 mV a device (1 sigma)
+XMO6 o6   dpf ont avss sg13_hv_nmos w=20u l=4u ng=2
+XMO7 o5   o5  avdd avdd sg13_hv_pmos w=1u l=8u ng=1      $ strong inversion, pole near 8 MHz
+XMO8 vint o5  avdd avdd sg13_hv_pmos w=1u l=8u ng=1
+XMO9 o6   o6  avdd avdd sg13_hv_pmos w=1u l=8u ng=1
+XMO10 o1  o6  avdd avdd sg13_hv_pmos w=1u l=8u ng=1
 
-* PI: Rz (rhigh, 1.06 Mohm) in series with Cint (10 pF, zero at 10.6 us), Cp (0.25 pF) across
-XRZ vint nci avss rhigh w=0.5u l=390u b=0
-XCI nci avss cap_cmim w=81.6u l=81.6u
-XCP vint avss cap_cmim w=12.9u l=12.9u
+* PI: Rz (rhigh, 370 kohm) in series with Cint (14.3 pF, zero at 5.3 us), Cp (0.72 pF) across
+XRZ vint nci avss rhigh w=0.5u l=136u b=0                     $ 370 kohm
+XCI nci avss cap_cmim w=97.8u l=97.8u                         $ 14.3 pF
+XCP vint avss cap_cmim w=21.9u l=21.9u                        $ 0.72 pF: keeps the IB4 ripple under 1%
 
 * level comparator: the OTA's structure against the 0.6 replica, output cmp high once the
 * detector passes 0.6 of the setpoint. It is that low because at the preset the core can settle
@@ -161,8 +162,10 @@ XRT i4tail st avss rppd w=0.5u l=192u b=0
 XMU1 ib4  vcas st avdd sg13_hv_pmos w=8u l=4u ng=4
 XMU2 s2   vcas st avdd sg13_hv_pmos w=16u l=4u ng=8
 XMU3 qd   vcas st avdd sg13_hv_pmos w=16u l=4u ng=8
-* the 8 units that bypass ib4 bias the OTA: 0.4 I4TAIL into qd, turned once for the PMOS tail
-XMQ1 qd   qd   avss avss sg13_hv_nmos w=2u l=2u ng=1     $ diode, W/L 1 at 1.6 uA (code 0)
+* the 8 units that bypass ib4 bias the OTA: 0.4 I4TAIL less a fixed PTAT share into qd, turned
+* once for the PMOS tail
+XMF1 qd   ibias avss avss sg13_hv_nmos w=1u l=14.5u ng=1   $ 0.62 uA of it to avss: 3.3:1 over the codes
+XMQ1 qd   qd   avss avss sg13_hv_nmos w=2u l=2u ng=1     $ diode, W/L 1 at 1 uA (code 0)
 XMQ2 pq   qd   avss avss sg13_hv_nmos w=2u l=2u ng=1     $ its copy into the PMOS diode
 XMQ3 pq   pq   avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ PMOS diode, W/L 2
 * vint reaches the steering gate over a route (its metal resistance and load modelled; the

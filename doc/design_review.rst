@@ -6,7 +6,7 @@ specification and the plan: once before any circuit (R1 to R6), once after the f
 second review's two cases and R7 to R12), and once on the changes for the corners (N1 to N5). Each
 finding below gives its failing case, its severity, the fix or the reason for none, and the run that
 covers it. Results name their run: ``signoff sim signoff/vsine.toml BENCH --corner C`` or the
-sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit 9b0d4a3, whose core is
+sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit 59f2193, whose core is
 the extracted layout (marked extracted); block benches are schematic.
 
 .. list-table::
@@ -53,19 +53,19 @@ the extracted layout (marked extracted); block benches are schematic.
      - BIAS_EN rising with OSC_EN high skips the preset and the hold.
      - serious
      - The internal enable waits for the bias and COIL (rdy).
-     - ``enable_seq`` at every corner: met: osc_ok 1, t90 from BIAS_EN 33 to 57 us at every corner and both codes (enable_seq, extracted).
+     - ``enable_seq`` at every corner: met: osc_ok 1, t90 from BIAS_EN 22.7 to 59.6 us at every corner and both codes (enable_seq, extracted).
    * - S2
      - CCCII4's offset puts DC through the sections (HD2).
      - serious
      - Cascoded Z copies; offset budget; THD over 8 mismatch samples.
-     - ``osc`` thd_pct over 8 samples: open: THD 0.20 to 3.40% over 8 samples at tt, and 5 of 16 runs do not settle: the amplitude loop's offsets dominate (pending).
+     - ``osc`` thd_pct over 8 samples: open: every run settles; THD 0.24 to 1.62% and one sample at 2.31% at code 0, nearly all HD2 (osc, tt, extracted; pending).
    * - R7
      - Squegging at fast code 15: the fast attack takes IB4 to zero, bursts every 4 us; the first
        power-up falls into the same cycle.
      - serious
      - Large-signal loop gain at most 0.5 at its 180-degree point, or bounded authority; growth
        a cycle to the lag at most 1.3.
-     - ``osc`` amp_ratio (steady_amplitude row), ``recovery``, ``enable_seq``: met at the corners: amp_ratio 0.9968 or more (osc), no bursts in enable_seq, coil_short or recovery cases 2 to 4; slow recovery case 1 open (pending).
+     - ``osc`` amp_ratio (steady_amplitude row), ``recovery``, ``enable_seq``: met at the corners: amp_ratio 0.9995 or more (osc), no bursts in enable_seq, coil_short or recovery; every recovery case within 69.2 us (recovery, extracted).
    * - R8
      - A run that does not oscillate steadily passes rows (fast code 0 met code_range_low with
        bursts).
@@ -81,13 +81,13 @@ the extracted layout (marked extracted); block benches are schematic.
      - The code range is compressed three ways: 1.344 to 2.835 MHz at tt for a 3.73:1 DAC.
      - serious
      - Range budget; faster gain stage with a lower R1; wider DAC.
-     - ``loop`` bench; code_range rows at every corner and over mismatch: met at the corners (core_loop and osc, extracted); over mismatch the code range rows get no value where the amplitude loop fails (pending).
+     - ``loop`` bench; code_range rows at every corner and over mismatch: met: 0.788 to 1.208 MHz at code 0 and 2.840 to 4.082 MHz at code 15 at the corners, 0.951 to 1.038 and 3.356 to 3.642 MHz over the 8 samples (osc, extracted).
    * - R11
      - A half-wave detector where a full-wave rectifier is specified; its ripple at f0 fired the
        fast attack.
      - serious
      - Full-wave rectifier, ripple at 2 f0.
-     - ``osc`` ib4_ripple_pct (ib4_ripple row): met: ib4_ripple_pct 0.43 to 0.87% at code 0, under 0.01% at code 15 (osc, extracted).
+     - ``osc`` ib4_ripple_pct (ib4_ripple row): met: ib4_ripple_pct 0.36 to 0.91% at code 0, under 0.01% at code 15 (osc, extracted).
    * - R12
      - Records disagree with the netlists (zp3 in standby, a COIL latch that was not there).
      - minor
@@ -106,13 +106,13 @@ the extracted layout (marked extracted); block benches are schematic.
        150 to 250 mV at fast.
      - serious
      - Replica driven with the same law (mean-to-peak ratio), pair kept in weak inversion.
-     - ``osc`` coil_mv at every corner and both codes: met at the corners: 172 to 239 mV (osc, extracted); over mismatch 153 to 313 mV (pending).
+     - ``osc`` coil_mv at every corner and both codes, and ``agc_set`` over mismatch: met: 181.6 to 220.8 mV at the corners, 174.2 to 223.4 mV over the 8 samples (osc, extracted); the AGC's setpoint alone 183.2 to 208.5 mV over the samples (agc_set, schematic, CI run).
    * - N3
      - The preset (a PTAT fraction) cannot follow the critical IB4 (U_T/R1) across corners, and
        the PI adds to IB4 during the growth.
      - serious
      - I4TAIL tracks U_T/R1; PI held at the preset until the level nears the setpoint.
-     - ``osc`` t90 and i3_kick_ratio at slow and fast: met: t90 31.5 / 28.9 us slow and 22.7 / 28.9 us fast, kick 0.68 / 0.24 and 1.10 / 0.32 (osc, extracted); the preset follows the drawn core's critical IB4 (core_tail_ratio 2.05 to 2.91).
+     - ``osc`` t90 and i3_kick_ratio at slow and fast: met: t90 21.8 / 34.3 us slow and 12.2 / 21.3 us fast, kick 0.62 / 0.22 and 1.19 / 0.34 (osc, extracted); the preset follows the drawn core's critical IB4 (core_tail_ratio 2.05 to 2.91).
    * - N4
      - rdy has no defined power-up state and its delays no reset: AVDD ramping under high pins,
        or a short BIAS_EN low pulse, skips the preset.
@@ -124,4 +124,4 @@ the extracted layout (marked extracted); block benches are schematic.
        adds skew.
      - moderate
      - Standby IB4 at about half the critical value; a kick that scales with the running swing.
-     - ``osc`` i3_kick_ratio at every corner: met: i3_kick_ratio 1.10 at most (osc, extracted).
+     - ``osc`` i3_kick_ratio at every corner: met: i3_kick_ratio 1.19 at most (osc, extracted).

@@ -115,6 +115,16 @@ def test_frequency_of_2mhz_sine():
     assert 32 / (t1 - t0) / 1e6 == pytest.approx(2.000, abs=2e-5)
 
 
+def test_i3_offset_larger_than_its_swing_still_measures():
+    t = grid(40e-6, ppc=60)
+    cols = osc_columns(t, i3_harm=[(3, 0.01, 0.4)])
+    cols["i3"] = cols["i3"] - 300e-9
+    r = measure(cols)
+    assert r.osc_ok == 1
+    assert r.f_mhz == pytest.approx(2.000, abs=2e-4)
+    assert r.thd_pct == pytest.approx(1.0, abs=0.02)
+
+
 def test_window_is_the_last_32_full_cycles():
     # 1.9 MHz for 70 cycles then 2.0 MHz: the window sees only 2.0 MHz; a trailing
     # part cycle is left out.

@@ -8,7 +8,7 @@ Definitions (the datasheet's):
     amplitude    of a cycle: half of its peak-to-peak value, each extreme refined by a
                  parabola through the extreme sample and its two neighbours (insensitive
                  to a DC offset); the envelope is this amplitude at each cycle's middle
-    window       the last 32 full cycles of i3
+    window       the last 32 full cycles of i3, crossing its mean over the record's second half
     f            32 cycles over the window's span
     THD          of i3 over exactly the window, resampled uniformly at 128 points a cycle
                  (4-point Lagrange cubic on the non-uniform samples), mean removed, DFT
@@ -343,7 +343,10 @@ def measure_osc(t, i3, vcoil, iavdd, idvdd, ven, vib4=None, temp_c=27.0):
         raise MeasError("columns of unequal length")
     vcoil, iavdd, idvdd, ven = arrs[:4]
 
-    edges = rising_crossings(t, i3)
+    # Cross i3 at its mean over the record's second half, since a section's DC offset can
+    # shift the whole swing off zero.
+    i3_level = time_mean(t, i3, t[0] + 0.5 * (t[-1] - t[0]), t[-1])
+    edges = rising_crossings(t, i3, i3_level)
     ncyc = max(edges.size - 1, 0)
     if ncyc < MIN_CYCLES:
         return OscResult(False, f"i3 has {ncyc} full cycles, {MIN_CYCLES} needed",

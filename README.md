@@ -40,7 +40,7 @@ R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shi
 ## Results
 
 Figures from the `signoff run` of each configuration that `.ci/run` made on a clean clone of
-commit 9b0d4a3. The rows of signoff/vsine.toml are marked **extracted**: the core (vsine_core) is
+commit 59f2193. The rows of signoff/vsine.toml are marked **extracted**: the core (vsine_core) is
 simulated from the netlist that Magic extracts from its drawn GDS, with wiring capacitance, and the
 other cells from their schematics. The block rows of signoff/vsine_blocks.toml are **schematic**,
 and the core's own rows of signoff/vsine_core.toml are **extracted**. The verdicts were SIGNOFF
@@ -50,25 +50,26 @@ vsine_core.
 | Row (figure) | tt, code 0 | tt, code 15 | slow, codes 0 / 15 | fast, codes 0 / 15 | Limit | View |
 |---|---|---|---|---|---|---|
 | function (osc_ok) | 1 | 1 | 1 / 1 | 1 / 1 | 1 | extracted |
-| frequency (f_mhz) | 0.997 MHz | 3.500 MHz | 0.801 / 2.849 | 1.220 / 4.096 | code 0 <= 1.4, code 15 >= 2.8 | extracted |
-| THD of i3, 32 cycles (thd_pct) | 0.51% | 0.50% | 1.02 / 0.45% | 0.71 / 0.55% | 2% (0.5% stretch at tt) | extracted |
-| coil amplitude (coil_mv) | 202.6 mV | 200.7 mV | 172.5 / 171.9 | 238.5 / 235.6 | 150 to 250 mV | extracted |
-| start-up, OSC_EN to 90..110% (t90_us) | 35.2 us | 27.1 us | 31.5 / 28.9 | 22.7 / 28.9 | 40 us | extracted |
-| supply current (idd_ma) | 1.05 mA | 0.79 mA | 0.92 / 0.61 | 1.26 / 1.06 | 2.5 mA | extracted |
-| amplitude loop phase margin (agc_stb pm_deg) | 61.1 deg | 48.9 deg | 53.0 / **40.0** | 54.7 / 72.7 | 45 deg | extracted |
+| frequency (f_mhz) | 0.986 MHz | 3.487 MHz | 0.788 / 2.840 | 1.208 / 4.082 | code 0 <= 1.4, code 15 >= 2.8 | extracted |
+| THD of i3, 32 cycles (thd_pct) | 0.77% | 0.48% | 1.03 / 0.48% | 0.92 / 0.51% | 2% (0.5% stretch at tt) | extracted |
+| coil amplitude (coil_mv) | 200.6 mV | 201.0 mV | 182.7 / 181.6 | 219.7 / 220.8 | 150 to 250 mV | extracted |
+| start-up, OSC_EN to 90..110% (t90_us) | 21.6 us | 26.5 us | 21.8 / 34.3 | 12.2 / 21.3 | 40 us | extracted |
+| supply current (idd_ma) | 1.04 mA | 0.78 mA | 0.95 / 0.61 | 1.22 / 1.05 | 2.5 mA | extracted |
+| amplitude loop phase margin (agc_stb pm_deg) | 52.3 deg | 46.1 deg | 46.0 / **32.9** | 47.1 / 54.5 | 45 deg | extracted |
 | buffer phase margin, coil / open / shorted | 72.2 / 81.4 / 86.9 deg | | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
-| release kick (i3_kick_ratio) | 0.66 | 0.23 | 0.68 / 0.24 | 1.10 / 0.32 | 1.5 | extracted |
-| IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.62% | 0.007% | 0.87 / 0.007% | 0.43 / 0.008% | 1% | extracted |
-| first power-up, BIAS_EN to 90..110% (enable_seq t90_us) | 51.5 us | 43.9 us | 56.7 / 54.3 | 33.4 / 40.1 | 100 us | extracted |
-| coil short, recovery (coil_short t90_us) | 19.7 us | 21.0 us | 16.2 / 17.4 | 20.0 / 18.0 | 100 us | extracted |
+| release kick (i3_kick_ratio) | 0.68 | 0.23 | 0.62 / 0.22 | 1.19 / 0.34 | 1.5 | extracted |
+| IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.58% | 0.005% | 0.91 / 0.004% | 0.36 / 0.006% | 1% | extracted |
+| first power-up, BIAS_EN to 90..110% (enable_seq t90_us) | 37.7 us | 42.6 us | 47.2 / 59.6 | 22.7 / 31.9 | 100 us | extracted |
+| coil short, recovery (coil_short t90_us) | 14.3 us | 13.4 us | 21.7 / 16.6 | 9.6 / 12.1 | 100 us | extracted |
+| recovery, cases 1 to 4 (recovery t90_us) | 42.5 / 27.7 / 56.3 / 14.7 us | | 56.8 / 34.1 / 37.7 / 18.5 | 32.6 / 23.6 / 69.2 / 11.3 | 100 us | extracted |
+| over 8 mismatch samples at tt (osc) | 0.951 to 1.038 MHz, THD 0.68 to **2.31%**, 181.7 to 218.9 mV | 3.356 to 3.642 MHz, THD 0.24 to 0.73%, 174.2 to 223.4 mV | | | as above | extracted |
 | core loop at code 15 (core_loop f360_mhz) | | 3.53 MHz | 2.87 | 4.14 | 2.8 MHz | extracted |
 
-Open (signoff/pending): over the 8 mismatch samples at tt the coil settles at 153 to 313 mV and
-three samples do not oscillate steadily at one code or both, so the four mismatch rows fail; the
-amplitude loop's margin at slow code 15 is 40 degrees; the recovery bench's first case (C1 0.5 V
-off VCM) does not restart at slow, and at tt it stops with a time step too small; the block rows on RX, the sections' inner pole and Z match, and
-the headroom bench, whose operating point does not converge at tt and slow. The recovery bench's
-other cases recover in 20 to 87 us (100 allowed).
+Open (signoff/pending): over the 8 mismatch samples at tt every run oscillates and settles and the
+code range and coil amplitude hold, but one sample's THD at code 0 is 2.31%, nearly all HD2 from a
+section's DC offset; the amplitude loop's margin at slow code 15 is 32.9 degrees; the block rows on
+RX, the sections' inner pole and Z match, and the saturation margin of CCCII4's xmn5 at fast code
+15 (17.3 mV, 20 mV needed).
 
 The drawn core (doc/vsine_core_layout.png, 262 x 601 um): DRC clean (the kit's KLayout deck), LVS
 match, extraction with capacitance only, and the own rule script (layout/rules.py): no LU.b or
@@ -90,7 +91,7 @@ at `CORNER=tt` (or `slow`, `fast`):
 
 | Target | What it runs |
 |---|---|
-| `make cccii`, `cccii4`, `loop`, `dac`, `vcm`, `ls`, `headroom` | block benches on the schematic cells (signoff/vsine_blocks.toml) |
+| `make cccii`, `cccii4`, `loop`, `dac`, `vcm`, `ls`, `headroom`, `agc_set` | block benches on the schematic cells (signoff/vsine_blocks.toml) |
 | `make buf_stb`, `agc_stb`, `enable_seq`, `recovery`, `coil_short` | benches of the whole oscillator on the extracted core (signoff/vsine.toml) |
 | `make core_loop` | the drawn core's opened loop (signoff/vsine_core.toml) |
 | `make layout` | DRC, LVS and extraction of the drawn core |
@@ -117,13 +118,14 @@ through six transistor-level level shifters, so the check's logic items do not a
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 9b0d4a3 with an empty HOME took 45 min 27 s on 8 cores (286
-CPU-minutes), over the 30 minutes it should take; signoff/pending lists it as ci-time. The parts:
-the tests 7 s; `signoff run signoff/vsine.toml` 41 min (its spec check, 2434 s); vsine_blocks about
-2 min; vsine_core about 3 min, with its two planted faults. The whole-oscillator runs dominate:
-osc 22 runs of 120 us (3 corners x 2 codes, and the 8 locked mismatch samples x 2 codes at tt),
-recovery 12 runs of 220 us, enable_seq and agc_stb 6 runs each, coil_short 6 runs. A run of the
-osc bench at code 15 takes 4 to 5 minutes on one ngspice thread.
+`.ci/run` on a clean clone of commit 59f2193 with an empty HOME took 59 min 46 s on 8 cores (make
+check 3586 s), over the 30 minutes it should take; signoff/pending lists it as ci-time. The parts:
+the tests 9 s; `signoff run signoff/vsine.toml` about 47 min (its spec check, 2742 s);
+vsine_blocks about 11 min (644 s), most of it the headroom bench's settled transients of 250 us;
+vsine_core about 3 min, with its two planted faults. The whole-oscillator runs dominate: osc 22
+runs of 120 us (3 corners x 2 codes, and the 8 locked mismatch samples x 2 codes at tt), recovery
+12 runs of 220 us, enable_seq and agc_stb 6 runs each, coil_short 6 runs. A run of the osc bench
+at code 15 takes 4 to 5 minutes on one ngspice thread.
 
 ## Documents
 

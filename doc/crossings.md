@@ -32,14 +32,15 @@ build/signoff/cross_BENCH_CORNER/spec/ (the folder of each command is in its `--
 | Corner | Code | f_mhz | thd_pct | coil_mv | t90_us | i3_kick_ratio | ib4_ripple_pct | osc_ok | idd_ma | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | at least 2.8 at code 15, at most 1.4 at code 0 | at most 2 | 150 to 250 | at most 40 | at most 1.5 | at most 1 | 1 | | |
-| f_lowest | 15 | 3.0475 | 0.26634 | 189.56 | 43.447 | 0.37366 | 0.0035681 | 1 | 0.90279 | missed (t90_us) |
-| f_highest | 0 | 1.2107 | 1.7004 | 219.05 | 25.363 | 0.43832 | 0.97404 | 1 | 1.0071 | met |
+| f_lowest | 15 | 3.0375 | 0.26962 | 180.63 | 33.175 | 0.38747 | 0.0020568 | 1 | 0.89294 | met |
+| f_highest | 0 | 1.2094 | 2.1945 | 223.4 | 15.632 | 0.45487 | 0.9191 | 1 | 1.0057 | missed (thd_pct) |
 
-Both extremes oscillate and settle, and the frequency range holds with margin at both ends. At
-f_lowest code 15 the coil takes 43.4 us to settle inside 90 to 110 %, against 40 us. At f_highest
-code 0 the THD of i3 is 1.70 %, with an IB4 ripple of 0.97 %, both close to their limits. These two
-runs are of the final amplitude loop (item 43 of doc/design-notes.md). A first pair of runs, on
-the amplitude loop before it, gave a THD of 2.13 % at f_highest and is superseded.
+Both extremes oscillate and settle, and the frequency range holds with margin at both ends. These
+two runs are of the amplitude loop of items 47 to 49 of doc/design-notes.md (attenuator at two
+thirds, Cint 14.3 pF). At f_lowest code 15 the coil settles in 33.2 us. At f_highest code 0 the THD
+of i3 is 2.19 %, over the 2 % limit, with an IB4 ripple of 0.92 %. The runs on the two earlier
+amplitude loops are superseded: item 43's gave t90 43.4 us at f_lowest and a THD of 1.70 % at
+f_highest, and the one before it a THD of 2.13 % at f_highest.
 
 ## Core loop (core_loop, extracted core)
 
@@ -260,17 +261,21 @@ signoff sim signoff/vsine_blocks.toml ls --corner tt --samples 0 -j 2 --out buil
 signoff sim crossings/vsine_crossings.toml osc --corner f_lowest --samples 0 --at code=15 -j 2 --out build/signoff/cross_osc_f_lowest
 signoff sim crossings/vsine_crossings.toml osc --corner f_highest --samples 0 --at code=0 -j 2 --out build/signoff/cross_osc_f_highest
 
-# core_loop and osc again on the final circuit (the figures of the tables above)
+# core_loop and osc again on the circuit of item 43 (the core_loop table above)
 signoff sim crossings/vsine_crossings.toml core_loop --corner slow_hot,fast_cold,fast_hot_low,fast_wcs,slow_bcs --samples 0 --at code=0,15 -j 2 --out build/signoff/cross2_core_loop
 signoff sim crossings/vsine_crossings.toml osc --corner f_lowest --samples 0 --at code=15 -j 1 --out build/signoff/cross2_osc_f_lowest
 signoff sim crossings/vsine_crossings.toml osc --corner f_highest --samples 0 --at code=0 -j 1 --out build/signoff/cross2_osc_f_highest
+
+# osc again on the amplitude loop of items 47 to 49 (the figures of the table above)
+signoff sim crossings/vsine_crossings.toml osc --corner f_lowest --samples 0 --at code=15 -j 1 --out build/signoff/cross3_osc_f_lowest
+signoff sim crossings/vsine_crossings.toml osc --corner f_highest --samples 0 --at code=0 -j 1 --out build/signoff/cross3_osc_f_highest
 ```
 
 ## Misses
 
 | Bench | Corner | Figure | Limit |
 |---|---|---|---|
-| osc (extracted) | f_lowest, code 15 | t90_us = 43.447 | at most 40 |
+| osc (extracted) | f_highest, code 0 | thd_pct = 2.1945 | at most 2 |
 | core_loop (extracted) | fast_wcs, code 15 | tail_ratio = 3.0441 | 2.0 to 3.0 |
 | cccii (schematic) | slow_hot, code 15 | zmis_pct = 1.0661 | at most 1 |
 | cccii (schematic) | fast_cold, code 0 | zmis_pct = 1.0707 | at most 1 |

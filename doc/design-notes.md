@@ -340,28 +340,76 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     case 3 had not settled by the end of the run (CI run on a clean clone). Both were taken back:
     10 ns, and recovery over 220 us with its events at 60 us.
 
+47. *The amplitude loop's resolution over mismatch.* At the setpoint the detector's common
+    sources moved about 7 mV from zero amplitude (a third of COIL at sac, 67 mV), so 1 mV of
+    offset moved the amplitude 7.9%. The OTA's mirrors (2u/4u and 4u/4u, in weak inversion, so
+    referred to its input one to one) and its 10u/2u pairs gave about 2.5 mV together (1 sigma).
+    The agc_set bench (the AGC alone in a loop with a plant of the core, benches/agc_set.sp)
+    gave 141 to 278 mV over the 8 samples at tt (schematic), as the osc bench had shown on the
+    whole oscillator (153 to 313 mV and three samples that did not settle). The runs, each
+    agc_set at tt over the 8 samples and both codes:
+
+    | Change | Setpoint over the samples | Other effect |
+    |---|---|---|
+    | none | 141 to 278 mV | |
+    | OTA pairs 20u/4u, mirrors 1u/40u | 142 to 210 mV | |
+    | and attenuator 2/3, taps doubled, detector tails twice the area, OTA tails cut 2.87 times | 188 to 209 mV | HD2 of i3 2.0% (osc, tt, code 0, extracted): the mirrors' poles fell near f0, so the f0 of the two detector halves no longer cancelled (9.8 mV at f0 on vint) |
+    | OTA as before, attenuator 2/3, PI 370 kohm, 28.7 pF, 0.72 pF | 177 to 230 mV | |
+    | and OTA pairs 20u/4u | 175 to 210 mV | |
+    | and mirrors 1u/8u instead | 182 to 220 mV | |
+    | both | 177 to 203 mV | |
+    | the circuit, with items 48 and 49 | 183.2 to 208.5 mV | agc_set in the CI run |
+
+    Fix: the attenuator passes two thirds of COIL (4 pF and 2 pF, the same 1.33 pF on COIL), so 1
+    mV moves the amplitude 2.8%. The detector's law holds at that swing: a replica with +-v has
+    the mean of a sine of peak v/0.354 at small and v/0.318 at large signals, and over n U_T from
+    27 to 46 mV the amplitude moves under 2%. The OTA's pairs are 20u/4u and its mirrors 1u/8u
+    (strong inversion, poles near 8 MHz), and the detector and replica tails have twice the
+    area. The detector's gain rose 2.87 times, and the PI takes it back with Rz 370 kohm, Cint
+    28.7 pF (the same zero) and Cp 0.72 pF. Detector pairs of four times the area (40u/2u) did
+    not narrow the spread and slowed the common sources at code 15, so they stayed at 20u/1u.
+48. *Loop gain at code 15 and ripple at code 0 after item 47.* With the OTA's tails at 0.068
+    I4TAIL the margins were 63 / 56 / 41 / 31 degrees (agc_stb at tt code 0 / slow code 0 / tt code
+    15 / slow code 15, extracted), and the IB4 ripple at slow code 0 1.35% (osc). Fix: a fixed
+    PTAT share (0.62 uA, XMF1) is taken from the OTA's bias, so its tails fall 3.3 times from
+    code 0 to code 15 instead of 1.75 times, and the detector filters are 200 kohm with 1.3 pF
+    (610 kHz): 61 / 51 / 52 / 36 degrees, ripple 0.91% at slow code 0 (agc_stb and osc,
+    extracted). Two further runs at slow (agc_stb and osc, extracted): Cp 0.36 pF gave 50.5 and
+    41.8 degrees at codes 0 and 15 with the ripple at 1.49%; a share of 0.45 uA (tails falling
+    less) gave 26.9 degrees at code 15. The circuit keeps Cp 0.72 pF and 0.62 uA, and the margin
+    at slow code 15 stays listed.
+49. *A slow tail after the start-up and after a coil short.* With Cint at 28.7 pF (zero at 10.6
+    us) the coil came out of the start-up overshoot on the PI's slow doublet: 36.1 us to settle at
+    tt code 15 (osc, extracted), 50.6 us for one mismatch sample at code 15, and the coil_short
+    bench at slow code 0 still drifted 1.6% at its end (osc_ok 0). Fix: Cint 14.3 pF (zero at 5.3
+    us): t90 26.5 and 27.4 us for those two runs, and coil_short at slow code 0 settles in 21.7
+    us. The margins become 52.3 / 46.0 / 46.2 / 32.9 degrees at tt code 0 / slow code 0 / tt code
+    15 / slow code 15, and 47.1 / 54.5 at fast (agc_stb, extracted).
+50. *A section's DC offset hid a steady oscillation from the measurement.* One mismatch sample at
+    code 15 carries i3 at -0.28 uA DC with a swing of 0.26 uA, so i3 never crossed zero and
+    meas/osc_post.py found 82 cycles and no steady record. Fix: i3's cycles are cut at its own
+    mean over the record's second half, with a test whose i3 sits 300 nA below zero; the sample
+    then measures 3.447 MHz, THD 0.48% and 183 mV (osc, tt, extracted, Cint 28.7 pF).
+51. *A time step too small in enable_seq.* With Cint 14.3 pF, enable_seq at tt code 15 stopped at
+    16.4 us with a time step too small at node iref (CI run on a clean clone); 50 iterations a
+    time point (itl4) stopped at the same time. Fix: 10 pF at the bench's IREF pin, a pad and
+    its trace, in place of 1 pF: t90 42.6 us (enable_seq, tt, code 15, extracted). A 5 ns step
+    limit also ran through (t90 42.4 us) but took about 1.5 times as long.
+
 ## Open (listed in signoff/pending)
 
-- **Mismatch.** Over the 8 samples at tt the coil settles at 161 to 313 mV, THD reaches 3.4%, and
-  two samples do not oscillate steadily (one dies at code 0, one settles at 86 mV at code 15), so
-  the mismatch rows of code range, THD and amplitude fail (osc, tt, extracted). The cause is the
-  amplitude loop's resolution: at the setpoint the detector's common source moves only about 5 mV
-  from zero amplitude (a replica at +-20 mV against n U_T of about 35 mV), and the offsets of the
-  OTA's input pairs (about 1.6 mV, 1 sigma, at 10u/2u) and of the detector and replica pairs are a
-  large part of it. Next: a larger detector swing (less attenuation at sac, replica taps in
-  proportion) and input pairs of four times the area, with the IB4 ripple held under 1% by the
-  detector filter.
-- **Integrator wind-up.** In the recovery bench at slow, case 1 (C1 released 0.5 V off VCM), the
-  release transient drives vint 340 mV past the preset; with no amplitude the OTA then pulls it back
-  at about 1.4 mV/us (tens of nA into 10 pF), and the core does not restart within the run. The
-  same slow pull sets the 80 to 87 us recovery after a code step from 0 to 15. Next: a clamp of
-  vint near the end of the steering pair's range, and the larger detector swing above.
-- **Phase margin of the amplitude loop at slow code 15** (item 43): 40 to 41 degrees.
-- **Start-up at the f_lowest crossing** (ss, wcs, 125 C, 3.0 V, code 15): t90 43.4 us
-  (doc/crossings.md).
-- **The headroom bench's operating point** (the whole oscillator with OSC_EN high) no longer
-  converges at tt and slow, with or without the 1 Tohm shunts; at fast the smallest margin is
-  102 mV (headroom, fast, schematic). The bench needs a start from a transient or node sets.
+- **THD over mismatch.** With the amplitude loop of items 47 to 49, every sample oscillates and
+  settles, at 174 to 223 mV (osc, tt, extracted, CI run). One sample at code 0 has a THD of
+  2.31%, nearly all HD2 (2.25%), against 0.69% HD2 at nominal. The same sample had the highest THD
+  before the change, so the cause is in the core (a section's DC offset through the DC loop, the
+  second review's case S2). Its offset budget is the next step.
+- **Phase margin of the amplitude loop at slow code 15** (items 43, 48 and 49): 32.9 degrees. The
+  envelope's gain grows about three times over the codes, and the PI that keeps every other
+  corner and code at 45 degrees or more leaves this one short.
+- **Start-up at the f_lowest crossing** (ss, wcs, 125 C, 3.0 V, code 15): t90 43.4 us with the
+  amplitude loop before item 47 (doc/crossings.md).
+- **Saturation margin at fast code 15**: the headroom bench now measures the margins over the
+  last five cycles of a settled transient. CCCII4's xmn5 keeps 17.3 mV at the bottom of the
+  swing (20 mV needed); every other device keeps 45 mV or more (headroom, fast, schematic).
 - The own budget rows on the CCCII's inner pole (50 x f0) and Z match are not met; the design
-  carries the excess phase and is centred on it (loop bench, core_loop). The core's saturation
-  margins are listed with their figures.
+  carries the excess phase and is centred on it (loop bench, core_loop).
