@@ -11,8 +11,8 @@ SIM := signoff sim $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 GDS := build/gds/vsine_core.gds
 
-.PHONY: all osc test check signoff pending gds rules layout picture core_loop \
-	cccii cccii4 loop dac vcm ls headroom agc_set buf_stb agc_stb enable_seq recovery coil_short
+.PHONY: all osc test check signoff pending gds rules layout picture core_loop model \
+	cccii cccii4 loop dac vcm ls headroom agc_set buf_stb agc_stb sequence
 
 all: check
 
@@ -35,8 +35,13 @@ cccii cccii4 loop dac vcm ls headroom agc_set: $(VENV)/ready
 	signoff sim signoff/vsine_blocks.toml $@ --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # Benches of the whole oscillator on the extracted core, one corner.
-buf_stb agc_stb enable_seq recovery coil_short: $(VENV)/ready $(GDS)
+buf_stb agc_stb sequence: $(VENV)/ready $(GDS)
 	$(SIM) $@ --corner $(CORNER) --samples 0 -j $(JOBS)
+
+# The behavioural model against the transistors over the 16 codes, one corner
+# (meas/model_bench.py; its table in build/signoff/vsine/spec/model/CORNER/model.csv).
+model: $(VENV)/ready $(GDS)
+	$(SIM) model --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # The drawn core alone: its loop frequency (extracted), and DRC, LVS and extraction.
 core_loop: $(VENV)/ready $(GDS)
@@ -71,10 +76,16 @@ rules: $(GDS) $(VENV)/ready
 # then the open items.
 check: test gds rules signoff pending
 
+# The configurations run side by side (each on all cores: the long runs of one fill the others'
+# tails); each log is printed whole when all have ended, and any failure fails the target.
 signoff: $(VENV)/ready $(GDS)
-	@set -e; for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c -j $(JOBS); done
+	@mkdir -p build/logs; set -e; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; n=$$(basename $$c .toml); \
+	  ( signoff run $$c -j $(JOBS) > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & \
+	done; wait; rc=0; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/logs/$$n.log; \
+	  test "$$(cat build/logs/$$n.rc)" = 0 || rc=1; done; exit $$rc
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending

@@ -1,8 +1,9 @@
 * headroom: the core's saturation margins, oscillator running
-* OSC_EN rises at 5 us from standby; the run ends at 250 us. For every IB source, translinear
-* output device, Z-mirror copy and cascode of the four CCCIIs, margin = |VDS| - |VDSsat| (PSP's
-* vdss), the smallest over the last five cycles. Prints margin_min_v, margin_ib_v (XMB1 and XMB4)
-* and vcm_v; a figure whose vectors are missing, or an amplitude still moving, prints nothing.
+* OSC_EN rises at 5 us from standby; the run ends at 110 us, as the osc bench. For every IB
+* source, translinear output device, Z-mirror copy and cascode of the four CCCIIs, margin =
+* |VDS| - |VDSsat| (PSP's vdss), the smallest over the last five cycles. Prints margin_min_v,
+* margin_ib_v (XMB1 and XMB4) and vcm_v; a figure whose vectors are missing, or an amplitude
+* still moving, prints nothing.
 .include cells/vsine_core.sp
 .include cells/vsine.sp
 
@@ -55,11 +56,10 @@ foreach cell xc1 xc2 xc3 xc4
  end
 end
 
-* run through start-up and the amplitude loop's settling
-* Run to 250 us: at slow, code 15, the schematic core's oscillation only grows from about 90 us
-* and settles near 200 us.
-echo "headroom: transient to 250 us, OSC_EN at 5 us"
-tran 10n 250u 0 10n
+* run through start-up and the amplitude loop's settling (t90 34 us at the slowest, osc bench,
+* slow, code 15); an amplitude still moving prints no figure below
+echo "headroom: transient to 110 us, OSC_EN at 5 us"
+tran 10n 110u 0 10n
 
 * find the last five whole cycles of the coil voltage and the five before them
 * Count rises through 50 mV rather than zero, so that a coil at rest gives no cycles.

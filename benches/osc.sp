@@ -1,6 +1,7 @@
 * osc: the whole oscillator at code {code}. Standby (BIAS_EN high, OSC_EN low) from the operating
-* point (C_DC charged to VCM by the buffer, the standby state) until 10 us, then OSC_EN rises;
-* the run ends 100 cycles of the lowest frequency later. The coil network and the PTAT reference
+* point (C_DC charged to VCM by the buffer, the standby state) until 5 us, then OSC_EN rises;
+* the run ends 105 us later: at the lowest frequency (0.79 MHz, slow, code 0) 40 us of start-up,
+* 25 us for the amplitude to settle within 1% and 32 cycles of window. The coil network and the PTAT reference
 * are those of the datasheet's application: COIL pin 5 pF, C_DC 100 nF, 22 uH with 18.43 ohm,
 * 5 pF across the coil.
 * meas/osc_post.py reads osc.dat and prints f_mhz, thd_pct, coil_mv, t90_us, idd_ma, osc_ok.
@@ -22,7 +23,7 @@ Vb1 c1s 0 {dvdd*(floor(code/2)-2*floor(code/4))}
 Vb2 c2s 0 {dvdd*(floor(code/4)-2*floor(code/8))}
 Vb3 c3s 0 {dvdd*floor(code/8)}
 Vbe bes 0 {dvdd}
-Voe oes 0 pwl(0 0 10u 0 10.002u {dvdd})
+Voe oes 0 pwl(0 0 5u 0 5.002u {dvdd})
 Rc0 c0s c0 1k
 Rc1 c1s c1 1k
 Rc2 c2s c2 1k
@@ -43,7 +44,7 @@ Ccoil lc 0 5p
 set wr_singlescale
 set wr_vecnames
 save v(coil) v(lc) v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xagc.cmp) v(xip.xrdy.tm) v(xip.xrdy.tf) v(xip.vcm) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(oe)
-tran 10n 120u
+tran 10n 110u
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)
 let iavdd = -i(vavdd)

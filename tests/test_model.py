@@ -1,0 +1,107 @@
+"""Tests of meas/vsine_meas/model.py: the model's parameter fits and frequency, known answers."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "meas"))
+
+from vsine_meas import model as mdl  # noqa: E402
+from vsine_meas.wave import MeasError  # noqa: E402
+
+UT = mdl.thermal_voltage(27.0)
+RC = 30e3 * 4.5e-12
+W60 = math.sqrt(3) / RC            # each ideal section at 60 degrees
+
+
+def law(v, ib, rxr, a, i0=0.0):
+    return (2 * ib / a) * np.sinh(a * v / (rxr * UT)) + i0
+
+
+def test_thermal_voltage():
+    assert mdl.thermal_voltage(27.0) == pytest.approx(0.025865, rel=1e-4)
+    assert mdl.thermal_voltage(-40.0) == pytest.approx(0.020091, rel=1e-4)
+
+
+@pytest.mark.parametrize("rxr, a", [(1.0, 1.0), (1.3, 0.6), (1.6, 0.3)])
+def test_xlaw_known_answer(rxr, a):
+    ib = 0.6e-6
+    v = np.arange(-0.12, 0.1201, 0.002)
+    rx, r, s = mdl.fit_xlaw(v, law(v, ib, rxr, a, i0=3e-9), ib, UT)
+    assert r == pytest.approx(rxr, rel=0.01)
+    assert rx == pytest.approx(rxr * UT / (2 * ib), rel=0.01)
+    assert s == pytest.approx(a, rel=0.02)
+
+
+def test_xlaw_sign_convention_and_factor_two():
+    ib = 0.6e-6
+    v = np.arange(-0.12, 0.1201, 0.002)
+    ix = law(v, ib, 1.2, 0.7)
+    _, r1, a1 = mdl.fit_xlaw(v, -ix, ib, UT)          # the other sign: the same law
+    assert r1 == pytest.approx(1.2, rel=0.01) and a1 == pytest.approx(0.7, rel=0.02)
+    vw = np.arange(-0.2, 0.2001, 0.002)
+    _, r2, _ = mdl.fit_xlaw(vw, law(vw, ib, 1.2, 0.7), 2 * ib, UT)   # IB twice: rxr twice
+    assert r2 == pytest.approx(2.4, rel=0.01)
+
+
+def test_xlaw_bad_inputs_fail():
+    v = np.arange(-0.12, 0.1201, 0.002)
+    ix = law(v, 0.6e-6, 1.2, 0.7)
+    with pytest.raises(MeasError, match="ascend"):
+        mdl.fit_xlaw(v[::-1], ix, 0.6e-6, UT)
+    bad = ix.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasError, match="finite"):
+        mdl.fit_xlaw(v, bad, 0.6e-6, UT)
+    vn = np.arange(-0.03, 0.0301, 0.002)
+    with pytest.raises(MeasError, match="sweep ends"):
+        mdl.fit_xlaw(vn, law(vn, 0.6e-6, 1.2, 0.7), 0.6e-6, UT)
+    with pytest.raises(MeasError, match="positive"):
+        mdl.fit_xlaw(v, ix, 0.0, UT)
+
+
+def test_ideal_phases_at_60_degrees():
+    # no lags, unit gains: two sections and zp3 give -120; h1 gives -180 - 60
+    assert mdl.section_phase_deg(W60, 4.5e-12, 30e3, 1, 1, 0.0) == pytest.approx(-120, abs=1e-6)
+    assert mdl.gain_phase_deg(W60, 4.5e-12, 30e3, 1, 0.0, 0.0) == pytest.approx(-240, abs=1e-6)
+
+
+@pytest.mark.parametrize("tin", [2e-9, 8e-9, 20e-9])
+def test_inner_pole_recovered(tin):
+    f = W60 / (2 * math.pi)
+    want = mdl.section_phase_deg(W60, 4.5e-12, 30e3, 1.01, 0.99, tin)
+    got = mdl.fit_inner_pole(f, 4.5e-12, 30e3, 1.01, 0.99, want)
+    assert got == pytest.approx(tin, rel=1e-3)
+    # twice the lag is a different phase: a factor 2 is seen
+    assert mdl.section_phase_deg(W60, 4.5e-12, 30e3, 1.01, 0.99, 2 * tin) < want - 1
+
+
+@pytest.mark.parametrize("tg", [3e-9, 12e-9])
+def test_gain_pole_recovered(tg):
+    f = W60 / (2 * math.pi)
+    want = mdl.gain_phase_deg(W60, 4.5e-12, 30e3, 0.99, 5e-9, tg)
+    assert mdl.fit_gain_pole(f, 4.5e-12, 30e3, 0.99, 5e-9, want) == pytest.approx(tg, rel=1e-3)
+
+
+def test_pole_fit_out_of_range_fails():
+    f = W60 / (2 * math.pi)
+    # a phase above the lag-free model's (less than 120 degrees of sections) cannot be met
+    with pytest.raises(MeasError, match="above the model"):
+        mdl.fit_inner_pole(f, 4.5e-12, 30e3, 1, 1, -100.0)
+
+
+def test_frequency_known_answer_and_failures():
+    t = np.linspace(0, 20e-6, 20001)
+    x = 1e-7 * np.sin(2 * np.pi * 2.5e6 * t) + 3e-8
+    assert mdl.frequency(t, x, 5e-6) == pytest.approx(2.5e6, rel=1e-4)
+    assert mdl.frequency(t, x, 5e-6) != pytest.approx(1.25e6, rel=0.1)
+    with pytest.raises(MeasError, match="cycles"):
+        mdl.frequency(t, x, 19e-6)
+    y = x.copy()
+    y[100] = np.nan
+    with pytest.raises(MeasError, match="not a number"):
+        mdl.frequency(t, y, 5e-6)
