@@ -11,7 +11,7 @@ SIM := signoff sim $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 GDS := build/gds/vsine_core.gds
 
-.PHONY: all osc test check signoff pending gds rules layout picture core_loop model \
+.PHONY: all osc test check signoff pending gds rules layout picture core_loop model model_range plots \
 	cccii cccii4 loop dac vcm ls headroom agc_set buf_stb agc_stb sequence
 
 all: check
@@ -38,10 +38,11 @@ cccii cccii4 loop dac vcm ls headroom agc_set: $(VENV)/ready
 buf_stb agc_stb sequence: $(VENV)/ready $(GDS)
 	$(SIM) $@ --corner $(CORNER) --samples 0 -j $(JOBS)
 
-# The behavioural model against the transistors over the 16 codes, one corner
-# (meas/model_bench.py; its table in build/signoff/vsine/spec/model/CORNER/model.csv).
-model: $(VENV)/ready $(GDS)
-	$(SIM) model --corner $(CORNER) --samples 0 -j $(JOBS)
+# The behavioural model (meas/model_bench.py), one corner: `model` against the transistors over
+# the 16 codes (its table in build/signoff/vsine/spec/model/CORNER/model.csv), `model_range`
+# the model's own figures at the end codes.
+model model_range: $(VENV)/ready $(GDS)
+	$(SIM) $@ --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # The drawn core alone: its loop frequency (extracted), and DRC, LVS and extraction.
 core_loop: $(VENV)/ready $(GDS)
@@ -49,6 +50,11 @@ core_loop: $(VENV)/ready $(GDS)
 
 layout: $(VENV)/ready $(GDS)
 	signoff run signoff/vsine_core.toml --only drc,lvs,pex
+
+# The datasheet's curves (doc/*.png, committed; made by doc/plots.py from the runs of
+# signoff/vsine.toml in build/signoff/vsine, which `make check` leaves).
+plots: $(VENV)/ready
+	python3 doc/plots.py build/signoff/vsine
 
 # The layout picture of the documents (committed; made by layout/render.py).
 picture: $(GDS)
@@ -76,12 +82,15 @@ rules: $(GDS) $(VENV)/ready
 # then the open items.
 check: test gds rules signoff pending
 
-# The configurations run side by side (each on all cores: the long runs of one fill the others'
-# tails); each log is printed whole when all have ended, and any failure fails the target.
+# The configurations run side by side (the long runs of one fill the others' tails); each log is
+# printed whole when all have ended, and any failure fails the target. signoff/vsine.toml gets
+# three times the cores: its runs start in the order of its rows, the locked osc rows first, so
+# with one slot a core its longest runs (sequence) would wait for the osc bench's 22.
 signoff: $(VENV)/ready $(GDS)
 	@mkdir -p build/logs; set -e; for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml) continue;; esac; n=$$(basename $$c .toml); \
-	  ( signoff run $$c -j $(JOBS) > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & \
+	  case $$c in *.limits.toml) continue;; esac; n=$$(basename $$c .toml); j=$(JOBS); \
+	  case $$n in vsine) j=$$(( $(JOBS) * 3 ));; esac; \
+	  ( r=0; signoff run $$c -j $$j > build/logs/$$n.log 2>&1 || r=$$?; echo $$r > build/logs/$$n.rc ) & \
 	done; wait; rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; n=$$(basename $$c .toml); \
 	  echo "== signoff run $$c"; cat build/logs/$$n.log; \

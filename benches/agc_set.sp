@@ -5,8 +5,9 @@
 * AGC's setpoint, set by the replica taps and the offsets of its pairs, whatever the plant.
 * I4TAIL is the core's tail at code {code} (35 - code units of 0.114 uA, PTAT); IB4 goes into
 * a 0.6 V source. BIAS_EN high from the start, OSC_EN rising at 5 us.
-* Prints drift_mv (the change of the mean A from 160..180 us to 180..200 us) and, if it is under
-* 2 mV, coil_mv (the mean A over 180 to 200 us).
+* Prints drift_mv (the change of the mean A from 100..120 us to 120..140 us) and, if it is under
+* 2 mV, coil_mv (the mean A over 120 to 140 us). The slowest sample reads about 2 mV above its
+* value at 200 us (tt, code 15, sample 3: 193.8 mV over 100..120 us, 190.9 over 180..200).
 .option rshunt=1e12
 
 vavdd avdd 0 {vdd}
@@ -28,9 +29,9 @@ xagc coil vcm i4tail ib4 oe en iagc avdd 0 vsine_agc
 
 .control
 save v(amp) v(xagc.vint)
-tran 10n 200u
-meas tran a1 avg v(amp) from=160u to=180u
-meas tran a2 avg v(amp) from=180u to=200u
+tran 10n 140u
+meas tran a1 avg v(amp) from=100u to=120u
+meas tran a2 avg v(amp) from=120u to=140u
 let cm = a2*1e3
 let dr = (a2-a1)*1e3
 echo "drift_mv = $&dr"

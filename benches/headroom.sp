@@ -1,15 +1,18 @@
 * headroom: the core's saturation margins, oscillator running
-* OSC_EN rises at 5 us from standby; the run ends at 110 us, as the osc bench. For every IB
-* source, translinear output device, Z-mirror copy and cascode of the four CCCIIs, margin =
-* |VDS| - |VDSsat| (PSP's vdss), the smallest over the last five cycles. Prints margin_min_v,
-* margin_ib_v (XMB1 and XMB4) and vcm_v; a figure whose vectors are missing, or an amplitude
-* still moving, prints nothing.
+* OSC_EN rises at 5 us from standby; the run ends at 110 us (code 0) or 250 us (code 15). For
+* every IB source, translinear output device, Z-mirror copy and cascode of the four CCCIIs,
+* margin = |VDS| - |VDSsat| (PSP's vdss), the smallest over the last five cycles. Prints
+* margin_min_v, margin_ib_v (XMB1 and XMB4) and vcm_v; a figure whose vectors are missing, or an
+* amplitude still moving, prints nothing.
 .include cells/vsine_core.sp
 .include cells/vsine.sp
 
 * 1 Tohm from every node to ground, as in the other benches of the whole oscillator: the AGC's
 * bias split and the ready circuit's comparators stop the operating point without it
 .option rshunt=1e12
+
+.param trun = {code == 15 ? 250e-6 : 110e-6}
+.csparam trun = {trun}
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -56,10 +59,12 @@ foreach cell xc1 xc2 xc3 xc4
  end
 end
 
-* run through start-up and the amplitude loop's settling (t90 34 us at the slowest, osc bench,
-* slow, code 15); an amplitude still moving prints no figure below
-echo "headroom: transient to 110 us, OSC_EN at 5 us"
-tran 10n 110u 0 10n
+* run through start-up and the amplitude loop's settling; an amplitude still moving prints no
+* figure below. The schematic core's critical IB4 is higher than the drawn core's, so at slow
+* code 15 it grows only from about 90 us and had not settled by 110 us (14.96% over the last
+* five cycles, headroom, slow, code 15); code 15 runs to 250 us, code 0 to 110 us.
+echo "headroom: transient to $&trun s, OSC_EN at 5 us"
+tran 10n $&trun 0 10n
 
 * find the last five whole cycles of the coil voltage and the five before them
 * Count rises through 50 mV rather than zero, so that a coil at rest gives no cycles.

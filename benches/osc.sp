@@ -1,7 +1,9 @@
 * osc: the whole oscillator at code {code}. Standby (BIAS_EN high, OSC_EN low) from the operating
 * point (C_DC charged to VCM by the buffer, the standby state) until 5 us, then OSC_EN rises;
-* the run ends 105 us later: at the lowest frequency (0.79 MHz, slow, code 0) 40 us of start-up,
-* 25 us for the amplitude to settle within 1% and 32 cycles of window. The coil network and the PTAT reference
+* the run ends 105 us later at code 0 (at the lowest frequency, 0.79 MHz at slow, 40 us of
+* start-up, 25 us for the amplitude to settle within 1% and 32 cycles of window) and 80 us later
+* at code 15 (t90 34 us at slow, the amplitude within 0.2% 55 us after the release at tt, and
+* 32 cycles of at least 2.8 MHz). The coil network and the PTAT reference
 * are those of the datasheet's application: COIL pin 5 pF, C_DC 100 nF, 22 uH with 18.43 ohm,
 * 5 pF across the coil.
 * meas/osc_post.py reads osc.dat and prints f_mhz, thd_pct, coil_mv, t90_us, idd_ma, osc_ok.
@@ -10,6 +12,9 @@
 * 1 Tohm from every node to ground: with BIAS_EN low, or in standby, many nodes of the AGC and
 * the ready circuit carry no current, and the operating point did not converge without it
 .option rshunt=1e12
+
+.param trun = {code == 15 ? 85e-6 : 110e-6}
+.csparam trun = {trun}
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -44,7 +49,7 @@ Ccoil lc 0 5p
 set wr_singlescale
 set wr_vecnames
 save v(coil) v(lc) v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xagc.cmp) v(xip.xrdy.tm) v(xip.xrdy.tf) v(xip.vcm) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(oe)
-tran 10n 110u
+tran 10n $&trun
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)
 let iavdd = -i(vavdd)

@@ -9,7 +9,8 @@
 //   c dv_k/dt = i_in,k - gzn x_k,         x_k = p_k - m_k,   i_in,1 = -zn4,  i_in,k = gzp x_(k-1)
 //   the class-AB halves I3 = IB h(u), I4 = IB h(-u), u = v / (rxr UT), with
 //   h(u) = (exp(a u) - 1 + a) / a (kept above 0), so that Ix = I3 - I4 = (2 IB / a) sinh(a u):
-//   the weak-inversion law at a = 1, straighter in moderate inversion, small-signal RX = rxr UT/(2 IB)
+//   the weak-inversion law at a = 1, straighter in moderate inversion; small-signal
+//   RX = rxr UT / (2 IB)
 //   each half through its Z mirror, whose diode's pole moves with its own current:
 //   (tin IB / p) dp/dt = I3 - p,  (tin IB / m) dm/dt = I4 - m   (tin at the operating point)
 // y4 (R1 with its node capacitance), the gain stage and its zn limit:

@@ -7,7 +7,10 @@
 * Then a replica section at ibsec and a replica gain stage at the critical IB4 are swept in DC
 * for their X laws (xlaw.dat, x4law.dat).
 vavdd avdd 0 {vdd}
-vvcm vcm 0 {0.5*vdd}
+* VCM from its own cell (schematic), fed by the core's ivcm, as in the oscillator; the
+* replicas sit on an ideal vcmr
+xvcmc vcm be ivcm avdd 0 vsine_vcm
+vvcmr vcmr 0 {0.5*vdd}
 Biref avdd iref i=10u*(temper+273.15)/300.15
 Rirefp avdd iref 10Meg
 Vb0 b0 0 {vdd*(code-2*floor(code/2))}
@@ -16,7 +19,6 @@ Vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vb3 b3 0 {vdd*floor(code/8)}
 Vbe be 0 {vdd}
 vtail i4tail 0 {vdd-0.75}
-vlv ivcm 0 0.85
 vla iagc 0 0.85
 vlb ibuf 0 0.85
 iib4 avdd ib4 dc 1u
@@ -29,22 +31,22 @@ iinj 0 y4 dc 0 ac 0
 
 * replica section at IB(code): RX, zp and zn gains, its X law
 irep avdd ibr dc {ibsec}
-vry yr vcm dc 0 ac 1
-vrx xr vcm dc 0
-vrp zpr vcm dc 0
-vrn znr vcm dc 0
+vry yr vcmr dc 0 ac 1
+vrx xr vcmr dc 0
+vrp zpr vcmr dc 0
+vrn znr vcmr dc 0
 xrep yr xr zpr znr ibr nbr pbr nbr pbr avdd 0 vsine_cccii
 * replica gain stage (its zn cascodes at x, as the cccii4 bench), at IB4 set after the passes
 ir4 avdd ib4r dc 1u
-vy4 y4r vcm dc 0
-vx4 x4r vcm dc 0
-vp4 zp4r vcm dc 0
-vn4 zn4r vcm dc 0
+vy4 y4r vcmr dc 0
+vx4 x4r vcmr dc 0
+vp4 zp4r vcmr dc 0
+vn4 zn4r vcmr dc 0
 xr4 y4r x4r zp4r zn4r ib4r x4r x4r nb4r pb4r avdd 0 vsine_cccii @XC4SIZES@
 * replica tank: C1 and R1 at the corner
-vct t1 vcm dc 0 ac 1
-vrt t4 vcm dc 0 ac 1
-xtr t1 vcm vcm t4 vcm vcm 0 vsine_tank
+vct t1 vcmr dc 0 ac 1
+vrt t4 vcmr dc 0 ac 1
+xtr t1 vcmr vcmr t4 vcmr vcmr 0 vsine_tank
 
 .control
 set wr_singlescale

@@ -92,7 +92,9 @@ at `CORNER=tt` (or `slow`, `fast`):
 | Target | What it runs |
 |---|---|
 | `make cccii`, `cccii4`, `loop`, `dac`, `vcm`, `ls`, `headroom`, `agc_set` | block benches on the schematic cells (signoff/vsine_blocks.toml) |
-| `make buf_stb`, `agc_stb`, `enable_seq`, `recovery`, `coil_short` | benches of the whole oscillator on the extracted core (signoff/vsine.toml) |
+| `make buf_stb`, `agc_stb`, `sequence` | benches of the whole oscillator on the extracted core (signoff/vsine.toml); `sequence` runs the large events (first power-up, coil short, code steps, integrator forcing, release with C1 off VCM) |
+| `make model`, `model_range` | the behavioural model (models/vsine.va): against the transistors over the 16 codes, and its own figures at the end codes (meas/model_bench.py) |
+| `make plots` | the datasheet's curves doc/*.png from the runs of signoff/vsine.toml (doc/plots.py) |
 | `make core_loop` | the drawn core's opened loop (signoff/vsine_core.toml) |
 | `make layout` | DRC, LVS and extraction of the drawn core |
 | `make rules` | the own LU.b and wide-metal spacing script (layout/rules.py) on the core's GDS |
@@ -134,6 +136,9 @@ at code 15 takes 4 to 5 minutes on one ngspice thread.
 - doc/design_review.rst: the review table, one line for each finding of the three reviews, with
   its run and result.
 - doc/crossings.md: the corner crossings, every command and its result.
+- doc/datasheet.md: the user guide with the electrical characteristics, the code table and the
+  main curves (doc/f_code.png, doc/startup.png, doc/spectrum.png and doc/loops.png, made by
+  doc/plots.py with `make plots`).
 - doc/vsine_core_layout.png: the drawn core (made by `make picture`).
 - meas/README.md: the measurement code (THD over 32 cycles, envelope and t90, loop-gain margin).
 - layout/README.md: the layout script and the own rule script.

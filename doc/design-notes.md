@@ -396,6 +396,98 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     its trace, in place of 1 pF: t90 42.6 us (enable_seq, tt, code 15, extracted). A 5 ns step
     limit also ran through (t90 42.4 us) but took about 1.5 times as long.
 
+## CI time, the sequence bench and the behavioural model
+
+52. *CI took twice its 30 minutes.* `.ci/run` on a clean clone took 59 min 46 s (README, CI
+    time, commit 59f2193), and nearly all of it was whole-oscillator transients: the osc bench at
+    22 runs (3 corners x 2 codes and 8 mismatch samples x 2 codes at tt), recovery at 12 runs of
+    220 us, enable_seq and coil_short at 6 runs each, agc_stb at 6. A profile of `signoff run
+    signoff/vsine.toml` on 8 cores showed one pool for all benches (a bench starts as soon as a
+    core is free), 175 s for an osc run at code 0 and 280 to 340 s at code 15 (120 us at a 10
+    ns step: the step limit, not the truncation error, sets the step at code 0). The changes:
+    - KLU as the linear solver: the osc bench at tt, 60 us, gave the same f, THD and t90 within
+      0.1% in 85% (code 0) and 89% (code 15) of the time. A 20 ns step limit saved 37% at code 0
+      but moved THD at code 15 from 0.483 to 0.512% (same runs), so the step stays at 10 ns.
+    - One sequence bench (benches/sequence.sp) in place of enable_seq, recovery and coil_short:
+      the events follow one another in three runs a corner, each from the steady state the one
+      before leaves, and meas/sequence_post.py measures each segment as an osc run (585 us of
+      simulated time a corner where the three benches took 1500 us).
+    - The osc and headroom benches end 105 us after the release (5 us standby); at tt the
+      frequency had settled to 0.01% and the coil amplitude to 0.1% by 60 us at code 0 (osc,
+      tt, extracted, 120 us run).
+    - The three configurations run side by side (Makefile, `signoff`), so that the long runs of
+      one fill the others' tails.
+53. *A release right after a large excursion of COIL does not restart.* In the first form of the
+    sequence bench the release case (C1 held 0.5 V off VCM in standby) came after the circuit had
+    run: OSC_EN low for 5 us with C1 forced, then the release. The oscillation died within about
+    15 us of the release and regrew from the simulator's residue (i3 from 0.1 nA, about 2% a
+    cycle), with no steady coil by the end of the 75 us segment (sequence, tt, run 2, extracted).
+    Scratch runs of the osc deck at tt code 15 (extracted): a 5 us standby alone restarts at
+    once; a 20 us standby with C1 forced in its last 5 us does not (no coil by 70 us after the
+    release). The same happened with COIL pinned at VCM at t = 0 while C1 was forced (sequence,
+    slow, run 3, first form: the buffer slewed COIL by 1.4 V before the release). In each failing
+    case COIL moved by about 1 V in the 5 us before the release, where the original recovery
+    bench started from the operating point with the forcing in place. Cause, from the AGC's nodes
+    in the scratch run with the 20 us standby: at the release the level comparator already
+    reads above 0.6 of the setpoint and the detector's P half (dpf) sits 0.23 V under its rest
+    value, so the run latch sets at once and vint rises by 0.1 V (IB4 down) with no coil; dpf is
+    back at rest about 40 us later. The detector's input is AC-coupled (4 pF, 2 Mohm: 12 us) and
+    its reset ends with standby, while COIL is still 0.9 V off VCM and settling; the ready
+    window had dropped (tf low from 66 us) but no longer gates the enable once set. The bench's
+    release case starts again from the standby operating point (run 3), and a release during an
+    excursion of COIL stands open (below): the next step is to hold the detector's reset and
+    the PI until the ready window holds again.
+
+54. *The model's frequency at the low codes.* models/vsine.va takes every parameter from block
+    decks at the corner (meas/model_bench.py): IB(code) and I4TAIL(code) from the bias cell, the
+    X laws of a section and of the gain stage from DC sweeps of replicas (RX and a shape between
+    the weak-inversion sinh and a straight line), C1 and R1 from a replica tank, the excess phase
+    from the core's opened loop (the extracted core, Tian's injection, the critical IB4 in two
+    passes) as a first-order lag on each section's X current and one on the gain stage's, and the
+    amplitude loop from the AGC's operating points and its passives. Against the whole oscillator
+    shortened to 20 us with a kick at the release (its frequency over 12 to 20 us is within 0.15%
+    of the osc bench's steady value at tt, codes 0 and 15), the error at tt was:
+
+    | Attempt | Model | Largest error (tt) | code 0 / code 15 |
+    |---|---|---|---|
+    | 1 | fixed lags, fitted at the loop's 360-degree frequency | 6.19% (code 1) | +5.30 / +0.66% |
+    | 2 | each class-AB half through its mirror's pole, which moves with its own current | 5.95% (code 1) | +4.88 / +0.52% |
+    | 3 | and VCM from its own cell in the loop deck (the X terminals, C1..C3 and R1 return there) | 5.31% (code 1) | +4.23 / -0.29% |
+
+    The model lands on the opened loop's f360 within 0.3% at every code; the transistors run up
+    to 5.8% below it at codes 0 to 3 and within 0.7% above code 5. The osc bench at tt code 0
+    shows why: during the start-up, with IB4 above the critical value and the coil at 180 to 375
+    mV, the oscillation runs at 1.058 to 1.065 MHz, above f360 (1.037); once the amplitude loop
+    has taken IB4 down to its running value it settles at 0.986 MHz (osc, tt, extracted). The
+    sections at code 0 carry X currents of about 1.1 times 2 IB, and the excess phase they add
+    at that swing is not in an AC measurement of the loop. Two scratch runs of the shortened
+    transistor deck at tt code 1 set the scale of the other couplings: VCM held by an ideal
+    source moves f by +0.8% (1.2227 against 1.2126 MHz; COIL puts 0.5 mV of f0 on VCM, osc at
+    tt), and R_L at 560 kohm in place of 360 (a smaller core swing at the same coil amplitude)
+    moves it by -3.1% at code 0 (osc, tt, sample 6). The row model_agreement stays open
+    with attempt 3's figure; the next step is a describing-function bench of one section (a
+    sine of the running amplitude into a replica, the phase of the fundamental) in place of the
+    AC fit at the low codes.
+
+55. *THD over mismatch at code 0.* One sample (6) gives 2.31% at code 0, nearly all HD2 (osc, tt,
+    extracted, CI run on 59f2193), against 0.69% of HD2 at nominal; its i3 sits at -23 nA DC
+    against -52 nA at nominal, so the DC offset of i3 is not the cause. A class-AB section whose
+    two halves' mirrors differ by a fraction d puts d times the even part of its output, IB
+    cosh(u), into zp; at code 0 the first section's X current swings about 1.1 times 2 IB, so
+    that even part is large, and HD2 falls with the swing. Three attempts (osc, tt, extracted):
+    1. the amplitude loop's resolution (items 47 to 49) took the spread of the coil amplitude
+       from 153..313 mV to 174..223 mV, but left sample 6 at 2.31%;
+    2. R_L 470 kohm in place of 360 (a smaller core swing at the same coil amplitude): 2.02% for
+       sample 6, and the frequency 1.9% lower (0.9637 against 0.9824 MHz at code 0);
+    3. R_L 560 kohm with C1..C3 at 53.9 um (4.36 pF) to win the frequency back: every code-0
+       sample at 0.31 to 1.76% (sample 6 1.76%), the corners in range (2.903 MHz at slow code
+       15, 1.202 at fast code 0, osc, extracted); but sample 1 at code 15 never started: its
+       core offset puts COIL 371 mV under VCM in standby (R_L times about 0.66 uA at zp4), out
+       of the ready window (VCM +- 150 mV), so the internal enable never rose.
+    The circuit keeps R_L 360 kohm; the row stays open at 2.31%. The next step is the offset at
+    zp4 and the ready window together (a window referred to BUF_IN's own standby level, or a
+    DC path that takes zp4's offset off R_L), then R_L 560 kohm.
+
 ## Open (listed in signoff/pending)
 
 - **THD over mismatch.** With the amplitude loop of items 47 to 49, every sample oscillates and
