@@ -18,6 +18,9 @@
 * 1 Tohm from every node to ground: with BIAS_EN low, or in standby, many nodes of the AGC and
 * the ready circuit carry no current, and the operating point did not converge without it
 .option rshunt=1e12
+* Sparse 1.3 in place of KLU for this bench: with KLU, run 2 at tt stopped with a time step too
+* small at node iref 2 us after the integrator's forcing (with 10 or 100 pF at the pin)
+.option sparse
 
 .param r1 = {run == 1 ? 1 : 0}
 .param r2 = {run == 2 ? 1 : 0}

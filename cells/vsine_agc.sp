@@ -46,11 +46,12 @@ XRVC1 vb  vbl  avss rppd w=0.5u l=28.85u b=0                  $ 15 kohm: vbl = v
 XRVC2 vbl avss avss rppd w=0.5u l=161.55u b=0                 $ 84 kohm
 
 * attenuator: COIL - VCM to two thirds at sac, so that 1 mV of offset in the detector and OTA
-* moves the amplitude 2.8%. Rh to vcm sets the DC (12 us); sac is reset to
+* moves the amplitude 2.8%. Rh to vcm sets the DC (3 us, so that a step of COIL at the
+* release is not read as amplitude for long; 53 kHz, well under f0); sac is reset to
 * vcm in standby so that a power-up step at COIL is not read as amplitude at the release.
 XCC sense sac cap_cmim w=51.6u l=51.6u                        $ 4 pF
 XCG sac avss cap_cmim w=36.5u l=36.5u                         $ 2 pF with the pairs' gates
-XRH sac vcm avss rhigh w=0.5u l=735u b=0                      $ 2 Mohm
+XRH sac vcm avss rhigh w=0.5u l=183.75u b=0                   $ 0.5 Mohm
 XMRS1 sac oeb    vcm avss sg13_hv_nmos w=1u l=0.5u ng=1
 XMRS2 sac osc_en vcm avdd sg13_hv_pmos w=2u l=0.5u ng=1
 

@@ -35,7 +35,8 @@ The model's own figures, at the end codes only:
     margin_low_mhz, margin_high_mhz     1.4 MHz less f_code0, f_code15 less 2.8 MHz
     t90_max_us       release to the coil inside 90..110% for good, the longest over 8 start
                      phases at each end code (y1..y3 kicked by 0.3 of y1's running swing, at
-                     angles k 45 degrees)
+                     angles k 45 degrees); left out, with the reason on stderr, if a start-up
+                     never settles
     thd_long_pct     THD of i3 over the last 256 cycles of a 400 us record, the larger of the
                      two end codes
 
@@ -395,11 +396,15 @@ def own_range():
                                           f"v(y1)={MODEL_KICK:g}")) for c in ends}
         figs = {c: model_figures(main_f[c].result()[0], MODEL_T_END) for c in ends}
         t90s = []
-        for f in phase_f.values():
+        unsettled = []
+        for (c, k), f in phase_f.items():
             d, _ = f.result()
             wm = read_wave(os.path.join(d, "model.dat"), required=("vcoil",), min_points=100,
                            scale="time")
-            t90s.append(model_t90(wm.scale, wm["vcoil"]))
+            try:
+                t90s.append(model_t90(wm.scale, wm["vcoil"]))
+            except MeasError as e:
+                unsettled.append(f"code {c}, phase {k}: {e}")
         thd_long = []
         for f in long_f.values():
             d, _ = f.result()
@@ -417,7 +422,11 @@ def own_range():
         print(f"thd_code{c}_pct = {thd:.6g}")
     print(f"margin_low_mhz = {1.4 - figs[0][0] / 1e6:.6g}")
     print(f"margin_high_mhz = {figs[15][0] / 1e6 - 2.8:.6g}")
-    print(f"t90_max_us = {max(t90s) * 1e6:.6g}")
+    if unsettled:
+        # a start-up that never settles gives no t90_max_us, so its row fails as not measured
+        print("model_bench: no t90_max_us: " + "; ".join(unsettled), file=sys.stderr)
+    else:
+        print(f"t90_max_us = {max(t90s) * 1e6:.6g}")
     print(f"thd_long_pct = {max(thd_long):.6g}")
     return 0
 

@@ -488,6 +488,21 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     zp4 and the ready window together (a window referred to BUF_IN's own standby level, or a
     DC path that takes zp4's offset off R_L), then R_L 560 kohm.
 
+56. *The release case at tt did not restart.* In the CI run on a clean clone of 0273315 the
+    sequence bench's run 3 (standby from the operating point with C1 held 0.5 V off VCM, release
+    at 5 us) oscillated at slow and fast but not at tt: COIL stepped by 0.14 V as the core came
+    back from its forced state, the detector read the step through its AC coupling as amplitude
+    (item 53), and the oscillation died and regrew only from the simulator's residue (i3 under 4
+    nA peak to peak at 100 us). Fix: Rh 0.5 Mohm in place of 2 Mohm, so the detector's input
+    settles in 3 us (its corner, 53 kHz, stays far under f0): t90 42.1 us at tt (sequence, tt,
+    run 3, extracted). It costs the amplitude loop 1.1 degrees at slow code 0 (44.8 against 45.9,
+    agc_stb, slow, extracted) and moves THD at tt code 0 from 0.774 to 0.727% (osc, tt,
+    extracted). The same run also stopped at tt run 2 with a time step too small at node iref
+    (103 us, after the integrator's forcing); with 100 pF at the bench's IREF pin it stopped at
+    22 us instead, and with the forcing as a conductance ramped over 50 ns at 102.8 us. With
+    Sparse 1.3 in place of KLU for this bench (10 pF at the pin) run 2 at tt ran through: t90
+    42.4, 28.5 and 14.9 us for the power-up, the forcing and the code step (sequence, tt).
+
 ## Open (listed in signoff/pending)
 
 - **THD over mismatch.** With the amplitude loop of items 47 to 49, every sample oscillates and
