@@ -43,28 +43,13 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from vsine_meas.osc import measure_osc_file  # noqa: E402
+from vsine_meas.post import locate, temperature  # noqa: E402
 from vsine_meas.wave import MeasError  # noqa: E402
-
-
-def locate(argv):
-    if len(argv) > 1:
-        p = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        p = os.environ["SIGNOFF_DIR"]
-    else:
-        raise MeasError("no input: give PATH or set SIGNOFF_DIR")
-    return os.path.join(p, "osc.dat") if os.path.isdir(p) else p
 
 
 def main(argv):
     try:
-        path = locate(argv)
-        temp = os.environ.get("SIGNOFF_TEMP", "27")
-        try:
-            temp_c = float(temp)
-        except ValueError:
-            raise MeasError(f"SIGNOFF_TEMP is {temp!r}, not a temperature") from None
-        r = measure_osc_file(path, temp_c)
+        r = measure_osc_file(locate(argv, "osc.dat"), temperature())
     except MeasError as e:
         print(f"osc_post: {e}", file=sys.stderr)
         return 1
