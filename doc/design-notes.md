@@ -502,6 +502,14 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     22 us instead, and with the forcing as a conductance ramped over 50 ns at 102.8 us. With
     Sparse 1.3 in place of KLU for this bench (10 pF at the pin) run 2 at tt ran through: t90
     42.4, 28.5 and 14.9 us for the power-up, the forcing and the code step (sequence, tt).
+    In the next CI run on a clean clone (f82aac0) the release case failed at slow instead: COIL
+    stepped by 0.66 V after the release, the oscillation died within 15 us and regrew only at
+    75 us, unsettled at 105 us (sequence, slow, run 3, extracted; 56.6 us with Rh 2 Mohm). Both
+    corners show one weakness: a release while COIL moves is read as amplitude. The rows stay
+    open; the fix is to hold the detector's reset and the PI until COIL is back near VCM. The
+    same run stopped one agc_set sample (tt, code 15, sample 6) with a time step too small at
+    node iagc under KLU; agc_set runs on Sparse 1.3 (all 16 samples then settle, 182.6 to 207.3
+    mV, agc_set, tt, schematic).
 
 ## Open (listed in signoff/pending)
 
