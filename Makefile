@@ -52,9 +52,9 @@ layout: $(VENV)/ready $(GDS)
 	signoff run signoff/vsine_core.toml --only drc,lvs,pex
 
 # The datasheet's curves (doc/*.png, committed; made by doc/plots.py from the runs of
-# signoff/vsine.toml in build/signoff/vsine, which `make check` leaves).
+# signoff/vsine.toml in build/signoff/vsine/spec, which `make check` leaves).
 plots: $(VENV)/ready
-	python3 doc/plots.py build/signoff/vsine
+	python3 doc/plots.py build/signoff/vsine/spec
 
 # The layout picture of the documents (committed; made by layout/render.py).
 picture: $(GDS)

@@ -6,7 +6,7 @@ specification and the plan: once before any circuit (R1 to R6), once after the f
 second review's two cases and R7 to R12), and once on the changes for the corners (N1 to N5). Each
 finding below gives its failing case, its severity, the fix or the reason for none, and the run that
 covers it. Results name their run: ``signoff sim signoff/vsine.toml BENCH --corner C`` or the
-sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit 59f2193, whose core is
+sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit f82aac0, whose core is
 the extracted layout (marked extracted); block benches are schematic.
 
 .. list-table::
@@ -33,39 +33,39 @@ the extracted layout (marked extracted); block benches are schematic.
      - The AGC cannot retract a maximum-gain preset; the expanding sinh law latches the core.
      - serious
      - Preset near the critical IB4; zn4 limited to 3 IB4; bounded fast attack.
-     - ``osc`` start-up at every corner and ``recovery`` bench: met at the corners: t90 22.7 to 35.2 us (osc, extracted); recovery cases 2 to 4 recover in 20 to 87 us; case 1 does not restart at slow (integrator wind-up, pending).
+     - ``osc`` start-up at every corner and the ``sequence`` bench: met at the corners: t90 12.7 to 34.7 us (osc, extracted); the integrator at its maximum-IB4 end, both code steps and the coil short recover in 9.4 to 70.6 us; the release with C1 off VCM does not restart at slow (COIL's step read as amplitude, pending; design notes, items 53 and 56).
    * - R4
      - AGC ripple and crossover budgets contradict each other.
      - moderate
      - Full-wave rectifier, ripple pole; IB4 ripple printed.
-     - ``agc_stb`` at both codes and every corner; ``osc`` ib4_ripple_pct: open: phase margin 40.0 deg at slow code 15, 48.9 to 72.7 deg elsewhere (agc_stb, extracted); IB4 ripple 0.87% or less (osc).
+     - ``agc_stb`` at both codes and every corner; ``osc`` ib4_ripple_pct: open: phase margin 33.1 deg at slow code 15 and 44.8 at slow code 0, 45.1 to 54.0 deg elsewhere (agc_stb, extracted); IB4 ripple 0.90% or less (osc).
    * - R5
      - A shorted coil leaves the buffer near 1 degree of margin, then the AGC winds up.
      - serious
      - 10 ohm isolation resistor, feedback inside it.
-     - ``buf_stb`` pm_deg, pm_open_deg, pm_short_deg; ``coil_short`` bench: met: 64.5 / 74.8 / 86.9 deg at their lowest (buf_stb); coil_short recovers in 16 to 21 us at every corner and both codes (extracted).
+     - ``buf_stb`` pm_deg, pm_open_deg, pm_short_deg; the ``sequence`` bench's coil short: met: 64.5 / 74.8 / 86.9 deg at their lowest (buf_stb); the short at code 0 recovers in 9.4 to 17.7 us at every corner (sequence, extracted).
    * - R6
      - CI time had no budget.
      - moderate
      - osc runs of at most 150 cycles; runs and steps in the README.
-     - CI wall time in the README.
+     - CI wall time in the README: open: 40 min 0 s on a clean clone of f82aac0 (pending ci-time).
    * - S1
      - BIAS_EN rising with OSC_EN high skips the preset and the hold.
      - serious
      - The internal enable waits for the bias and COIL (rdy).
-     - ``enable_seq`` at every corner: met: osc_ok 1, t90 from BIAS_EN 22.7 to 59.6 us at every corner and both codes (enable_seq, extracted).
+     - the ``sequence`` bench's power-up at every corner: met: osc_ok 1, t90 from BIAS_EN 22.5 to 59.9 us at every corner and both codes (sequence, extracted).
    * - S2
      - CCCII4's offset puts DC through the sections (HD2).
      - serious
      - Cascoded Z copies; offset budget; THD over 8 mismatch samples.
-     - ``osc`` thd_pct over 8 samples: open: every run settles; THD 0.24 to 1.62% and one sample at 2.31% at code 0, nearly all HD2 (osc, tt, extracted; pending).
+     - ``osc`` thd_pct over 8 samples: open: every run settles; THD 0.24 to 1.58% and one sample at 2.33% at code 0, nearly all HD2 (osc, tt, extracted; pending); R_L 560 kohm takes it to 1.76% but puts one sample's COIL outside the ready window (design notes, item 55).
    * - R7
      - Squegging at fast code 15: the fast attack takes IB4 to zero, bursts every 4 us; the first
        power-up falls into the same cycle.
      - serious
      - Large-signal loop gain at most 0.5 at its 180-degree point, or bounded authority; growth
        a cycle to the lag at most 1.3.
-     - ``osc`` amp_ratio (steady_amplitude row), ``recovery``, ``enable_seq``: met at the corners: amp_ratio 0.9995 or more (osc), no bursts in enable_seq, coil_short or recovery; every recovery case within 69.2 us (recovery, extracted).
+     - ``osc`` amp_ratio (steady_amplitude row) and the ``sequence`` bench: met at the corners: amp_ratio 0.998 or more (osc), amp_ratio 0.995 or more after every event that restarts; every such event within 70.6 us (sequence, extracted).
    * - R8
      - A run that does not oscillate steadily passes rows (fast code 0 met code_range_low with
        bursts).
@@ -76,18 +76,18 @@ the extracted layout (marked extracted); block benches are schematic.
      - The release from standby kicks the core: zp3 carries 301 nA in standby at fast code 15.
      - serious
      - Sections free in standby, no hold on y1..y3; the release only raises IB4.
-     - ``osc`` i3_kick_ratio (release_kick row, at most 1.5): met: i3_kick_ratio 0.23 to 1.10 at the corners (osc, extracted).
+     - ``osc`` i3_kick_ratio (release_kick row, at most 1.5): met: i3_kick_ratio 0.23 to 1.20 at the corners (osc, extracted).
    * - R10
      - The code range is compressed three ways: 1.344 to 2.835 MHz at tt for a 3.73:1 DAC.
      - serious
      - Range budget; faster gain stage with a lower R1; wider DAC.
-     - ``loop`` bench; code_range rows at every corner and over mismatch: met: 0.788 to 1.208 MHz at code 0 and 2.840 to 4.082 MHz at code 15 at the corners, 0.951 to 1.038 and 3.356 to 3.642 MHz over the 8 samples (osc, extracted).
+     - ``loop`` bench; code_range rows at every corner and over mismatch: met: 0.791 to 1.209 MHz at code 0 and 2.842 to 4.088 MHz at code 15 at the corners, 0.952 to 1.040 and 3.358 to 3.645 MHz over the 8 samples (osc, extracted).
    * - R11
      - A half-wave detector where a full-wave rectifier is specified; its ripple at f0 fired the
        fast attack.
      - serious
      - Full-wave rectifier, ripple at 2 f0.
-     - ``osc`` ib4_ripple_pct (ib4_ripple row): met: ib4_ripple_pct 0.36 to 0.91% at code 0, under 0.01% at code 15 (osc, extracted).
+     - ``osc`` ib4_ripple_pct (ib4_ripple row): met: ib4_ripple_pct 0.36 to 0.90% at code 0, under 0.01% at code 15 (osc, extracted).
    * - R12
      - Records disagree with the netlists (zp3 in standby, a COIL latch that was not there).
      - minor
@@ -106,22 +106,22 @@ the extracted layout (marked extracted); block benches are schematic.
        150 to 250 mV at fast.
      - serious
      - Replica driven with the same law (mean-to-peak ratio), pair kept in weak inversion.
-     - ``osc`` coil_mv at every corner and both codes, and ``agc_set`` over mismatch: met: 181.6 to 220.8 mV at the corners, 174.2 to 223.4 mV over the 8 samples (osc, extracted); the AGC's setpoint alone 183.2 to 208.5 mV over the samples (agc_set, schematic, CI run).
+     - ``osc`` coil_mv at every corner and both codes, and ``agc_set`` over mismatch: met: 181.1 to 220.0 mV at the corners, 173.6 to 222.6 mV over the 8 samples (osc, extracted); the AGC's setpoint alone 182.6 to 207.3 mV over the samples (agc_set, tt, schematic).
    * - N3
      - The preset (a PTAT fraction) cannot follow the critical IB4 (U_T/R1) across corners, and
        the PI adds to IB4 during the growth.
      - serious
      - I4TAIL tracks U_T/R1; PI held at the preset until the level nears the setpoint.
-     - ``osc`` t90 and i3_kick_ratio at slow and fast: met: t90 21.8 / 34.3 us slow and 12.2 / 21.3 us fast, kick 0.62 / 0.22 and 1.19 / 0.34 (osc, extracted); the preset follows the drawn core's critical IB4 (core_tail_ratio 2.05 to 2.91).
+     - ``osc`` t90 and i3_kick_ratio at slow and fast: met: t90 20.6 / 34.7 us slow and 12.7 / 21.4 us fast, kick 0.64 / 0.23 and 1.20 / 0.35 (osc, extracted); the preset follows the drawn core's critical IB4 (core_tail_ratio 2.05 to 2.91).
    * - N4
      - rdy has no defined power-up state and its delays no reset: AVDD ramping under high pins,
        or a short BIAS_EN low pulse, skips the preset.
      - serious
      - Reset-dominant latch, its timer discharged by the inverted BIAS_EN.
-     - ``enable_seq`` at every corner and both codes: met: every corner and both codes (enable_seq, extracted).
+     - the ``sequence`` bench's power-up at every corner and both codes: met (sequence, extracted).
    * - N5
      - A 4 mV kick into y1 is 1.8x the running swing at code 15, and a turn-on from zero IB4
        adds skew.
      - moderate
      - Standby IB4 at about half the critical value; a kick that scales with the running swing.
-     - ``osc`` i3_kick_ratio at every corner: met: i3_kick_ratio 1.19 at most (osc, extracted).
+     - ``osc`` i3_kick_ratio at every corner: met: i3_kick_ratio 1.20 at most (osc, extracted).

@@ -3,7 +3,7 @@
 
 Usage:  python3 doc/plots.py [RUNS]     (make plots)
 
-RUNS is the sign-off tool's output of signoff/vsine.toml (default build/signoff/vsine, left by
+RUNS is the spec folder of signoff/vsine.toml's output (default build/signoff/vsine/spec, left by
 `signoff run signoff/vsine.toml` or `make check`). It reads, from each run folder there:
 
     model/CORNER/model.csv        the model bench: f against code, transistors and model
@@ -192,7 +192,7 @@ def tables(runs):
 
 
 def main(argv):
-    runs = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "signoff", "vsine")
+    runs = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "signoff", "vsine", "spec")
     try:
         f_code(runs)
         startup(runs)

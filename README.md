@@ -10,7 +10,8 @@ frequency, and IB4 alone sets the oscillation condition under an amplitude loop 
 class-AB buffer drives the coil.
 
 **State: not signed off.** The whole oscillator runs at the three locked corners at both end codes,
-with the core drawn, checked and extracted. `signoff/pending` is the one list of what is unmet or
+with the core drawn, checked and extracted, and a Verilog-A model with its parameters from block
+simulations. `signoff/pending` is the one list of what is unmet or
 not built yet; the results below say which rows those are.
 
 ## Block diagram
@@ -40,41 +41,52 @@ R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shi
 ## Results
 
 Figures from the `signoff run` of each configuration that `.ci/run` made on a clean clone of
-commit 59f2193. The rows of signoff/vsine.toml are marked **extracted**: the core (vsine_core) is
-simulated from the netlist that Magic extracts from its drawn GDS, with wiring capacitance, and the
-other cells from their schematics. The block rows of signoff/vsine_blocks.toml are **schematic**,
-and the core's own rows of signoff/vsine_core.toml are **extracted**. The verdicts were SIGNOFF
-OPEN for vsine and vsine_blocks, with every failed row in signoff/pending, and SIGNOFF PASS for
-vsine_core.
+commit f82aac0 (the circuit of this commit; later commits changed benches' solvers and the
+documents). The rows of signoff/vsine.toml are marked **extracted**: the core (vsine_core) is
+simulated from the netlist that Magic extracts from its drawn GDS, with wiring capacitance, and
+the other cells from their schematics; the model rows are **model** (models/vsine.va, its
+parameters from block simulations at the corner). The block rows of signoff/vsine_blocks.toml
+are **schematic**, and the core's own rows of signoff/vsine_core.toml **extracted**. The
+verdicts: SIGNOFF PASS for vsine_core; vsine and vsine_blocks had every failed row in
+signoff/pending but for the release case at slow (now listed) and one agc_set sample that
+stopped with a time step too small (the bench now runs on Sparse 1.3).
 
 | Row (figure) | tt, code 0 | tt, code 15 | slow, codes 0 / 15 | fast, codes 0 / 15 | Limit | View |
 |---|---|---|---|---|---|---|
 | function (osc_ok) | 1 | 1 | 1 / 1 | 1 / 1 | 1 | extracted |
-| frequency (f_mhz) | 0.986 MHz | 3.487 MHz | 0.788 / 2.840 | 1.208 / 4.082 | code 0 <= 1.4, code 15 >= 2.8 | extracted |
-| THD of i3, 32 cycles (thd_pct) | 0.77% | 0.48% | 1.03 / 0.48% | 0.92 / 0.51% | 2% (0.5% stretch at tt) | extracted |
-| coil amplitude (coil_mv) | 200.6 mV | 201.0 mV | 182.7 / 181.6 | 219.7 / 220.8 | 150 to 250 mV | extracted |
-| start-up, OSC_EN to 90..110% (t90_us) | 21.6 us | 26.5 us | 21.8 / 34.3 | 12.2 / 21.3 | 40 us | extracted |
-| supply current (idd_ma) | 1.04 mA | 0.78 mA | 0.95 / 0.61 | 1.22 / 1.05 | 2.5 mA | extracted |
-| amplitude loop phase margin (agc_stb pm_deg) | 52.3 deg | 46.1 deg | 46.0 / **32.9** | 47.1 / 54.5 | 45 deg | extracted |
+| frequency (f_mhz) | 0.987 MHz | 3.489 MHz | 0.791 / 2.842 | 1.209 / 4.088 | code 0 <= 1.4, code 15 >= 2.8 | extracted |
+| THD of i3, 32 cycles (thd_pct) | 0.73% | 0.48% | 1.07 / 0.48% | 0.86 / 0.50% | 2% (0.5% stretch at tt) | extracted |
+| coil amplitude (coil_mv) | 200.0 mV | 200.2 mV | 182.2 / 181.1 | 219.3 / 220.0 | 150 to 250 mV | extracted |
+| start-up, OSC_EN to 90..110% (t90_us) | 21.0 us | 26.2 us | 20.6 / 34.7 | 12.7 / 21.4 | 40 us | extracted |
+| supply current (idd_ma) | 1.04 mA | 0.78 mA | | | 2.5 mA at tt code 15 | extracted |
+| amplitude loop phase margin (agc_stb pm_deg) | 51.4 deg | 45.9 deg | **44.8** / **33.1** | 45.1 / 54.0 | 45 deg | extracted |
 | buffer phase margin, coil / open / shorted | 72.2 / 81.4 / 86.9 deg | | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
-| release kick (i3_kick_ratio) | 0.68 | 0.23 | 0.62 / 0.22 | 1.19 / 0.34 | 1.5 | extracted |
-| IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.58% | 0.005% | 0.91 / 0.004% | 0.36 / 0.006% | 1% | extracted |
-| first power-up, BIAS_EN to 90..110% (enable_seq t90_us) | 37.7 us | 42.6 us | 47.2 / 59.6 | 22.7 / 31.9 | 100 us | extracted |
-| coil short, recovery (coil_short t90_us) | 14.3 us | 13.4 us | 21.7 / 16.6 | 9.6 / 12.1 | 100 us | extracted |
-| recovery, cases 1 to 4 (recovery t90_us) | 42.5 / 27.7 / 56.3 / 14.7 us | | 56.8 / 34.1 / 37.7 / 18.5 | 32.6 / 23.6 / 69.2 / 11.3 | 100 us | extracted |
-| over 8 mismatch samples at tt (osc) | 0.951 to 1.038 MHz, THD 0.68 to **2.31%**, 181.7 to 218.9 mV | 3.356 to 3.642 MHz, THD 0.24 to 0.73%, 174.2 to 223.4 mV | | | as above | extracted |
+| release kick (i3_kick_ratio) | 0.68 | 0.23 | 0.64 / 0.23 | 1.20 / 0.35 | 1.5 | extracted |
+| IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.58% | 0.005% | 0.90 / 0.004% | 0.36 / 0.005% | 1% | extracted |
+| first power-up, BIAS_EN to 90..110% (sequence power_t90_us) | 37.2 us | 42.4 us | 46.0 / 59.9 | 22.5 / 31.9 | 100 us | extracted |
+| coil short 20 us, recovery (short_t90_us, code 0) | 14.1 us | | 17.7 | 9.4 | 100 us | extracted |
+| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 56.6 / 14.9 us | | 35.1 / 21.8 | 70.6 / 11.9 | 100 us | extracted |
+| integrator at its maximum-IB4 end (intg_t90_us, code 15) | | 28.5 us | 34.3 | 23.9 | 100 us | extracted |
+| release with C1 0.5 V off VCM (release_t90_us, code 15) | | 42.1 us | **no restart** | restarts | 100 us | extracted |
+| over 8 mismatch samples at tt (osc) | 0.952 to 1.040 MHz, THD 0.63 to **2.33%**, 181.2 to 218.2 mV | 3.358 to 3.645 MHz, THD 0.24 to 0.73%, 173.6 to 222.6 mV | | | as above | extracted |
+| model against the transistors, 16 codes (model freq_err_pct) | **5.35%** (code 1) | | 2.94% | **5.59%** (code 1) | 5% | model and extracted |
+| model's code range (model_range f_code0 / f_code15) | 1.027 MHz | 3.481 MHz | 0.796 / 2.827 | 1.268 / 4.077 | as the frequency | model |
+| model's start-up over 8 phases / THD over 256 cycles | 16.9 us / 0.24% | | **46.2 us** / 0.32% | 14.3 us / 0.16% | 40 us / 2% | model |
 | core loop at code 15 (core_loop f360_mhz) | | 3.53 MHz | 2.87 | 4.14 | 2.8 MHz | extracted |
 
-Open (signoff/pending): over the 8 mismatch samples at tt every run oscillates and settles and the
-code range and coil amplitude hold, but one sample's THD at code 0 is 2.31%, nearly all HD2 from a
-section's DC offset; the amplitude loop's margin at slow code 15 is 32.9 degrees; the block rows on
-RX, the sections' inner pole and Z match, and the saturation margin of CCCII4's xmn5 at fast code
-15 (17.3 mV, 20 mV needed).
+Open (signoff/pending): one mismatch sample's THD at code 0 (2.33%, nearly all HD2); the amplitude
+loop's margin at slow (33.1 degrees at code 15, 44.8 at code 0); the release from standby with C1
+off VCM at slow (COIL's step is read as amplitude and the oscillation dies); the model's
+frequency at codes 0 to 3 (up to 5.6% above the transistors) and its start-up at slow code 15;
+the block rows on RX, the sections' inner pole and Z match, and the saturation margin of
+CCCII4's xmn5 at fast code 15 (18.5 mV, 20 mV needed); and the CI time.
 
 The drawn core (doc/vsine_core_layout.png, 262 x 601 um): DRC clean (the kit's KLayout deck), LVS
 match, extraction with capacitance only, and the own rule script (layout/rules.py): no LU.b or
 wide-metal violation, largest N+ to tie distance 17.3 um. Both planted faults of
-signoff/vsine_core.toml (a translinear device's length, swapped tie implants) are caught.
+signoff/vsine_core.toml (a translinear device's length, swapped tie implants) and the model fault
+of signoff/vsine.toml (a DAC base unit ten times wide, caught by model_code_range_low) are caught.
+The datasheet is doc/datasheet.md.
 
 ## Commands
 
@@ -120,14 +132,15 @@ through six transistor-level level shifters, so the check's logic items do not a
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 59f2193 with an empty HOME took 59 min 46 s on 8 cores (make
-check 3586 s), over the 30 minutes it should take; signoff/pending lists it as ci-time. The parts:
-the tests 9 s; `signoff run signoff/vsine.toml` about 47 min (its spec check, 2742 s);
-vsine_blocks about 11 min (644 s), most of it the headroom bench's settled transients of 250 us;
-vsine_core about 3 min, with its two planted faults. The whole-oscillator runs dominate: osc 22
-runs of 120 us (3 corners x 2 codes, and the 8 locked mismatch samples x 2 codes at tt), recovery
-12 runs of 220 us, enable_seq and agc_stb 6 runs each, coil_short 6 runs. A run of the osc bench
-at code 15 takes 4 to 5 minutes on one ngspice thread.
+`.ci/run` on a clean clone of commit f82aac0 with an empty HOME took 40 min 0 s on 8 cores, over
+the 30 minutes it should take; signoff/pending lists it as ci-time. The three configurations run
+side by side (`make signoff`), vsine_core ending first (about 12 min, with its faults), then
+vsine_blocks, then vsine (spec check 2342 s). Its work is about 300 core-minutes of transients on
+one ngspice thread each: the osc bench's 22 locked runs (3 corners x 2 codes and 8 mismatch samples
+x 2 codes at tt, 110 us at code 0 and 85 us at code 15), the sequence bench's 9 runs (105 to 330
+us), the model bench's 48 shortened runs of 20 us with its loop decks, agc_stb's 6 runs and the
+headroom bench's 6 (doc/design-notes.md, item 52, has what was cut and what was tried). The run
+before it (0273315) took 38 min 17 s.
 
 ## Documents
 

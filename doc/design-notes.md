@@ -410,11 +410,17 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
       but moved THD at code 15 from 0.483 to 0.512% (same runs), so the step stays at 10 ns.
     - One sequence bench (benches/sequence.sp) in place of enable_seq, recovery and coil_short:
       the events follow one another in three runs a corner, each from the steady state the one
-      before leaves, and meas/sequence_post.py measures each segment as an osc run (585 us of
-      simulated time a corner where the three benches took 1500 us).
-    - The osc and headroom benches end 105 us after the release (5 us standby); at tt the
-      frequency had settled to 0.01% and the coil amplitude to 0.1% by 60 us at code 0 (osc,
-      tt, extracted, 120 us run).
+      before leaves, and meas/sequence_post.py measures each segment as an osc run (710 us of
+      simulated time a corner where the three benches took 1500 us; the coil short at code 0
+      only, as the specification's row asks it at every corner).
+    - The osc bench ends 105 us after the release at code 0 and 80 us at code 15 (5 us
+      standby); at tt the frequency had settled to 0.01% and the coil amplitude to 0.1% by 60 us
+      at code 0 (osc, tt, extracted, 120 us run). The headroom bench ends at 110 us at code 0
+      and stays at 250 us at code 15 (the schematic core at slow settles late), and agc_set at
+      140 us.
+    - The model bench's transistor runs are 20 us with a kick at the release, side by side.
+    The result: 38 min 17 s and then 40 min 0 s on a clean clone (README, CI time), still over
+    30; the rest is the osc bench's 22 locked runs, the 9 sequence runs and the model's 48.
     - The three configurations run side by side (Makefile, `signoff`), so that the long runs of
       one fill the others' tails.
 53. *A release right after a large excursion of COIL does not restart.* In the first form of the
@@ -513,18 +519,21 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
 
 ## Open (listed in signoff/pending)
 
-- **THD over mismatch.** With the amplitude loop of items 47 to 49, every sample oscillates and
-  settles, at 174 to 223 mV (osc, tt, extracted, CI run). One sample at code 0 has a THD of
-  2.31%, nearly all HD2 (2.25%), against 0.69% HD2 at nominal. The same sample had the highest THD
-  before the change, so the cause is in the core (a section's DC offset through the DC loop, the
-  second review's case S2). Its offset budget is the next step.
-- **Phase margin of the amplitude loop at slow code 15** (items 43, 48 and 49): 32.9 degrees. The
-  envelope's gain grows about three times over the codes, and the PI that keeps every other
-  corner and code at 45 degrees or more leaves this one short.
+- **THD over mismatch** (item 55): one sample at 2.33% at code 0 (osc, tt, extracted, CI run on
+  f82aac0), nearly all HD2 from the class-AB halves' mismatch at a large relative swing; three
+  attempts, the best 1.76% with R_L 560 kohm, which puts another sample's COIL outside the ready
+  window.
+- **Phase margin of the amplitude loop at slow** (items 43, 48, 49 and 56): 33.1 degrees at code
+  15 and 44.8 at code 0.
+- **The release while COIL steps** (items 53 and 56): at slow the release from standby with C1
+  off VCM does not restart within 100 us; the fix is to hold the detector and the PI until COIL
+  is back near VCM.
+- **The model** (item 54): its frequency is up to 5.6% above the transistors' at codes 0 to 3
+  (tt and fast), and its start-up at slow code 15 takes 46.2 us (the transistors 34.7 us).
 - **Start-up at the f_lowest crossing** (ss, wcs, 125 C, 3.0 V, code 15): t90 43.4 us with the
   amplitude loop before item 47 (doc/crossings.md).
-- **Saturation margin at fast code 15**: the headroom bench now measures the margins over the
-  last five cycles of a settled transient. CCCII4's xmn5 keeps 17.3 mV at the bottom of the
-  swing (20 mV needed); every other device keeps 45 mV or more (headroom, fast, schematic).
+- **Saturation margin at fast code 15**: CCCII4's xmn5 keeps 18.5 mV at the bottom of the swing
+  (20 mV needed); the other runs' smallest margins are 26 mV or more (headroom, schematic).
 - The own budget rows on the CCCII's inner pole (50 x f0) and Z match are not met; the design
   carries the excess phase and is centred on it (loop bench, core_loop).
+- **CI time** (item 52): 40 min on 8 cores.

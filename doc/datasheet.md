@@ -1,0 +1,183 @@
+# vsine datasheet: tunable 1.4 to 2.8 MHz sine source for inductive position sensors
+
+vsine is an analog IP block for IHP SG13G2 (sg13_hv MOS, AVDD 3.0 to 3.6 V, -40 to 125 C) that
+drives the excitation coil of an inductive position sensor with a sine of 200 mV peak. You set its
+frequency with a 4-bit code, untrimmed, so that the range 1.4 to 2.8 MHz is covered at every
+corner. An amplitude loop holds the coil's amplitude, and a class-AB buffer drives the coil
+through your DC-blocking capacitor.
+
+Every figure below names the run that made it and its view: **extracted** (the drawn core
+vsine_core from its extracted layout, the other cells from their schematics), **schematic**, or
+**model** (models/vsine.va with its parameters from block simulations). Unless a line says
+otherwise the runs are those of `signoff run` on signoff/vsine.toml made by `.ci/run` on a clean
+clone (README, Results); the corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs
+passives) and fast (ff, 3.6 V, 125 C, bcs passives), and "mismatch" is the 8 locked samples at
+tt.
+
+## What it is
+
+Three cascaded current-mode low-pass sections, each a translinear class-AB CCCII in weak inversion
+with a grounded X terminal and a cap_cmim capacitor, and an inverting CCCII gain stage with R1,
+close a loop that oscillates where each section turns 60 degrees. The sections' bias IB(code)
+sets the frequency; the gain stage's bias IB4 sets the oscillation condition and is steered by
+the amplitude loop. PTAT bias keeps RX = U_T/(2 IB), and so the frequency, flat in temperature.
+
+```
+ CODE[3:0] BIAS_EN OSC_EN (DVDD)        IREF (10 uA PTAT, sunk by the IP)
+     |        |      |                    |
+ [level shifters] --> [bias DAC] -- IB(code) --> 3 sections --> gain stage --> R_L --> BUF_IN
+                              +-- I4TAIL --> [amplitude loop] -- IB4 --^
+ BUF_IN -> [class-AB buffer] -> COIL -> C_DC -> coil
+                                  +--> [amplitude loop: full-wave detector, PI, steering]
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| AVDD, AVSS | supply | 3.0 to 3.6 V | analog supply and ground |
+| DVDD | supply | 1.08 to 1.32 V | supply of the control inputs' logic |
+| IREF | input | about 0.8 V | 10 uA PTAT reference current, sunk by the IP |
+| CODE0..CODE3 | input | DVDD logic | frequency code, CODE3 the most significant bit |
+| BIAS_EN | input | DVDD logic | high: bias, VCM and buffer on |
+| OSC_EN | input | DVDD logic | high (with BIAS_EN): the oscillator runs |
+| COIL | output | VCM +- 200 mV | drives the coil through your C_DC |
+
+## Modes
+
+| Mode | BIAS_EN | OSC_EN | What runs | Supply current (AVDD + DVDD) |
+|---|---|---|---|---|
+| off | low | any | nothing but the level shifters' leakage; IREF still draws its 10 uA | 11.6 uA, 10 uA of it the reference (sequence, tt, run 1, its operating point, extracted) |
+| standby | high | low | bias, VCM, buffer (COIL at VCM), sections at their operating point, IB4 at its floor | 0.69 mA at code 0, 0.73 mA at code 15 (osc, tt, before the release, extracted) |
+| running | high | high | everything | 1.05 mA at code 0, 0.78 mA at code 15 (osc, tt, last 20 us, extracted; the spec's row: 0.785 mA at tt code 15, 2.5 mA allowed) |
+
+Standby holds the sections at their own operating point, the amplitude loop at its floor and COIL
+at VCM, so the release starts from a settled state. The internal enable waits for the bias and
+COIL to settle after BIAS_EN (about 15 us), whatever the order of BIAS_EN and OSC_EN.
+
+## Application circuit
+
+COIL drives a 100 nF C_DC in series with the coil: 22 uH with 18.43 ohm and 5 pF across it; the
+pin sees 5 pF. These are the benches' loads (benches/osc.sp), and every figure below is taken
+with them. Tie IREF to a 10 uA PTAT source (the benches use 10 uA x T/300.15 K with 10 Mohm and
+1 to 10 pF at the pin).
+
+## Electrical characteristics
+
+Over the three corners (tt, slow, fast) and, where named, the 8 mismatch samples at tt; min, typ
+(tt) and max; all from `signoff run` on f82aac0, extracted core unless the view says otherwise.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Run, view |
+|---|---|---|---|---|---|---|
+| Frequency, code 0 | corners | 0.791 MHz | 0.987 MHz | 1.209 MHz | at most 1.4 MHz | osc, extracted |
+| Frequency, code 0 | mismatch | 0.952 MHz | | 1.040 MHz | at most 1.4 MHz | osc, extracted |
+| Frequency, code 15 | corners | 2.842 MHz | 3.489 MHz | 4.088 MHz | at least 2.8 MHz | osc, extracted |
+| Frequency, code 15 | mismatch | 3.358 MHz | | 3.645 MHz | at least 2.8 MHz | osc, extracted |
+| Coil amplitude (peak) | corners, both codes | 181.1 mV | 200.0 mV | 220.0 mV | 150 to 250 mV | osc, extracted |
+| Coil amplitude (peak) | mismatch, both codes | 173.6 mV | | 222.6 mV | 150 to 250 mV | osc, extracted |
+| THD of i3, 32 cycles | corners, both codes | 0.48% | 0.73% (code 0) | 1.07% | at most 2% | osc, extracted |
+| THD of i3, 32 cycles | mismatch | 0.24% | | **2.33%** (code 0, one sample) | at most 2% | osc, extracted |
+| THD of i3, 256 cycles | corners, end codes | 0.16% | 0.24% | 0.32% | at most 2% | model_range, model |
+| Start-up, OSC_EN to 90..110% | corners, both codes | 12.7 us | 21.0 us (code 0) | 34.7 us | at most 40 us | osc, extracted |
+| Start-up over 8 start phases | corners, end codes | 14.3 us | 16.9 us | **46.2 us** (slow) | at most 40 us | model_range, model |
+| First power-up, BIAS_EN to 90..110% | corners, both codes | 22.5 us | 37.2 us (code 0) | 59.9 us | at most 100 us | sequence, extracted |
+| Supply current, running | tt, code 15 | | 0.78 mA | | at most 2.5 mA | osc, extracted |
+| Amplitude loop phase margin | corners, both codes | **33.1 deg** (slow, code 15) | 51.4 deg (code 0) | 54.0 deg | at least 45 deg | agc_stb, extracted |
+| Buffer phase margin, with the coil | corners | 64.5 deg | 72.2 deg | 78.3 deg | at least 45 deg | buf_stb, schematic buffer |
+| IB4 ripple at 2 f0 | corners, both codes | 0.004% | 0.58% (code 0) | 0.90% | at most 1% | osc, extracted |
+| Release kick of i3 | corners, both codes | 0.23 | 0.68 (code 0) | 1.20 | at most 1.5 | osc, extracted |
+| Model frequency error | corners, 16 codes | 2.94% (slow) | 5.35% | **5.59%** (fast) | at most 5% | model, model and extracted |
+
+## Code table
+
+f against code at each corner: the whole oscillator on the extracted core, shortened to 20 us
+with a kick at the release (its frequency over the last 8 us is within 0.15% of the osc bench's
+settled value at tt), and the model with parameters from block simulations at the same corner
+(model bench, signoff run on f82aac0).
+
+Frequency in MHz; transistors: the extracted core, shortened runs; model: models/vsine.va.
+
+| CODE | tt transistors | tt model | slow transistors | slow model | fast transistors | fast model |
+|---|---|---|---|---|---|---|
+| 0 | 0.988 | 1.027 | 0.805 | 0.796 | 1.205 | 1.268 |
+| 1 | 1.212 | 1.277 | 0.977 | 0.990 | 1.487 | 1.571 |
+| 2 | 1.443 | 1.508 | 1.140 | 1.173 | 1.775 | 1.846 |
+| 3 | 1.672 | 1.722 | 1.328 | 1.345 | 2.055 | 2.097 |
+| 4 | 1.890 | 1.921 | 1.491 | 1.507 | 2.311 | 2.329 |
+| 5 | 2.091 | 2.106 | 1.667 | 1.659 | 2.536 | 2.543 |
+| 6 | 2.274 | 2.280 | 1.816 | 1.804 | 2.739 | 2.743 |
+| 7 | 2.442 | 2.444 | 1.958 | 1.941 | 2.924 | 2.929 |
+| 8 | 2.598 | 2.599 | 2.094 | 2.070 | 3.096 | 3.104 |
+| 9 | 2.744 | 2.745 | 2.226 | 2.195 | 3.258 | 3.268 |
+| 10 | 2.883 | 2.884 | 2.353 | 2.310 | 3.412 | 3.423 |
+| 11 | 3.016 | 3.015 | 2.473 | 2.423 | 3.559 | 3.568 |
+| 12 | 3.142 | 3.140 | 2.596 | 2.532 | 3.699 | 3.706 |
+| 13 | 3.263 | 3.259 | 2.714 | 2.634 | 3.833 | 3.837 |
+| 14 | 3.374 | 3.373 | 2.803 | 2.733 | 3.962 | 3.960 |
+| 15 | 3.497 | 3.481 | 2.863 | 2.827 | 4.086 | 4.077 |
+
+![f against code](f_code.png)
+
+The model runs up to 5.6% above the transistors at codes 0 to 3 at tt and fast (their frequency
+falls with the core's swing, which the model's AC-fitted excess phase does not follow; design
+notes, item 54), and within 3% at the other codes (under them at slow's high codes).
+
+## Start-up and recovery
+
+After the release the envelope overshoots once and the amplitude loop settles it; t90 is the
+time from the OSC_EN edge until every coil cycle stays within 90 to 110% of its final amplitude.
+
+![start-up envelope](startup.png)
+
+Recovery from large events (sequence bench, extracted; t90 from the event into 90..110% for good):
+
+| Event | tt | slow | fast |
+|---|---|---|---|
+| first power-up, code 0 / code 15 (from BIAS_EN, C_DC empty) | 37.2 / 42.4 us | 46.0 / 59.9 us | 22.5 / 31.9 us |
+| a 20 us short of the coil, code 0 (from the end of the short) | 14.1 us | 17.7 us | 9.4 us |
+| code step 0 -> 15 | 56.6 us | 35.1 us | 70.6 us |
+| code step 15 -> 0 | 14.9 us | 21.8 us | 11.9 us |
+| integrator forced to its maximum-IB4 end, code 15 | 28.5 us | 34.3 us | 23.9 us |
+| release from standby with C1 0.5 V off VCM, code 15 | 42.1 us | **no restart within 100 us** | restarts |
+
+The last case is open: when COIL itself steps at the release, the amplitude loop's AC-coupled
+detector reads the step as amplitude and takes IB4 down, and the oscillation can die before
+the detector settles. In your application this means: keep COIL's load steady across an
+OSC_EN release.
+
+## Amplitude loop and buffer margins
+
+![loop gains](loops.png)
+
+The amplitude loop's gain is measured on the transistors by injecting five tones (25 to 400
+kHz) in series with the steering gate while the oscillator runs (agc_stb, extracted); its
+crossover lies near 100 kHz and its phase margin is 51.4 and 45.9 degrees at tt codes 0 and 15,
+45.1 and 54.0 at fast, 44.8 and 33.1 at slow (open). The coil buffer's loop gain is an AC run of
+the buffer with the coil, with the coil open and with it shorted (buf_stb, schematic buffer):
+64.5 degrees or more in every case.
+
+## Spectrum
+
+![i3 spectrum](spectrum.png)
+
+The spectrum of i3 (the third section's output current, the oscillator's own sine) over 32
+cycles at tt (osc, extracted): HD2 and HD3 are the largest; THD 0.73% at code 0 and 0.48% at
+code 15. The stretch goal of 0.5% at tt is met at code 15 only.
+
+## Layout
+
+![the drawn core](vsine_core_layout.png)
+
+vsine_core (the four CCCIIs and the bias DAC, 262 x 601 um) is drawn by layout/vsine_core.py:
+the sections and the gain stage each in a bank of their own, the DAC and IB mirrors
+interdigitated, with dummies. C1..C3, R1, R_L and the ib4 capacitor are outside it. It is DRC
+clean (the kit's KLayout deck), matches its schematic in LVS, and meets the kit's LU.b and
+wide-metal spacing rules in the project's own script (largest N+ to tie distance 17.3 um).
+
+## What is not met
+
+Listed in signoff/pending with causes and attempts in doc/design-notes.md: THD of one mismatch
+sample at code 0 (2.33%); the amplitude loop's phase margin at slow (33.1 and 44.8 degrees); the
+release with COIL stepping at slow; the model's frequency at codes 0 to 3 (up to 5.6% high) and
+its start-up at slow code 15 (46.2 us); the block rows on RX, the sections' inner pole, Z match
+and one saturation margin (18.5 mV at fast code 15).
