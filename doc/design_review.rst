@@ -6,7 +6,7 @@ specification and the plan: once before any circuit (R1 to R6), once after the f
 second review's two cases and R7 to R12), and once on the changes for the corners (N1 to N5). Each
 finding below gives its failing case, its severity, the fix or the reason for none, and the run that
 covers it. Results name their run: ``signoff sim signoff/vsine.toml BENCH --corner C`` or the
-sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit f82aac0, whose core is
+sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit f1c938e, whose core is
 the extracted layout (marked extracted); block benches are schematic.
 
 .. list-table::
@@ -48,7 +48,7 @@ the extracted layout (marked extracted); block benches are schematic.
      - CI time had no budget.
      - moderate
      - osc runs of at most 150 cycles; runs and steps in the README.
-     - CI wall time in the README: open: 40 min 0 s on a clean clone of f82aac0 (pending ci-time).
+     - CI wall time in the README: open: 41 min 20 s on a clean clone of f1c938e (pending ci-time).
    * - S1
      - BIAS_EN rising with OSC_EN high skips the preset and the hold.
      - serious

@@ -41,15 +41,15 @@ R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shi
 ## Results
 
 Figures from the `signoff run` of each configuration that `.ci/run` made on a clean clone of
-commit f82aac0 (the circuit of this commit; later commits changed benches' solvers and the
-documents). The rows of signoff/vsine.toml are marked **extracted**: the core (vsine_core) is
+commit f1c938e (the circuit and benches of this commit; later commits changed documents, the plot
+script's default folder and a helper shared by two post scripts, with the tests run again).
+Its run of f82aac0 gave the same figures. The rows of signoff/vsine.toml are marked **extracted**: the core (vsine_core) is
 simulated from the netlist that Magic extracts from its drawn GDS, with wiring capacitance, and
 the other cells from their schematics; the model rows are **model** (models/vsine.va, its
 parameters from block simulations at the corner). The block rows of signoff/vsine_blocks.toml
 are **schematic**, and the core's own rows of signoff/vsine_core.toml **extracted**. The
-verdicts: SIGNOFF PASS for vsine_core; vsine and vsine_blocks had every failed row in
-signoff/pending but for the release case at slow (now listed) and one agc_set sample that
-stopped with a time step too small (the bench now runs on Sparse 1.3).
+verdicts: SIGNOFF PASS for vsine_core, SIGNOFF OPEN for vsine and vsine_blocks (every failed row
+in signoff/pending), and `.ci/run` exited 0.
 
 | Row (figure) | tt, code 0 | tt, code 15 | slow, codes 0 / 15 | fast, codes 0 / 15 | Limit | View |
 |---|---|---|---|---|---|---|
@@ -132,15 +132,16 @@ through six transistor-level level shifters, so the check's logic items do not a
 
 ## CI time
 
-`.ci/run` on a clean clone of commit f82aac0 with an empty HOME took 40 min 0 s on 8 cores, over
+`.ci/run` on a clean clone of commit f1c938e with an empty HOME took 41 min 20 s on 8 cores (make
+check 2480 s), green but over
 the 30 minutes it should take; signoff/pending lists it as ci-time. The three configurations run
 side by side (`make signoff`), vsine_core ending first (about 12 min, with its faults), then
-vsine_blocks, then vsine (spec check 2342 s). Its work is about 300 core-minutes of transients on
+vsine_blocks, then vsine (spec check 2412 s). Its work is about 300 core-minutes of transients on
 one ngspice thread each: the osc bench's 22 locked runs (3 corners x 2 codes and 8 mismatch samples
 x 2 codes at tt, 110 us at code 0 and 85 us at code 15), the sequence bench's 9 runs (105 to 330
 us), the model bench's 48 shortened runs of 20 us with its loop decks, agc_stb's 6 runs and the
-headroom bench's 6 (doc/design-notes.md, item 52, has what was cut and what was tried). The run
-before it (0273315) took 38 min 17 s.
+headroom bench's 6 (doc/design-notes.md, item 52, has what was cut and what was tried). The runs
+before it took 38 min 17 s (0273315) and 40 min 0 s (f82aac0).
 
 ## Documents
 

@@ -65,7 +65,7 @@ with them. Tie IREF to a 10 uA PTAT source (the benches use 10 uA x T/300.15 K w
 ## Electrical characteristics
 
 Over the three corners (tt, slow, fast) and, where named, the 8 mismatch samples at tt; min, typ
-(tt) and max; all from `signoff run` on f82aac0, extracted core unless the view says otherwise.
+(tt) and max; all from `signoff run` on f1c938e, extracted core unless the view says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ Over the three corners (tt, slow, fast) and, where named, the 8 mismatch samples
 f against code at each corner: the whole oscillator on the extracted core, shortened to 20 us
 with a kick at the release (its frequency over the last 8 us is within 0.15% of the osc bench's
 settled value at tt), and the model with parameters from block simulations at the same corner
-(model bench, signoff run on f82aac0).
+(model bench, signoff run on f1c938e).
 
 Frequency in MHz; transistors: the extracted core, shortened runs; model: models/vsine.va.
 

@@ -419,8 +419,8 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
       and stays at 250 us at code 15 (the schematic core at slow settles late), and agc_set at
       140 us.
     - The model bench's transistor runs are 20 us with a kick at the release, side by side.
-    The result: 38 min 17 s and then 40 min 0 s on a clean clone (README, CI time), still over
-    30; the rest is the osc bench's 22 locked runs, the 9 sequence runs and the model's 48.
+    The result: 38 min 17 s, 40 min 0 s and 41 min 20 s on a clean clone (README, CI time),
+    still over 30; the rest is the osc bench's 22 locked runs, the 9 sequence runs and the model's 48.
     - The three configurations run side by side (Makefile, `signoff`), so that the long runs of
       one fill the others' tails.
 53. *A release right after a large excursion of COIL does not restart.* In the first form of the
@@ -536,4 +536,4 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
   (20 mV needed); the other runs' smallest margins are 26 mV or more (headroom, schematic).
 - The own budget rows on the CCCII's inner pole (50 x f0) and Z match are not met; the design
   carries the excess phase and is centred on it (loop bench, core_loop).
-- **CI time** (item 52): 40 min on 8 cores.
+- **CI time** (item 52): 41 min on 8 cores.
