@@ -43,9 +43,9 @@ R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shi
 Figures from the `signoff run` of each configuration that `.ci/run` made on a clean clone of
 commit f1c938e (the circuit and benches of this commit; later commits changed documents, the plot
 script's default folder and a helper shared by two post scripts, with the tests run again).
-Its run of f82aac0 gave the same figures. The rows of signoff/vsine.toml are marked **extracted**: the core (vsine_core) is
-simulated from the netlist that Magic extracts from its drawn GDS, with wiring capacitance, and
-the other cells from their schematics; the model rows are **model** (models/vsine.va, its
+Its run of f82aac0 gave the same figures. The rows of signoff/vsine.toml are marked
+**extracted**: the core (vsine_core) is simulated from the netlist that Magic extracts from its
+drawn GDS, with wiring capacitance, and the other cells from their schematics; the model rows are **model** (models/vsine.va, its
 parameters from block simulations at the corner). The block rows of signoff/vsine_blocks.toml
 are **schematic**, and the core's own rows of signoff/vsine_core.toml **extracted**. The
 verdicts: SIGNOFF PASS for vsine_core, SIGNOFF OPEN for vsine and vsine_blocks (every failed row
