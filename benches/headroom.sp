@@ -61,8 +61,7 @@ end
 
 * run through start-up and the amplitude loop's settling; an amplitude still moving prints no
 * figure below. The schematic core's critical IB4 is higher than the drawn core's, so at slow
-* code 15 it grows only from about 90 us and had not settled by 110 us (14.96% over the last
-* five cycles, headroom, slow, code 15); code 15 runs to 250 us, code 0 to 110 us.
+* code 15 it grows late (design notes, item 52); code 15 runs to 250 us, code 0 to 110 us.
 echo "headroom: transient to $&trun s, OSC_EN at 5 us"
 tran 10n $&trun 0 10n
 

@@ -30,7 +30,7 @@ SIGNOFF_DIR, and prints `name = number`:
 
 The model's own figures, at the end codes only:
 
-    f_code0_mhz, f_code15_mhz           frequency (last 20 us of a 120 us run)
+    f_code0_mhz, f_code15_mhz           frequency (last 20 us of a 200 us run)
     coil_code0_mv, coil_code15_mv       coil amplitude, thd_code0_pct, thd_code15_pct (32 cycles)
     margin_low_mhz, margin_high_mhz     1.4 MHz less f_code0, f_code15 less 2.8 MHz
     t90_max_us       release to the coil inside 90..110% for good, the longest over 8 start
@@ -62,7 +62,7 @@ from vsine_meas.wave import MeasError, read_wave  # noqa: E402
 
 ROOT = os.getcwd()
 CODES = range(16)
-MODEL_T_END = 120e-6       # the model's run for the frequency
+MODEL_T_END = 200e-6       # the model's run for the frequency (its loop rings at slow until about 150 us)
 MODEL_STEP = 5e-9
 MODEL_KICK = 2e-3          # V on y1 at t = 0
 PHASES = 8                 # start phases at each end code: y1..y3 kicked at angles k 45 deg

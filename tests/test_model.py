@@ -105,3 +105,14 @@ def test_frequency_known_answer_and_failures():
     y[100] = np.nan
     with pytest.raises(MeasError, match="not a number"):
         mdl.frequency(t, y, 5e-6)
+
+
+def test_frequency_of_a_burst_or_chirp_fails():
+    t = np.linspace(0, 20e-6, 40001)
+    # a 10% step of frequency inside the window: not steady, no frequency
+    f = np.where(t < 12e-6, 2.5e6, 2.75e6)
+    ph = 2 * np.pi * np.cumsum(f) * (t[1] - t[0])
+    with pytest.raises(MeasError, match="not a steady"):
+        mdl.frequency(t, np.sin(ph), 5e-6)
+    # the same record after the step is steady
+    assert mdl.frequency(t, np.sin(ph), 13e-6) == pytest.approx(2.75e6, rel=1e-3)

@@ -13,7 +13,9 @@ Definitions:
     gain pole    tg, the lag on the gain stage's X current, such that the model's h1 = v1/v4
                  (the gain stage into section 1 with its loss) has the measured phase there.
     frequency    of a record: rising crossings of x about its mean over the part after t0,
-                 (number of cycles) / (span between the first and the last crossing).
+                 (number of cycles) / (span between the first and the last crossing); the
+                 record must be steady there: every period within 1% of the mean period, so
+                 that no frequency is given for bursts or a start-up still under way.
 """
 
 import math
@@ -120,8 +122,12 @@ def fit_gain_pole(f360, c, rx, gzn, tin, pgain_deg):
                       "gain pole")
 
 
-def frequency(t, x, t0, min_cycles=5):
-    """Frequency of x over t >= t0 from its rising crossings about its mean there."""
+STEADY_PCT = 1.0
+
+
+def frequency(t, x, t0, min_cycles=5, steady_pct=STEADY_PCT):
+    """Frequency of x over t >= t0 from its rising crossings about its mean there; a period
+    more than steady_pct from the mean period is a MeasError."""
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
     if t.shape != x.shape or t.size < 10:
@@ -137,4 +143,9 @@ def frequency(t, x, t0, min_cycles=5):
     if c.size - 1 < min_cycles:
         raise MeasError(f"frequency: {max(c.size - 1, 0)} cycles after t0, "
                         f"{min_cycles} needed")
+    per = np.diff(c)
+    spread = 100.0 * float(np.max(np.abs(per - per.mean())) / per.mean())
+    if spread > steady_pct:
+        raise MeasError(f"frequency: a period {spread:.3g}% off the mean after t0 "
+                        f"({steady_pct:g}% allowed): not a steady oscillation")
     return (c.size - 1) / (c[-1] - c[0])

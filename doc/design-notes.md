@@ -529,7 +529,13 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
   off VCM does not restart within 100 us; the fix is to hold the detector and the PI until COIL
   is back near VCM.
 - **The model** (item 54): its frequency is up to 5.6% above the transistors' at codes 0 to 3
-  (tt and fast), and its start-up at slow code 15 takes 46.2 us (the transistors 34.7 us).
+  (tt and fast), and its start-up at slow code 15 takes 46.2 us (the transistors 34.7 us). A
+  review of the bench found that at slow the 20 us transistor runs were still settling over
+  their 12 to 20 us window (periods up to 3.6% off their mean, model bench, slow, CI run on
+  f1c938e), so the 2.94% at slow was measured on unsteady records; the frequency now needs every
+  period within 1% of the mean, so slow prints no figure until those runs are lengthened. The
+  model's own runs are 200 us, since its amplitude loop rings at slow (periods up to 1.8% off
+  at 100 to 120 us).
 - **Start-up at the f_lowest crossing** (ss, wcs, 125 C, 3.0 V, code 15): t90 43.4 us with the
   amplitude loop before item 47 (doc/crossings.md).
 - **Saturation margin at fast code 15**: CCCII4's xmn5 keeps 18.5 mV at the bottom of the swing
