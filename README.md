@@ -69,7 +69,7 @@ in signoff/pending), and `.ci/run` exited 0.
 | integrator at its maximum-IB4 end (intg_t90_us, code 15) | | 28.5 us | 34.3 | 23.9 | 100 us | extracted |
 | release with C1 0.5 V off VCM (release_t90_us, code 15) | | 42.1 us | **no restart** | restarts | 100 us | extracted |
 | over 8 mismatch samples at tt (osc) | 0.952 to 1.040 MHz, THD 0.63 to **2.33%**, 181.2 to 218.2 mV | 3.358 to 3.645 MHz, THD 0.24 to 0.73%, 173.6 to 222.6 mV | | | as above | extracted |
-| model against the transistors, 16 codes (model freq_err_pct) | **5.35%** (code 1) | | 2.94% | **5.59%** (code 1) | 5% | model and extracted |
+| model against the transistors, 16 codes (model freq_err_pct) | **5.35%** (code 1) | | 2.94%, on transistor runs still settling (no figure since 1aa6126) | **5.59%** (code 1) | 5% | model and extracted |
 | model's code range (model_range f_code0 / f_code15) | 1.027 MHz | 3.481 MHz | 0.796 / 2.827 | 1.268 / 4.077 | as the frequency | model |
 | model's start-up over 8 phases / THD over 256 cycles | 16.9 us / 0.24% | | **46.2 us** / 0.32% | 14.3 us / 0.16% | 40 us / 2% | model |
 | core loop at code 15 (core_loop f360_mhz) | | 3.53 MHz | 2.87 | 4.14 | 2.8 MHz | extracted |

@@ -86,7 +86,7 @@ Over the three corners (tt, slow, fast) and, where named, the 8 mismatch samples
 | Buffer phase margin, with the coil | corners | 64.5 deg | 72.2 deg | 78.3 deg | at least 45 deg | buf_stb, schematic buffer |
 | IB4 ripple at 2 f0 | corners, both codes | 0.004% | 0.58% (code 0) | 0.90% | at most 1% | osc, extracted |
 | Release kick of i3 | corners, both codes | 0.23 | 0.68 (code 0) | 1.20 | at most 1.5 | osc, extracted |
-| Model frequency error | corners, 16 codes | 2.94% (slow) | 5.35% | **5.59%** (fast) | at most 5% | model, model and extracted |
+| Model frequency error | corners, 16 codes | 2.94% (slow, on transistor runs still settling) | 5.35% | **5.59%** (fast) | at most 5% | model, model and extracted |
 
 ## Code table
 
