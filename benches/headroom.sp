@@ -1,5 +1,5 @@
 * headroom: the core's saturation margins, oscillator running
-* OSC_EN rises at 5 us from standby; the run ends at 110 us (code 0) or 250 us (code 15). For
+* OSC_EN rises at 5 us from standby; the run ends at 110 us (250 us at code 15 below 0 C). For
 * every IB source, translinear output device, Z-mirror copy and cascode of the four CCCIIs,
 * margin = |VDS| - |VDSsat| (PSP's vdss), the smallest over the last five cycles. Prints
 * margin_min_v, margin_ib_v (XMB1 and XMB4) and vcm_v; a figure whose vectors are missing, or an
@@ -11,7 +11,7 @@
 * bias split and the ready circuit's comparators stop the operating point without it
 .option rshunt=1e12
 
-.param trun = {code == 15 ? 250e-6 : 110e-6}
+.param trun = {code == 15 && temp_c < 0 ? 250e-6 : 110e-6}
 .csparam trun = {trun}
 
 vavdd avdd 0 {vdd}
@@ -60,8 +60,8 @@ foreach cell xc1 xc2 xc3 xc4
 end
 
 * run through start-up and the amplitude loop's settling; an amplitude still moving prints no
-* figure below. The schematic core's critical IB4 is higher than the drawn core's, so at slow
-* code 15 it grows late (design notes, item 52); code 15 runs to 250 us, code 0 to 110 us.
+* figure below. The schematic core's critical IB4 is higher than the drawn core's, so at the
+* cold corner code 15 grows late (design notes, item 52) and runs to 250 us; the rest to 110 us.
 echo "headroom: transient to $&trun s, OSC_EN at 5 us"
 tran 10n $&trun 0 10n
 

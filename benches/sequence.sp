@@ -1,15 +1,19 @@
-* sequence: the whole oscillator through its large events, one after another, run {run}. Each
-* event starts from the steady state that the one before leaves; every segment is long enough
-* for its recovery and for the 40 cycles that meas/sequence_post.py needs after it.
+* sequence: the whole oscillator through its large events, run {run}. Each event starts from
+* the steady state that the one before leaves; every segment is long enough for its recovery
+* and for the 32 cycles that meas/sequence_post.py measures at its end. Four runs of at most
+* 215 us, so that they run side by side.
 *   run 1, code 0:  power  BIAS_EN rises at 0.2 us with OSC_EN high and C_DC empty (0 V)
-*                   short  the coil shorted (0.1 ohm) from 130 to 150 us; the event is its end
-*                   step_up  the code steps 0 -> 15 at 240 us; the run ends at 330 us
+*                   short  the coil shorted (0.1 ohm) from 115 to 135 us; the event is its end;
+*                          the run ends at 215 us
 *   run 2, code 15: power  as run 1
 *                   intg   the AGC's integrator forced to its maximum-IB4 end (vint and its
-*                          capacitor 150 mV under vb) from 100 to 101 us; the event is its end
-*                   step_down  the code steps 15 -> 0 at 175 us; the run ends at 275 us
+*                          capacitor 150 mV under vb) from 100 to 101 us; the event is its end;
+*                          the run ends at 170 us
 *   run 3, code 15: release  standby from the operating point with C1 held 0.5 V above VCM;
-*                          OSC_EN and C1 let go at 5 us; the run ends at 105 us
+*                          OSC_EN and C1 let go at 5 us
+*                   step_down  the code steps 15 -> 0 at 90 us; the run ends at 195 us
+*   run 4, code 0:  a release from standby at 5 us (no event), then
+*                   step_up  the code steps 0 -> 15 at 70 us; the run ends at 160 us
 * The column mark carries each event's number from its edge on (1 power, 2 short, 3 step_up,
 * 4 intg, 5 release, 6 step_down) and busy is high while a bench switch acts (the short, the
 * forcing), so the post script ends each segment where the next disturbance starts.
@@ -18,15 +22,18 @@
 * 1 Tohm from every node to ground: with BIAS_EN low, or in standby, many nodes of the AGC and
 * the ready circuit carry no current, and the operating point did not converge without it
 .option rshunt=1e12
-* Sparse 1.3 in place of KLU for this bench: with KLU, run 2 at tt stopped with a time step too
-* small at node iref 2 us after the integrator's forcing (with 10 or 100 pF at the pin)
-.option sparse
 
 .param r1 = {run == 1 ? 1 : 0}
 .param r2 = {run == 2 ? 1 : 0}
 .param r3 = {run == 3 ? 1 : 0}
-.param tend = {r3 ? 105e-6 : (r1 ? 330e-6 : 275e-6)}
+.param r4 = {run == 4 ? 1 : 0}
+.param tend = {215e-6*r1 + 170e-6*r2 + 195e-6*r3 + 160e-6*r4}
 .csparam tend = {tend}
+.csparam run = {run}
+
+* the ready latch set, as the earlier power-up left it: with COIL held off VCM in run 3's
+* standby, the latch has two operating points
+.nodeset v(xip.rdy)={vdd} v(xip.xrdy.rdyb)=0
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -35,13 +42,15 @@ vdvdd dvdd 0 {dvdd}
 Biref avdd iref i=10u*(temper+273.15)/300.15
 Rirefp avdd iref 10Meg
 Cirefp avdd iref 10p
-* controls at DVDD levels through 1 kohm, 2 ns edges. Run 1 and 2: BIAS_EN rising at 0.2 us,
-* OSC_EN high; the code bits stepping together (run 1 up at 240 us, run 2 down at 175 us).
-* Run 3: BIAS_EN high, OSC_EN rising at 5 us, code 15
-Vcode cs 0 pwl(0 {r1 ? 0 : dvdd} 175u {r1 ? 0 : dvdd} 175.002u {r3 ? dvdd : 0}
-+ 240u {r3 ? dvdd : 0} 240.002u {r2 ? 0 : dvdd})
-Vbe bes 0 pwl(0 {r3 ? dvdd : 0} 0.2u {r3 ? dvdd : 0} 0.202u {dvdd})
-Voe oes 0 pwl(0 {r3 ? 0 : dvdd} 5u {r3 ? 0 : dvdd} 5.002u {dvdd})
+* controls at DVDD levels through 1 kohm, 2 ns edges. Runs 1 and 2: BIAS_EN rising at 0.2 us,
+* OSC_EN high. Runs 3 and 4: BIAS_EN high, OSC_EN rising at 5 us. The code bits step together
+* (run 3 down at 90 us, run 4 up at 70 us)
+.param cbefore = {(r2 + r3)*dvdd}
+.param cafter = {(r2 + r4)*dvdd}
+.param tcode = {r3 ? 90e-6 : 70e-6}
+Vcode cs 0 pwl(0 {cbefore} {tcode} {cbefore} {tcode + 2e-9} {cafter})
+Vbe bes 0 pwl(0 {(r3 + r4)*dvdd} 0.2u {(r3 + r4)*dvdd} 0.202u {dvdd})
+Voe oes 0 pwl(0 {(r1 + r2)*dvdd} 5u {(r1 + r2)*dvdd} 5.002u {dvdd})
 Rc0 cs c0 1k
 Rc1 cs c1 1k
 Rc2 cs c2 1k
@@ -61,12 +70,12 @@ Ccoil lc 0 5p
 * bench switches (outside the IP's function)
 .model swshort sw vt=0.5 vh=0.1 ron=0.1 roff=1e13
 .model swforce sw vt=0.5 vh=0.1 ron=1k roff=1e13
-* runs 1 and 2: C_DC held empty (0 V) through the operating point until BIAS_EN rises; run 3
-* starts from the standby operating point with C1 forced, C_DC charged as the buffer sets it
+* runs 1 and 2: C_DC held empty (0 V) through the operating point until BIAS_EN rises; runs 3
+* and 4 start from the standby operating point, C_DC charged as the buffer sets it
 .model swempty sw vt=0.5 vh=0.1 ron=0.1 roff=1e13
-Vem em 0 pwl(0 {1-r3} 0.2u {1-r3} 0.202u 0)
+Vem em 0 pwl(0 {r1 + r2} 0.2u {r1 + r2} 0.202u 0)
 Sem coil lc em 0 swempty
-Vsh sh 0 pwl(0 0 130u 0 130.002u {r1} 150u {r1} 150.002u 0)
+Vsh sh 0 pwl(0 0 115u 0 115.002u {r1} 135u {r1} 135.002u 0)
 Ssh lc 0 sh 0 swshort
 Vf1 f1 0 pwl(0 {r3} 5u {r3} 5.002u 0)
 Bc1 c1force 0 V = v(xip.vcm) + 0.5
@@ -77,15 +86,22 @@ S2 xip.xagc.vint intforce f2 0 swforce
 S3 xip.xagc.nci intforce f2 0 swforce
 
 * event marker
-Vmark mark 0 pwl(0 0 0.2u 0 0.202u {r3 ? 0 : 1} 5u {r3 ? 0 : 1} 5.002u {r3 ? 5 : 1}
-+ 101u {r3 ? 5 : 1} 101.002u {r2 ? 4 : (r3 ? 5 : 1)} 150u {r2 ? 4 : (r3 ? 5 : 1)}
-+ 150.002u {r1 ? 2 : (r2 ? 4 : 5)} 175u {r1 ? 2 : (r2 ? 4 : 5)} 175.002u {r2 ? 6 : (r1 ? 2 : 5)}
-+ 240u {r2 ? 6 : (r1 ? 2 : 5)} 240.002u {r1 ? 3 : (r2 ? 6 : 5)})
+Vmark mark 0 pwl(0 0 0.2u 0 0.202u {r1 + r2} 5u {r1 + r2} 5.002u {r1 + r2 + 5*r3}
++ 70u {r1 + r2 + 5*r3} 70.002u {r1 + r2 + 5*r3 + 3*r4}
++ 90u {r1 + r2 + 5*r3 + 3*r4} 90.002u {r1 + r2 + 6*r3 + 3*r4}
++ 101u {r1 + r2 + 6*r3 + 3*r4} 101.002u {r1 + 4*r2 + 6*r3 + 3*r4}
++ 135u {r1 + 4*r2 + 6*r3 + 3*r4} 135.002u {2*r1 + 4*r2 + 6*r3 + 3*r4})
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(coil) v(lc) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(mark) v(sh) v(f1) v(f2)
+* the linear solver: KLU (the configuration's) for runs 1, 3 and 4, Sparse 1.3 for run 2, which
+* stops under KLU with a time step too small 1.8 us after the integrator's forcing (tt), where
+* run 3 stops under Sparse as its run latch sets (design notes, item 58)
+if $&run = 2
+ option sparse
+end
 tran 10n $&tend
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)

@@ -116,3 +116,27 @@ def test_frequency_of_a_burst_or_chirp_fails():
         mdl.frequency(t, np.sin(ph), 5e-6)
     # the same record after the step is steady
     assert mdl.frequency(t, np.sin(ph), 13e-6) == pytest.approx(2.75e6, rel=1e-3)
+
+
+def _fm(t, f0, dev, fmod, trend=0.0):
+    """sin of a phase whose frequency is f0 (1 + dev sin(2 pi fmod t) + trend t / t[-1])."""
+    f = f0 * (1 + dev * np.sin(2 * np.pi * fmod * t) + trend * t / t[-1])
+    return np.sin(2 * np.pi * np.cumsum(f) * (t[1] - t[0]))
+
+
+def test_frequency_of_a_steady_modulation_is_its_mean():
+    # a ringing amplitude loop: the period swings 2.4% at a tenth of the frequency, no trend
+    t = np.linspace(0, 24e-6, 96001)
+    x = _fm(t, 3.4e6, 0.024, 0.34e6)
+    assert mdl.frequency(t, x, 4e-6) == pytest.approx(3.4e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("trend", [0.02, -0.02])
+def test_frequency_of_a_trend_fails_either_way(trend):
+    # a start-up still under way: the frequency moves 2% over the record, up or down
+    t = np.linspace(0, 24e-6, 96001)
+    with pytest.raises(MeasError, match="drifts"):
+        mdl.frequency(t, _fm(t, 3.4e6, 0.0, 0.34e6, trend), 4e-6)
+    # a 0.2% trend is steady enough
+    assert mdl.frequency(t, _fm(t, 3.4e6, 0.0, 0.34e6, trend / 10), 4e-6) == \
+        pytest.approx(3.4e6 * (1 + trend / 10 * 0.58), rel=1e-3)

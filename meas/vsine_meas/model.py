@@ -14,8 +14,11 @@ Definitions:
                  (the gain stage into section 1 with its loss) has the measured phase there.
     frequency    of a record: rising crossings of x about its mean over the part after t0,
                  (number of cycles) / (span between the first and the last crossing); the
-                 record must be steady there: every period within 1% of the mean period, so
-                 that no frequency is given for bursts or a start-up still under way.
+                 record must be steady there, so that no frequency is given for a start-up
+                 still under way or for bursts: a straight line fitted to the periods against
+                 time moves by at most DRIFT_PCT of the mean period over the span (no trend),
+                 and no period is more than JUMP_PCT off the mean (no missing or extra cycle).
+                 A steady modulation of the period (a ringing amplitude loop) is averaged.
 """
 
 import math
@@ -122,12 +125,13 @@ def fit_gain_pole(f360, c, rx, gzn, tin, pgain_deg):
                       "gain pole")
 
 
-STEADY_PCT = 1.0
+DRIFT_PCT = 0.5
+JUMP_PCT = 10.0
 
 
-def frequency(t, x, t0, min_cycles=5, steady_pct=STEADY_PCT):
-    """Frequency of x over t >= t0 from its rising crossings about its mean there; a period
-    more than steady_pct from the mean period is a MeasError."""
+def frequency(t, x, t0, min_cycles=5, drift_pct=DRIFT_PCT, jump_pct=JUMP_PCT):
+    """Frequency of x over t >= t0 from its rising crossings about its mean there; a trend of
+    the period over drift_pct, or a period jump_pct off the mean, is a MeasError."""
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
     if t.shape != x.shape or t.size < 10:
@@ -144,8 +148,14 @@ def frequency(t, x, t0, min_cycles=5, steady_pct=STEADY_PCT):
         raise MeasError(f"frequency: {max(c.size - 1, 0)} cycles after t0, "
                         f"{min_cycles} needed")
     per = np.diff(c)
-    spread = 100.0 * float(np.max(np.abs(per - per.mean())) / per.mean())
-    if spread > steady_pct:
-        raise MeasError(f"frequency: a period {spread:.3g}% off the mean after t0 "
-                        f"({steady_pct:g}% allowed): not a steady oscillation")
+    mid = 0.5 * (c[1:] + c[:-1])
+    jump = 100.0 * float(np.max(np.abs(per - per.mean())) / per.mean())
+    if jump > jump_pct:
+        raise MeasError(f"frequency: a period {jump:.3g}% off the mean after t0 "
+                        f"({jump_pct:g}% allowed): not a steady oscillation")
+    slope = float(np.polyfit(mid, per, 1)[0])
+    drift = 100.0 * abs(slope) * (c[-1] - c[0]) / per.mean()
+    if drift > drift_pct:
+        raise MeasError(f"frequency: the period drifts {drift:.3g}% over the span after t0 "
+                        f"({drift_pct:g}% allowed): not a steady oscillation")
     return (c.size - 1) / (c[-1] - c[0])
