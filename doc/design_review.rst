@@ -1,9 +1,10 @@
 vsine design review
 ===================
 
-The plan was reviewed three times by reviewers who had no part in it and read only the
+The plan was reviewed four times by reviewers who had no part in it and read only the
 specification and the plan: once before any circuit (R1 to R6), once after the first circuit (the
-second review's two cases and R7 to R12), and once on the changes for the corners (N1 to N5). Each
+second review's two cases and R7 to R12), once on the changes for the corners (N1 to N5), and once
+on the amplitude loop's hold after the release (N6 to N10, design notes, item 57). Each
 finding below gives its failing case, its severity, the fix or the reason for none, and the run that
 covers it. Results name their run: ``signoff sim signoff/vsine.toml BENCH --corner C`` or the
 sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit f1c938e, whose core is
@@ -125,3 +126,41 @@ the extracted layout (marked extracted); block benches are schematic.
      - moderate
      - Standby IB4 at about half the critical value; a kick that scales with the running swing.
      - ``osc`` i3_kick_ratio at every corner: met: i3_kick_ratio 1.20 at most (osc, extracted).
+   * - N6
+     - After a release from a forced standby the core runs at the preset while the detector
+       waits for the window, and a buffer in current limit could hold COIL's mean outside it.
+     - serious
+     - None needed on the runs: IB4 at the preset does not drive the core to its limits (at slow
+       code 15 the kick even decays until the PI acts), and COIL returns to VCM in about 15 us.
+     - ``sequence`` run 3 at every corner (code 15): met: t90 33.0, 57.1 and 32.9 us at tt, slow and fast (extracted). The case
+       at code 0 was not run.
+   * - N7
+     - Once the run latch has set the window no longer acts, so a coil short that moves COIL's
+       mean could again be read as amplitude and kill the oscillation.
+     - serious
+     - None needed on the runs; a hold that acts whenever COIL leaves the window was tried and
+       locked up after the short (design notes, item 57).
+     - ``sequence`` run 1 (20 us coil short at code 0) at every corner: met: t90 14.0, 21.9 and 9.3 us at
+       tt, slow and fast (extracted).
+   * - N8
+     - The hold timer's set could be lost while reb holds the run latch cleared, and nothing
+       limits the wait for the window.
+     - moderate
+     - The timer's output is a level (htl stays low once the timer has run), so the latch sets
+       as soon as reb falls. A COIL that never enters the window is a fault that also keeps rdy
+       from setting at power-up; no limit is added.
+     - ``sequence`` run 3 at slow: the timer has run at 10.5 us and the latch sets when COIL
+       enters the window (extracted).
+   * - N9
+     - A release from a standby in which COIL is still outside the window (just after a short)
+       starts later than the 40 us of the start-up row.
+     - minor
+     - The datasheet states that the 40 us start-up holds from a settled standby (COIL in the
+       window for 5 us); the release with COIL off VCM has its own row (100 us).
+     - ``osc`` t90 (settled standby) and ``sequence`` release_t90_us: met (extracted).
+   * - N10
+     - Recovery runs of 100 us or more at three corners cost more than the CI budget allows.
+     - minor
+     - Four sequence runs of at most 215 us a corner, side by side (design notes, item 59);
+       CI time stays listed in signoff/pending.
+     - ``.ci/run`` on a clean clone: {CITIME}.

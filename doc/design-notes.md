@@ -517,6 +517,78 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     node iagc under KLU; agc_set runs on Sparse 1.3 (all 16 samples then settle, 182.6 to 207.3
     mV, agc_set, tt, schematic).
 
+57. *The release while COIL moves, mended.* Scratch runs of the release case (sequence, slow,
+    run 3, extracted, internal nodes saved) showed the cause of items 53 and 56 in full. In
+    standby with C1 held off VCM the buffer sits at 2.97 V, 1.4 V above VCM. At the release COIL
+    falls to VCM within 0.5 us and then settles over about 15 us while the buffer recharges
+    C_DC, so the detector's input steps by 0.84 V, the comparator sets the run latch at once and
+    the PI takes IB4 under the critical value. The release's kick (i3 at 275 nA peak to peak 1
+    us after it) has died by 8 us, and the oscillation regrows only from the simulator's residue.
+    The fix holds the detector's reset and the run latch (so the PI stays at its preset) after
+    the release until COIL has been inside the ready window for 5 us: reb = not (oei and (inwin
+    or run)), where inwin is the ready cell's window filter, now a port. Once the run latch has
+    set, the window no longer acts. IB4's soft release and the hold timer still follow oei, so a
+    release from a settled standby (COIL in the window) is unchanged. Two other forms were run
+    first and dropped:
+    - The detector reset and the PI at its preset whenever COIL is outside the window: after
+      the coil short at slow, the ringing of C_DC with the coil (about 1.2 V at 107 kHz) took
+      COIL out of the window, the PI restarted from its preset and the amplitude crept by 1.4%
+      over the last 32 cycles (short_osc_ok 0, sequence, slow, run 1, extracted).
+    - The detector reset and the PI frozen (the OTA's tails opened) whenever COIL is outside the
+      window: after the same short the coil stayed at 1.15 V with COIL's mean outside the window,
+      so the loop stayed frozen (short_coil_mv 1151, sequence, slow). A series switch in the
+      OTA's tails also stopped the release case at tt with a time step too small as it closed.
+    With the fix the release case restarts at every corner: t90 57.1, 33.0 and 32.9 us at slow, tt and fast
+    (sequence, run 3, extracted; 100 us allowed), and the other events keep their figures. At
+    slow code 15 the preset alone does not grow the oscillation (the kick decays by about 2.6
+    times every 2 us), so the start waits for the hold timer and the PI; a release from a
+    standby in which COIL is outside the window therefore takes longer than the 40 us start-up
+    from a settled standby. The reviewer's cases on this change are N6 to N10 of
+    doc/design_review.rst.
+
+58. *A time step too small at the logic's edges.* While item 57 was built, runs of the sequence
+    bench stopped with "timestep too small" (ngspice names the first node of its list that has
+    not converged, iref) where a latch flips: the ready latch as its timer crosses the inverter's
+    threshold (slow, run 2, 25.6 us), the run latch as reb falls (tt, run 3, 10.6 us), and at
+    fast, run 1 (11.4 us). Each ran through with any small change: KLU in place of Sparse 1.3,
+    100 pF at the IREF pin, abstol 10 pA, or a few femtofarads on the logic nodes. The schematic
+    cells had no wire load on their logic nodes, so a flipping latch saw only its devices'
+    capacitance. Estimated wire loads (2 fF on each logic node of vsine_agc and vsine_ready,
+    5 fF on the nodes that cross the cell, 2 and 5 fF on oen and oei) are now part of the
+    schematics, and the sequence bench runs on KLU as the others do. Under KLU, run 2 at tt then stopped 1.8 us after the
+    integrator's forcing, as it did before item 56, while Sparse 1.3 ran it through at every
+    corner and stopped run 3 at tt instead. Run 2 therefore runs on Sparse 1.3 and the others on
+    KLU (the bench sets the solver by its run number); each of the twelve runs went through with
+    its solver (sequence, slow, tt and fast, extracted).
+
+59. *The sequence bench in four runs.* The three runs of item 52 (330, 275 and 105 us) put the
+    longest transient on the critical path of CI: run 2 at fast (275 us) did not finish within
+    the sign-off's 30 minutes with nine runs sharing 8 cores (sequence, fast). The events are now spread over four runs of 160 to
+    215 us at each corner (benches/sequence.sp): the power-up at code 0 with the coil short, the
+    power-up at code 15 with the integrator's forcing, the release with C1 off VCM followed by the
+    code step down, and a plain release at code 0 followed by the code step up. Each segment keeps
+    the 32 cycles that the post script measures after the recovery. A first cut with 60 and 80
+    us after the code steps left the amplitude moving by 2 to 14% over the last 32 cycles
+    (step_up_osc_ok and step_down_osc_ok 0 at slow and tt), so the step up keeps 90 us and the
+    step down 105 us. Simulated time is 740 us a corner (710 before); what shrinks is the
+    longest run. The headroom bench runs 110 us at code 15 where it settles (tt and fast; the
+    same margins as at 250 us, headroom, schematic) and 250 us at the cold corner only.
+
+60. *The model's transistor runs as a staircase of codes.* To make the 20 us transistor runs of
+    the model bench steady, a cut ran the codes as two staircases (0 to 7 and 8 to 15, each code
+    held 10 us after a 45 us start, its frequency over the last 7 us). A one-LSB step kicks the
+    oscillation: the coil swung by about 1 V, its amplitude fell to 100 mV and took 8 us to
+    recover, and the frequency followed the amplitude (1.125 to 1.220 MHz over the 10 us of code
+    1), so the drift check refused every hold (model, tt, extracted). The staircase was dropped;
+    the bench keeps one 20 us run for each code. The frequency's steadiness check is now a trend
+    (a straight line through the periods may move by 0.5% over the span, and no period may lie
+    10% off the mean) in place of every period within 1% of the mean: the planted DAC fault's
+    model at slow still rings slowly at code 0 (periods up to 1.1% off their mean over the last
+    20 us of 200) and holds a steady 2.6% modulation of its period at 0.3 MHz at code 15, which
+    the first check refused, so the fault gave no figure and was not caught (CI run on
+    1aa6126). With the trend check it gives 1.872 MHz at code 0 and fails its row
+    (model_range, slow, planted fault).
+
 ## Open (listed in signoff/pending)
 
 - **THD over mismatch** (item 55): one sample at 2.33% at code 0 (osc, tt, extracted, CI run on
@@ -525,17 +597,15 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
   window.
 - **Phase margin of the amplitude loop at slow** (items 43, 48, 49 and 56): 33.1 degrees at code
   15 and 44.8 at code 0.
-- **The release while COIL steps** (items 53 and 56): at slow the release from standby with C1
-  off VCM does not restart within 100 us; the fix is to hold the detector and the PI until COIL
-  is back near VCM.
-- **The model** (item 54): its frequency is up to 5.6% above the transistors' at codes 0 to 3
-  (tt and fast), and its start-up at slow code 15 takes 46.2 us (the transistors 34.7 us). A
-  review of the bench found that at slow the 20 us transistor runs were still settling over
-  their 12 to 20 us window (periods up to 3.6% off their mean, model bench, slow, CI run on
-  f1c938e), so the 2.94% at slow was measured on unsteady records; the frequency now needs every
-  period within 1% of the mean, so slow prints no figure until those runs are lengthened. The
-  model's own runs are 200 us, since its amplitude loop rings at slow (periods up to 1.8% off
-  at 100 to 120 us).
+- **A release during an excursion of COIL** (item 53's first form: C1 forced in a short standby
+  right after running): the hold of item 57 is meant for it, but the case has not been run
+  since.
+- **The model** (items 54 and 60): its frequency is up to 5.6% above the transistors' at codes 0
+  to 3 (tt and fast, CI run on f1c938e), and its start-up at slow code 15 takes 46.2 us (the
+  transistors 34.7 us). The 20 us transistor runs are still settling at some codes: at slow over
+  their whole 12 to 20 us window (periods up to 3.6% off their mean), at tt at code 15 (a trend
+  of 1.4% over the window), so those corners print no figure. Longer runs would settle them,
+  and a staircase of codes in one run does not (item 60).
 - **Start-up at the f_lowest crossing** (ss, wcs, 125 C, 3.0 V, code 15): t90 43.4 us with the
   amplitude loop before item 47 (doc/crossings.md).
 - **Saturation margin at fast code 15**: CCCII4's xmn5 keeps 18.5 mV at the bottom of the swing
