@@ -96,10 +96,10 @@ Vmark mark 0 pwl(0 0 0.2u 0 0.202u {r1 + r2} 5u {r1 + r2} 5.002u {r1 + r2 + 5*r3
 set wr_singlescale
 set wr_vecnames
 save v(coil) v(lc) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(mark) v(sh) v(f1) v(f2)
-* the linear solver: KLU (the configuration's) for runs 1, 3 and 4, Sparse 1.3 for run 2, which
-* stops under KLU with a time step too small 1.8 us after the integrator's forcing (tt), where
-* run 3 stops under Sparse as its run latch sets (design notes, item 58)
-if $&run = 2
+* the linear solver: KLU (the configuration's) for runs 1 and 3, Sparse 1.3 for runs 2 and 4,
+* which stop under KLU with a time step too small 1.8 us after the integrator's forcing (tt) and
+* 0.5 us after the code step (slow) (design notes, item 58)
+if $&run = 2 | $&run = 4
  option sparse
 end
 tran 10n $&tend

@@ -1,29 +1,11 @@
 * vsine_agc: amplitude loop on IB4
-.subckt vsine_agc sense vcm i4tail ib4 osc_en inwin en ibias avdd avss
+.subckt vsine_agc sense vcm i4tail ib4 osc_en en ibias avdd avss
 
 * control complements
 XMI1 enb  en     avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI2 enb  en     avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI3 oeb  osc_en avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI4 oeb  osc_en avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-
-* reb = not (osc_en and (inwin or run)): after the release the detector stays reset and the
-* PI at its preset until COIL is in the ready window (inwin), because the AC-coupled detector
-* would read an excursion of COIL (a release from a forced state) as amplitude. Once the run
-* latch has set, the window no longer acts. IB4 and the hold timer follow osc_en alone.
-XMI5 reb  osc_en ni5  avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMI6 ni5  inwin  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMI11 ni5 run    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMI7 reb  osc_en avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMI8 reb  inwin  np8  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMI12 np8 run    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMI9 re   reb    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMI10 re  reb    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-* estimated wire loads of the logic nodes that run across the cell
-Cwreb reb avss 5f
-Cwre re avss 5f
-Cwni5 ni5 avss 1f
-Cwnp8 np8 avss 1f
 
 * bias from ibias (10 uA PTAT)
 XMA0 ibias ibias avss avss sg13_hv_nmos w=4u l=4u ng=1     $ 10 uA diode, W/L 1
@@ -66,13 +48,12 @@ XRVC2 vbl avss avss rppd w=0.5u l=161.55u b=0                 $ 84 kohm
 * attenuator: COIL - VCM to two thirds at sac, so that 1 mV of offset in the detector and OTA
 * moves the amplitude 2.8%. Rh to vcm sets the DC (3 us, so that a step of COIL at the
 * release is not read as amplitude for long; 53 kHz, well under f0); sac is reset to
-* vcm in standby, and after the release until COIL is in the ready window, so that a step of
-* COIL at the release or at power-up is not read as amplitude.
+* vcm in standby so that a power-up step at COIL is not read as amplitude at the release.
 XCC sense sac cap_cmim w=51.6u l=51.6u                        $ 4 pF
 XCG sac avss cap_cmim w=36.5u l=36.5u                         $ 2 pF with the pairs' gates
 XRH sac vcm avss rhigh w=0.5u l=183.75u b=0                   $ 0.5 Mohm
-XMRS1 sac reb    vcm avss sg13_hv_nmos w=1u l=0.5u ng=1
-XMRS2 sac re     vcm avdd sg13_hv_pmos w=2u l=0.5u ng=1
+XMRS1 sac oeb    vcm avss sg13_hv_nmos w=1u l=0.5u ng=1
+XMRS2 sac osc_en vcm avdd sg13_hv_pmos w=2u l=0.5u ng=1
 
 * full-wave detector: an NMOS pair follows the soft maximum of sac and vcm, a PMOS pair their
 * soft minimum; the difference of the two common sources is even in sac - vcm (ripple at 2 f0).
@@ -143,6 +124,7 @@ XMC13 set  cmpb n13  avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMC16 n13  htl  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMC14 set  cmpb avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMC17 set  htl  avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+* estimated wire loads of the logic nodes
 Cwcmp cmp avss 2f
 Cwcmpb cmpb avss 2f
 Cwset set avss 2f
@@ -156,11 +138,11 @@ XMH2 ht oeb avss avss sg13_hv_nmos w=1u l=0.5u ng=1
 XMH3 htl ht avss avss sg13_hv_nmos w=0.5u l=2u ng=1
 XMH4 htl ht avdd avdd sg13_hv_pmos w=1u   l=2u ng=1
 
-* run latch (NOR pair, reset-dominant): cleared while reb is high, set by the comparator.
+* run latch (NOR pair, reset-dominant): cleared while osc_en is low, set by the comparator.
 * While run is low the PI is held at the preset (vint and nci at vb).
-XML1 run  reb  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XML1 run  oeb  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML2 run  runb avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XML3 lr1  reb  avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XML3 lr1  oeb  avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XML4 run  runb lr1  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XML5 runb set  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML6 runb run  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1

@@ -1,5 +1,5 @@
 * vsine_ready: bias and COIL settled after BIAS_EN
-.subckt vsine_ready coil vcm be beb rdy inwin avdd avss
+.subckt vsine_ready coil vcm be beb rdy avdd avss
 
 * timer: Ct charged from avdd through 2 Mohm once be is high, about 15 us to the inverter's
 * threshold. beb (the level-shifted BIAS_EN's complement) empties it, so a power-up ramp or a
@@ -68,14 +68,14 @@ XMF3 tf beb  avss avss sg13_hv_nmos w=1u l=0.5u ng=1
 XMF4 tfl tf avss avss sg13_hv_nmos w=0.5u l=2u ng=1
 XMF5 tfl tf avdd avdd sg13_hv_pmos w=1u   l=2u ng=1
 
-XMF6 inwin tfl avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMF7 inwin tfl avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMF6 tfh tfl avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMF7 tfh tfl avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 
-* set = tmh and inwin
+* set = tmh and tfh
 XMS1 setb tmh sn1  avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMS2 sn1  inwin avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMS2 sn1  tfh avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMS3 setb tmh avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMS4 setb inwin avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMS4 setb tfh avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMS5 set  setb avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMS6 set  setb avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 
@@ -96,7 +96,7 @@ Cwca ca avss 2f
 Cwcb cb avss 2f
 Cwwinb winb avss 2f
 Cwtfl tfl avss 2f
-Cwinwin inwin avss 5f
+Cwtfh tfh avss 2f
 Cwsetb setb avss 2f
 Cwset set avss 2f
 Cwrdy rdy avss 5f

@@ -4,7 +4,8 @@ vsine design review
 The plan was reviewed four times by reviewers who had no part in it and read only the
 specification and the plan: once before any circuit (R1 to R6), once after the first circuit (the
 second review's two cases and R7 to R12), once on the changes for the corners (N1 to N5), and once
-on the amplitude loop's hold after the release (N6 to N10, design notes, item 57). Each
+on the amplitude loop's hold after the release (N6 to N10, design notes, item 57), which was taken
+out again. Each
 finding below gives its failing case, its severity, the fix or the reason for none, and the run that
 covers it. Results name their run: ``signoff sim signoff/vsine.toml BENCH --corner C`` or the
 sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit f1c938e, whose core is
@@ -34,7 +35,7 @@ the extracted layout (marked extracted); block benches are schematic.
      - The AGC cannot retract a maximum-gain preset; the expanding sinh law latches the core.
      - serious
      - Preset near the critical IB4; zn4 limited to 3 IB4; bounded fast attack.
-     - ``osc`` start-up at every corner and the ``sequence`` bench: met at the corners: t90 12.7 to 34.7 us (osc, extracted); the integrator at its maximum-IB4 end, both code steps and the coil short recover in 9.4 to 70.6 us; the release with C1 off VCM does not restart at slow (COIL's step read as amplitude, pending; design notes, items 53 and 56).
+     - ``osc`` start-up at every corner and the ``sequence`` bench: met at the corners: t90 12.7 to 34.7 us (osc, extracted); the integrator at its maximum-IB4 end, both code steps and the coil short recover in 9.4 to 70.6 us; the release with C1 off VCM does not restart at slow (COIL's step read as amplitude, pending; design notes, items 53, 56 and 57).
    * - R4
      - AGC ripple and crossover budgets contradict each other.
      - moderate
@@ -132,16 +133,19 @@ the extracted layout (marked extracted); block benches are schematic.
      - serious
      - None needed on the runs: IB4 at the preset does not drive the core to its limits (at slow
        code 15 the kick even decays until the PI acts), and COIL returns to VCM in about 15 us.
-     - ``sequence`` run 3 at every corner (code 15): met: t90 33.0, 57.1 and 32.9 us at tt, slow and fast (extracted). The case
-       at code 0 was not run.
+     - ``sequence`` run 3 at every corner (code 15): met with the hold: t90 33.0, 57.1 and 32.9
+       us at tt, slow and fast (extracted). Then ``osc`` over mismatch failed as this case
+       predicts: at tt code 15 sample 1 COIL sits 250 mV off VCM in standby, the hold never
+       ended and the coil ran at 621 mV (CI run on 677e642). The hold was taken out; the release
+       rows are open again (signoff/pending).
    * - N7
      - Once the run latch has set the window no longer acts, so a coil short that moves COIL's
        mean could again be read as amplitude and kill the oscillation.
      - serious
      - None needed on the runs; a hold that acts whenever COIL leaves the window was tried and
        locked up after the short (design notes, item 57).
-     - ``sequence`` run 1 (20 us coil short at code 0) at every corner: met: t90 14.0, 21.9 and 9.3 us at
-       tt, slow and fast (extracted).
+     - ``sequence`` run 1 (20 us coil short at code 0) at every corner: met with the hold: t90
+       14.0, 21.9 and 9.3 us at tt, slow and fast (extracted).
    * - N8
      - The hold timer's set could be lost while reb holds the run latch cleared, and nothing
        limits the wait for the window.
@@ -149,15 +153,16 @@ the extracted layout (marked extracted); block benches are schematic.
      - The timer's output is a level (htl stays low once the timer has run), so the latch sets
        as soon as reb falls. A COIL that never enters the window is a fault that also keeps rdy
        from setting at power-up; no limit is added.
-     - ``sequence`` run 3 at slow: the timer has run at 10.5 us and the latch sets when COIL
-       enters the window (extracted).
+     - ``sequence`` run 3 at slow: the timer had run at 10.5 us and the latch set when COIL
+       entered the window (extracted). The wait without a limit is what failed on mismatch (N6).
    * - N9
      - A release from a standby in which COIL is still outside the window (just after a short)
        starts later than the 40 us of the start-up row.
      - minor
-     - The datasheet states that the 40 us start-up holds from a settled standby (COIL in the
-       window for 5 us); the release with COIL off VCM has its own row (100 us).
-     - ``osc`` t90 (settled standby) and ``sequence`` release_t90_us: met (extracted).
+     - The 40 us start-up holds from a settled standby; the release with COIL off VCM has its
+       own row (100 us).
+     - ``osc`` t90 (settled standby): met (extracted); ``sequence`` release_t90_us: open at slow
+       without the hold.
    * - N10
      - Recovery runs of 100 us or more at three corners cost more than the CI budget allows.
      - minor

@@ -62,6 +62,17 @@ def save(f, name):
     plt.close(f)
 
 
+def mhz(text):
+    """A frequency cell of model.csv in MHz; an empty cell (a record that was not steady) is
+    NaN, so that the plot leaves a gap."""
+    return float(text) / 1e6 if text.strip() else float("nan")
+
+
+def cell(text):
+    """A frequency cell of model.csv for the code table, in MHz; empty: not steady."""
+    return f"{float(text) / 1e6:.3f}" if text.strip() else "not steady"
+
+
 def f_code(runs):
     f, ax = fig()
     for corner, col in zip(CORNERS, ("k", "b", "r")):
@@ -69,11 +80,11 @@ def f_code(runs):
             rows = list(csv.DictReader(fh))
         if len(rows) != 16:
             raise MeasError(f"model.csv at {corner}: {len(rows)} codes, 16 expected")
-        code = [int(r["code"]) for r in rows]
-        ax.plot(code, [float(r["f_tran"]) / 1e6 for r in rows], "o", color=col, ms=3.5,
-                label=f"{corner}, transistors (extracted core)")
-        ax.plot(code, [float(r["f_model"]) / 1e6 for r in rows], "-", color=col, lw=1,
-                label=f"{corner}, model")
+        code = np.array([int(r["code"]) for r in rows])
+        for key, style, what in (("f_tran", "o", "transistors (extracted core)"),
+                                 ("f_model", "-", "model")):
+            f_mhz = np.array([mhz(r[key]) for r in rows])
+            ax.plot(code, f_mhz, style, color=col, ms=3.5, lw=1, label=f"{corner}, {what}")
     ax.axhline(1.4, color="g", lw=0.8, ls="--")
     ax.axhline(2.8, color="g", lw=0.8, ls="--")
     ax.set_xlabel("CODE")
@@ -169,7 +180,7 @@ def tables(runs):
         cells = []
         for c in CORNERS:
             r = rows[c][k]
-            cells += [f"{float(r['f_tran']) / 1e6:.3f}", f"{float(r['f_model']) / 1e6:.3f}"]
+            cells += [cell(r["f_tran"]), cell(r["f_model"])]
         print(f"| {k} | " + " | ".join(cells) + " |")
     w = read_wave(need(os.path.join(runs, "sequence", "tt_run_1", "seq.dat")),
                   required=("iavdd", "idvdd"), min_points=10, scale="time")

@@ -21,7 +21,7 @@ The runs go side by side, MODEL_JOBS at a time (default: the machine's cores), o
 thread each.
 
 The agreement runs all 16 codes, writes model.csv (code, the parameters, f_model, f_tran) in
-SIGNOFF_DIR, and prints `name = number`:
+SIGNOFF_DIR, an empty cell where a record is not steady, and prints `name = number`:
 
     freq_err_pct     largest |f_model / f_transistors - 1| over the 16 codes (%)
     f_code0_mhz, f_code15_mhz, ft_code0_mhz, ft_code15_mhz   model and transistors
@@ -40,7 +40,8 @@ The model's own figures, at the end codes only:
     thd_long_pct     THD of i3 over the last 256 cycles of a 400 us record, the larger of the
                      two end codes
 
-Exits 1 when a deck fails, a figure is missing, or a parameter cannot be fitted.
+Exits 1 when a deck fails, a figure is missing, a record is not steady (after model.csv is
+written), or a parameter cannot be fitted.
 """
 
 import csv
@@ -348,18 +349,29 @@ def agreement():
                           model_text(header, c, rows[c], MODEL_T_END, f"v(y1)={MODEL_KICK:g}"))
                 for c in CODES]
         mres = [f.result() for f in futs]
+    unsteady = []
     for c, p, (md, _) in zip(CODES, rows, mres):
-        p["f_model"], p["thd"], p["coil"] = model_figures(md, MODEL_T_END)
+        try:
+            p["f_model"], p["thd"], p["coil"] = model_figures(md, MODEL_T_END)
+        except MeasError as e:
+            p["f_model"] = p["thd"] = p["coil"] = None
+            unsteady.append(f"model at code {c}: {e}")
         od, _ = res[("osc", c)]
         wo = read_wave(os.path.join(od, "fosc.dat"), required=("i3",), min_points=100,
                        scale="time")
-        p["f_tran"] = mdl.frequency(wo.scale, wo["i3"], OSC_F_FROM)
+        try:
+            p["f_tran"] = mdl.frequency(wo.scale, wo["i3"], OSC_F_FROM)
+        except MeasError as e:
+            p["f_tran"] = None
+            unsteady.append(f"transistors at code {c}: {e}")
     with open(os.path.join(work, "model.csv"), "w", newline="") as fh:
         keys = ["code"] + list(rows[0].keys())
         wr = csv.writer(fh)
         wr.writerow(keys)
         for c, p in zip(CODES, rows):
-            wr.writerow([c] + [f"{p[k]:.6g}" for k in keys[1:]])
+            wr.writerow([c] + ["" if p[k] is None else f"{p[k]:.6g}" for k in keys[1:]])
+    if unsteady:
+        raise BenchError("no agreement figure: " + "; ".join(unsteady))
     errs = [100 * (p["f_model"] / p["f_tran"] - 1) for p in rows]
     print(f"freq_err_pct = {max(abs(e) for e in errs):.6g}")
     for c in (0, 15):

@@ -23,8 +23,6 @@
 //   OTA       i = iota tanh((d - dr) / (2 nut)) into vint
 //   PI        rz in series with cint, cp across; held at the preset (vint = vb) until the run
 //             latch q sets (level above the 0.6 replica, or the hold timer at thold)
-//             (the circuit also holds the detector and the PI while COIL is outside the ready
-//             window; the model's coil has no DC excursion, so that hold is left out)
 //   steering  IB4 = i4t (kfl + kst / (1 + exp((vint - vref) / nst))),
 //             vref = vb - vbl e^(-t / tr) (the soft release), through the ib4 pole tb4
 `include "disciplines.vams"

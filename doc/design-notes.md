@@ -517,34 +517,39 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     node iagc under KLU; agc_set runs on Sparse 1.3 (all 16 samples then settle, 182.6 to 207.3
     mV, agc_set, tt, schematic).
 
-57. *The release while COIL moves, mended.* Scratch runs of the release case (sequence, slow,
-    run 3, extracted, internal nodes saved) showed the cause of items 53 and 56 in full. In
-    standby with C1 held off VCM the buffer sits at 2.97 V, 1.4 V above VCM. At the release COIL
-    falls to VCM within 0.5 us and then settles over about 15 us while the buffer recharges
-    C_DC, so the detector's input steps by 0.84 V, the comparator sets the run latch at once and
-    the PI takes IB4 under the critical value. The release's kick (i3 at 275 nA peak to peak 1
-    us after it) has died by 8 us, and the oscillation regrows only from the simulator's residue.
-    The fix holds the detector's reset and the run latch (so the PI stays at its preset) after
-    the release until COIL has been inside the ready window for 5 us: reb = not (oei and (inwin
-    or run)), where inwin is the ready cell's window filter, now a port. Once the run latch has
-    set, the window no longer acts. IB4's soft release and the hold timer still follow oei, so a
-    release from a settled standby (COIL in the window) is unchanged. Two other forms were run
-    first and dropped:
+57. *A hold of the amplitude loop after the release, tried and taken out.* Scratch runs of the
+    release case (sequence, slow, run 3, extracted, internal nodes saved) showed the cause of
+    items 53 and 56 in full. In standby with C1 held off VCM the buffer sits at 2.97 V, 1.4 V
+    above VCM. At the release COIL falls to VCM within 0.5 us and then settles over about 15 us
+    while the buffer recharges C_DC, so the detector's input steps by 0.84 V, the comparator sets
+    the run latch at once and the PI takes IB4 under the critical value. The release's kick (i3
+    at 275 nA peak to peak 1 us after it) has died by 8 us, and the oscillation regrows only from
+    the simulator's residue. The fix tried held the detector's reset and the run latch (so the
+    PI stays at its preset) after the release until COIL had been inside the ready window for 5
+    us: reb = not (oei and (inwin or run)), inwin being the ready cell's window filter. It
+    restarted the release case at every corner (t90 57.1, 33.0 and 32.9 us at slow, tt and fast,
+    sequence, run 3, extracted) and kept the other events. Two other forms were run first:
     - The detector reset and the PI at its preset whenever COIL is outside the window: after
       the coil short at slow, the ringing of C_DC with the coil (about 1.2 V at 107 kHz) took
       COIL out of the window, the PI restarted from its preset and the amplitude crept by 1.4%
-      over the last 32 cycles (short_osc_ok 0, sequence, slow, run 1, extracted).
+      over the last 32 cycles (short_osc_ok 0, sequence, slow, extracted).
     - The detector reset and the PI frozen (the OTA's tails opened) whenever COIL is outside the
       window: after the same short the coil stayed at 1.15 V with COIL's mean outside the window,
       so the loop stayed frozen (short_coil_mv 1151, sequence, slow). A series switch in the
       OTA's tails also stopped the release case at tt with a time step too small as it closed.
-    With the fix the release case restarts at every corner: t90 57.1, 33.0 and 32.9 us at slow, tt and fast
-    (sequence, run 3, extracted; 100 us allowed), and the other events keep their figures. At
-    slow code 15 the preset alone does not grow the oscillation (the kick decays by about 2.6
-    times every 2 us), so the start waits for the hold timer and the PI; a release from a
-    standby in which COIL is outside the window therefore takes longer than the 40 us start-up
-    from a settled standby. The reviewer's cases on this change are N6 to N10 of
-    doc/design_review.rst.
+    The CI run on a clean clone of 677e642 then failed on mismatch: at tt code 15, sample 1
+    holds COIL 250 mV under VCM in standby, outside the window of +-150 mV, so the hold never
+    ended, the PI stayed at its preset and the coil ran at 621 mV (coil_amplitude_mismatch,
+    osc, tt, sample 1, extracted). The hold is taken out again, and the release rows are open.
+    The same run shows a weakness of the ready window itself: COIL's standby offset over the 8
+    samples spreads from -250 to +88 mV at code 15 and from -108 to +88 mV at code 0 (osc, tt,
+    before the release, extracted), so a part like sample 1 would never set rdy after a
+    power-up. The osc bench starts from an operating point with rdy already set, which hid it:
+    without the hold the loop regulates that sample (the 8 samples at code 15 gave 173.6 to 222.6
+    mV in the CI run on f1c938e). The next step is a ready test that
+    asks whether COIL has settled (COIL against a slow copy of itself) rather than whether it is
+    near VCM, and the same test for the hold after the release; the reviewer's cases N6 to N10
+    of doc/design_review.rst were written on the hold.
 
 58. *A time step too small at the logic's edges.* While item 57 was built, runs of the sequence
     bench stopped with "timestep too small" (ngspice names the first node of its list that has
@@ -553,13 +558,15 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     fast, run 1 (11.4 us). Each ran through with any small change: KLU in place of Sparse 1.3,
     100 pF at the IREF pin, abstol 10 pA, or a few femtofarads on the logic nodes. The schematic
     cells had no wire load on their logic nodes, so a flipping latch saw only its devices'
-    capacitance. Estimated wire loads (2 fF on each logic node of vsine_agc and vsine_ready,
-    5 fF on the nodes that cross the cell, 2 and 5 fF on oen and oei) are now part of the
-    schematics, and the sequence bench runs on KLU as the others do. Under KLU, run 2 at tt then stopped 1.8 us after the
-    integrator's forcing, as it did before item 56, while Sparse 1.3 ran it through at every
-    corner and stopped run 3 at tt instead. Run 2 therefore runs on Sparse 1.3 and the others on
-    KLU (the bench sets the solver by its run number); each of the twelve runs went through with
-    its solver (sequence, slow, tt and fast, extracted).
+    capacitance. Estimated wire loads (2 fF on each logic node of vsine_agc's latch and
+    comparator and of vsine_ready, 5 fF on rdy, 2 and 5 fF on oen and oei) are now part of the
+    schematics. On the circuit without the hold, KLU still stopped run 2 at tt 1.8 us after the
+    integrator's forcing (as before item 56) and run 4 at slow 0.5 us after its code step, where
+    Sparse 1.3 ran both through at every corner, and Sparse had stopped run 3 at tt. The bench
+    therefore sets the solver by its run number: Sparse 1.3 for runs 2 and 4, KLU for runs 1
+    and 3. Each of the twelve runs went through with its solver (sequence, slow, tt and fast,
+    extracted). Such a choice holds for the netlists it was run on; a change of any cell can
+    move the failure, so it is run again with each change.
 
 59. *The sequence bench in four runs.* The three runs of item 52 (330, 275 and 105 us) put the
     longest transient on the critical path of CI: run 2 at fast (275 us) did not finish within
@@ -597,9 +604,13 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
   window.
 - **Phase margin of the amplitude loop at slow** (items 43, 48, 49 and 56): 33.1 degrees at code
   15 and 44.8 at code 0.
-- **A release during an excursion of COIL** (item 53's first form: C1 forced in a short standby
-  right after running): the hold of item 57 is meant for it, but the case has not been run
-  since.
+- **The release while COIL steps** (items 53, 56 and 57): at slow the release from standby with
+  C1 off VCM does not restart within 100 us. A hold of the amplitude loop until COIL is in the
+  ready window restarted it at every corner, but never ended for a mismatch sample whose COIL
+  sits 250 mV off VCM in standby, and was taken out.
+- **The ready window against COIL's offset** (item 57): COIL's standby offset reaches -250 mV
+  over the 8 samples at tt code 15, outside the window of +-150 mV, so such a part would not set
+  rdy after a power-up; the bench's operating point hides it.
 - **The model** (items 54 and 60): its frequency is up to 5.6% above the transistors' at codes 0
   to 3 (tt and fast, CI run on f1c938e), and its start-up at slow code 15 takes 46.2 us (the
   transistors 34.7 us). The 20 us transistor runs are still settling at some codes: at slow over
