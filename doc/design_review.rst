@@ -8,7 +8,7 @@ on the amplitude loop's hold after the release (N6 to N10, design notes, item 57
 out again. Each
 finding below gives its failing case, its severity, the fix or the reason for none, and the run that
 covers it. Results name their run: ``signoff sim signoff/vsine.toml BENCH --corner C`` or the
-sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit f1c938e, whose core is
+sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit 3a27a6f, whose core is
 the extracted layout (marked extracted); block benches are schematic.
 
 .. list-table::
@@ -35,7 +35,7 @@ the extracted layout (marked extracted); block benches are schematic.
      - The AGC cannot retract a maximum-gain preset; the expanding sinh law latches the core.
      - serious
      - Preset near the critical IB4; zn4 limited to 3 IB4; bounded fast attack.
-     - ``osc`` start-up at every corner and the ``sequence`` bench: met at the corners: t90 12.7 to 34.7 us (osc, extracted); the integrator at its maximum-IB4 end, both code steps and the coil short recover in 9.4 to 70.6 us; the release with C1 off VCM does not restart at slow (COIL's step read as amplitude, pending; design notes, items 53, 56 and 57).
+     - ``osc`` start-up at every corner and the ``sequence`` bench: met at the corners: t90 12.7 to 34.7 us (osc, extracted); the integrator at its maximum-IB4 end, both code steps and the coil short recover in 9.3 to 71.3 us; the release with C1 off VCM does not restart at slow (COIL's step read as amplitude, pending; design notes, items 53, 56 and 57).
    * - R4
      - AGC ripple and crossover budgets contradict each other.
      - moderate
@@ -50,7 +50,7 @@ the extracted layout (marked extracted); block benches are schematic.
      - CI time had no budget.
      - moderate
      - osc runs of at most 150 cycles; runs and steps in the README.
-     - CI wall time in the README: open: 41 min 20 s on a clean clone of f1c938e (pending ci-time).
+     - CI wall time in the README: open: 38 min 47 s on a clean clone of 3a27a6f (pending ci-time).
    * - S1
      - BIAS_EN rising with OSC_EN high skips the preset and the hold.
      - serious
@@ -108,7 +108,7 @@ the extracted layout (marked extracted); block benches are schematic.
        150 to 250 mV at fast.
      - serious
      - Replica driven with the same law (mean-to-peak ratio), pair kept in weak inversion.
-     - ``osc`` coil_mv at every corner and both codes, and ``agc_set`` over mismatch: met: 181.1 to 220.0 mV at the corners, 173.6 to 222.6 mV over the 8 samples (osc, extracted); the AGC's setpoint alone 182.6 to 207.3 mV over the samples (agc_set, tt, schematic).
+     - ``osc`` coil_mv at every corner and both codes, and ``agc_set`` over mismatch: met: 181.1 to 220.0 mV at the corners, 173.6 to 222.6 mV over the 8 samples (osc, extracted); the AGC's setpoint alone 182.6 to 207.2 mV over the samples (agc_set, tt, schematic).
    * - N3
      - The preset (a PTAT fraction) cannot follow the critical IB4 (U_T/R1) across corners, and
        the PI adds to IB4 during the growth.
@@ -168,4 +168,5 @@ the extracted layout (marked extracted); block benches are schematic.
      - minor
      - Four sequence runs of at most 215 us a corner, side by side (design notes, item 59);
        CI time stays listed in signoff/pending.
-     - ``.ci/run`` on a clean clone: {CITIME}.
+     - ``.ci/run`` on a clean clone of 3a27a6f: 38 min 47 s, 279 core-minutes (open, pending
+       ci-time).

@@ -41,9 +41,8 @@ R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shi
 ## Results
 
 Figures from the `signoff run` of each configuration that `.ci/run` made on a clean clone of
-commit f1c938e (the circuit and benches of this commit; later commits changed documents, the plot
-script's default folder and a helper shared by two post scripts, with the tests run again).
-Its run of f82aac0 gave the same figures. The rows of signoff/vsine.toml are marked
+commit 3a27a6f with an empty HOME (the circuit and benches of this commit; the commit after it
+changed documents and the datasheet's curves only). The rows of signoff/vsine.toml are marked
 **extracted**: the core (vsine_core) is simulated from the netlist that Magic extracts from its
 drawn GDS, with wiring capacitance, and the other cells from their schematics; the model rows are **model** (models/vsine.va, its
 parameters from block simulations at the corner). The block rows of signoff/vsine_blocks.toml
@@ -63,23 +62,26 @@ in signoff/pending), and `.ci/run` exited 0.
 | buffer phase margin, coil / open / shorted | 72.2 / 81.4 / 86.9 deg | | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
 | release kick (i3_kick_ratio) | 0.68 | 0.23 | 0.64 / 0.23 | 1.20 / 0.35 | 1.5 | extracted |
 | IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.58% | 0.005% | 0.90 / 0.004% | 0.36 / 0.005% | 1% | extracted |
-| first power-up, BIAS_EN to 90..110% (sequence power_t90_us) | 37.2 us | 42.4 us | 46.0 / 59.9 | 22.5 / 31.9 | 100 us | extracted |
-| coil short 20 us, recovery (short_t90_us, code 0) | 14.1 us | | 17.7 | 9.4 | 100 us | extracted |
-| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 56.6 / 14.9 us | | 35.1 / 21.8 | 70.6 / 11.9 | 100 us | extracted |
-| integrator at its maximum-IB4 end (intg_t90_us, code 15) | | 28.5 us | 34.3 | 23.9 | 100 us | extracted |
-| release with C1 0.5 V off VCM (release_t90_us, code 15) | | 42.1 us | **no restart** | restarts | 100 us | extracted |
+| first power-up, BIAS_EN to 90..110% (sequence power_t90_us) | 37.2 us | 42.4 us | 46.0 / 60.1 | 23.1 / 31.8 | 100 us | extracted |
+| coil short 20 us, recovery (short_t90_us, code 0) | 14.1 us | | 21.9 | 9.3 | 100 us | extracted |
+| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 56.6 / 13.4 us | | 35.2 / 16.8 | 71.3 / 12.1 | 100 us | extracted |
+| integrator at its maximum-IB4 end (intg_t90_us, code 15) | | 28.5 us | 34.2 | 23.9 | 100 us | extracted |
+| release with C1 0.5 V off VCM (release_t90_us, code 15) | | 42.2 us | **not steady** (dies, regrows at 40 us) | 32.7 us | 100 us | extracted |
 | over 8 mismatch samples at tt (osc) | 0.952 to 1.040 MHz, THD 0.63 to **2.33%**, 181.2 to 218.2 mV | 3.358 to 3.645 MHz, THD 0.24 to 0.73%, 173.6 to 222.6 mV | | | as above | extracted |
-| model against the transistors, 16 codes (model freq_err_pct) | **5.35%** (code 1) | | 2.94%, on transistor runs still settling (no figure since 1aa6126) | **5.59%** (code 1) | 5% | model and extracted |
+| model against the transistors, 16 codes (model freq_err_pct) | **no figure**: code 15's 20 us run not steady (5.35% at code 1 before the check) | | **no figure**: 15 of 16 runs not steady | **5.59%** (code 1) | 5% | model and extracted |
 | model's code range (model_range f_code0 / f_code15) | 1.027 MHz | 3.481 MHz | 0.796 / 2.827 | 1.268 / 4.077 | as the frequency | model |
 | model's start-up over 8 phases / THD over 256 cycles | 16.9 us / 0.24% | | **46.2 us** / 0.32% | 14.3 us / 0.16% | 40 us / 2% | model |
 | core loop at code 15 (core_loop f360_mhz) | | 3.53 MHz | 2.87 | 4.14 | 2.8 MHz | extracted |
 
 Open (signoff/pending): one mismatch sample's THD at code 0 (2.33%, nearly all HD2); the amplitude
 loop's margin at slow (33.1 degrees at code 15, 44.8 at code 0); the release from standby with C1
-off VCM at slow (COIL's step is read as amplitude and the oscillation dies); the model's
-frequency at codes 0 to 3 (up to 5.6% above the transistors) and its start-up at slow code 15;
-the block rows on RX, the sections' inner pole and Z match, and the saturation margin of
-CCCII4's xmn5 at fast code 15 (18.5 mV, 20 mV needed); and the CI time.
+off VCM at slow (COIL's step is read as amplitude, the oscillation dies and regrows at 40 us, not
+steady before the next event); the model's frequency at codes 0 to 3 (up to 5.6% above the
+transistors) and its start-up at slow code 15, with no agreement figure at tt and slow where the
+20 us transistor runs are not steady; the block rows on RX, the sections' inner pole and Z match,
+and the saturation margin of CCCII4's xmn5 at fast code 15 (18.5 mV, 20 mV needed); COIL's
+standby offset over mismatch against the ready window (-250 mV at one sample, +-150 mV window);
+and the CI time.
 
 The drawn core (doc/vsine_core_layout.png, 262 x 601 um): DRC clean (the kit's KLayout deck), LVS
 match, extraction with capacitance only, and the own rule script (layout/rules.py): no LU.b or
@@ -132,16 +134,17 @@ through six transistor-level level shifters, so the check's logic items do not a
 
 ## CI time
 
-`.ci/run` on a clean clone of commit f1c938e with an empty HOME took 41 min 20 s on 8 cores (make
-check 2480 s), green but over
-the 30 minutes it should take; signoff/pending lists it as ci-time. The three configurations run
-side by side (`make signoff`), vsine_core ending first (about 12 min, with its faults), then
-vsine_blocks, then vsine (spec check 2412 s). Its work is about 300 core-minutes of transients on
-one ngspice thread each: the osc bench's 22 locked runs (3 corners x 2 codes and 8 mismatch samples
-x 2 codes at tt, 110 us at code 0 and 85 us at code 15), the sequence bench's 9 runs (105 to 330
-us), the model bench's 48 shortened runs of 20 us with its loop decks, agc_stb's 6 runs and the
-headroom bench's 6 (doc/design-notes.md, item 52, has what was cut and what was tried). The runs
-before it took 38 min 17 s (0273315) and 40 min 0 s (f82aac0).
+`.ci/run` on a clean clone of commit 3a27a6f with an empty HOME took 38 min 47 s on 8 cores (make
+check 2327 s), green but over the 30 minutes it should take; signoff/pending lists it as ci-time.
+The three configurations run side by side (`make signoff`), vsine_core ending first (about 10
+min, with its faults), then vsine_blocks, then vsine (spec check 2268 s). Its work is 279
+core-minutes (user time), nearly all transients on one ngspice thread each: the osc bench's 22
+locked runs (3 corners x 2 codes and 8 mismatch samples x 2 codes at tt, 110 us at code 0 and 85
+us at code 15), the sequence bench's 12 runs (160 to 215 us), the model bench's 48 shortened runs
+of 20 us with its loop decks, agc_stb's 6 runs and the headroom bench's 6. With 279
+core-minutes on 8 cores the run cannot end under 35 minutes, so the time has to come from the
+work itself (doc/design-notes.md, items 52 and 59). The runs before it took 41 min 20 s
+(f1c938e), 40 min 0 s (f82aac0) and 38 min 17 s (0273315).
 
 ## Documents
 

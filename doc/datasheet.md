@@ -65,7 +65,7 @@ with them. Tie IREF to a 10 uA PTAT source (the benches use 10 uA x T/300.15 K w
 ## Electrical characteristics
 
 Over the three corners (tt, slow, fast) and, where named, the 8 mismatch samples at tt; min, typ
-(tt) and max; all from `signoff run` on f1c938e, extracted core unless the view says otherwise.
+(tt) and max; all from `signoff run` on 3a27a6f, extracted core unless the view says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -80,47 +80,50 @@ Over the three corners (tt, slow, fast) and, where named, the 8 mismatch samples
 | THD of i3, 256 cycles | corners, end codes | 0.16% | 0.24% | 0.32% | at most 2% | model_range, model |
 | Start-up, OSC_EN to 90..110% | corners, both codes | 12.7 us | 21.0 us (code 0) | 34.7 us | at most 40 us | osc, extracted |
 | Start-up over 8 start phases | corners, end codes | 14.3 us | 16.9 us | **46.2 us** (slow) | at most 40 us | model_range, model |
-| First power-up, BIAS_EN to 90..110% | corners, both codes | 22.5 us | 37.2 us (code 0) | 59.9 us | at most 100 us | sequence, extracted |
+| First power-up, BIAS_EN to 90..110% | corners, both codes | 23.1 us | 37.2 us (code 0) | 60.1 us | at most 100 us | sequence, extracted |
 | Supply current, running | tt, code 15 | | 0.78 mA | | at most 2.5 mA | osc, extracted |
 | Amplitude loop phase margin | corners, both codes | **33.1 deg** (slow, code 15) | 51.4 deg (code 0) | 54.0 deg | at least 45 deg | agc_stb, extracted |
 | Buffer phase margin, with the coil | corners | 64.5 deg | 72.2 deg | 78.3 deg | at least 45 deg | buf_stb, schematic buffer |
 | IB4 ripple at 2 f0 | corners, both codes | 0.004% | 0.58% (code 0) | 0.90% | at most 1% | osc, extracted |
 | Release kick of i3 | corners, both codes | 0.23 | 0.68 (code 0) | 1.20 | at most 1.5 | osc, extracted |
-| Model frequency error | corners, 16 codes | 2.94% (slow, on transistor runs still settling) | 5.35% | **5.59%** (fast) | at most 5% | model, model and extracted |
+| Model frequency error | corners, 16 codes | | **no figure** (tt: code 15's run not steady) | **5.59%** (fast, code 1; no figure at slow) | at most 5% | model, model and extracted |
 
 ## Code table
 
 f against code at each corner: the whole oscillator on the extracted core, shortened to 20 us
-with a kick at the release (its frequency over the last 8 us is within 0.15% of the osc bench's
-settled value at tt), and the model with parameters from block simulations at the same corner
-(model bench, signoff run on f1c938e).
+with a kick at the release, and the model with parameters from block simulations at the same
+corner (model bench, signoff run on 3a27a6f). A transistor run whose periods over 12 to 20 us
+still drift by more than 0.5% gives no figure ("not steady"): at slow every code but 13 is still
+settling by then, at tt code 15. The osc bench's settled runs give the end codes at every corner
+(Electrical characteristics).
 
 Frequency in MHz; transistors: the extracted core, shortened runs; model: models/vsine.va.
 
 | CODE | tt transistors | tt model | slow transistors | slow model | fast transistors | fast model |
 |---|---|---|---|---|---|---|
-| 0 | 0.988 | 1.027 | 0.805 | 0.796 | 1.205 | 1.268 |
-| 1 | 1.212 | 1.277 | 0.977 | 0.990 | 1.487 | 1.571 |
-| 2 | 1.443 | 1.508 | 1.140 | 1.173 | 1.775 | 1.846 |
-| 3 | 1.672 | 1.722 | 1.328 | 1.345 | 2.055 | 2.097 |
-| 4 | 1.890 | 1.921 | 1.491 | 1.507 | 2.311 | 2.329 |
-| 5 | 2.091 | 2.106 | 1.667 | 1.659 | 2.536 | 2.543 |
-| 6 | 2.274 | 2.280 | 1.816 | 1.804 | 2.739 | 2.743 |
-| 7 | 2.442 | 2.444 | 1.958 | 1.941 | 2.924 | 2.929 |
-| 8 | 2.598 | 2.599 | 2.094 | 2.070 | 3.096 | 3.104 |
-| 9 | 2.744 | 2.745 | 2.226 | 2.195 | 3.258 | 3.268 |
-| 10 | 2.883 | 2.884 | 2.353 | 2.310 | 3.412 | 3.423 |
-| 11 | 3.016 | 3.015 | 2.473 | 2.423 | 3.559 | 3.568 |
-| 12 | 3.142 | 3.140 | 2.596 | 2.532 | 3.699 | 3.706 |
+| 0 | 0.988 | 1.027 | not steady | 0.796 | 1.205 | 1.268 |
+| 1 | 1.212 | 1.277 | not steady | 0.990 | 1.487 | 1.571 |
+| 2 | 1.443 | 1.508 | not steady | 1.173 | 1.775 | 1.846 |
+| 3 | 1.672 | 1.722 | not steady | 1.345 | 2.055 | 2.097 |
+| 4 | 1.890 | 1.921 | not steady | 1.507 | 2.311 | 2.329 |
+| 5 | 2.091 | 2.106 | not steady | 1.659 | 2.536 | 2.543 |
+| 6 | 2.274 | 2.280 | not steady | 1.804 | 2.739 | 2.743 |
+| 7 | 2.442 | 2.444 | not steady | 1.941 | 2.924 | 2.929 |
+| 8 | 2.598 | 2.599 | not steady | 2.070 | 3.096 | 3.104 |
+| 9 | 2.744 | 2.745 | not steady | 2.195 | 3.258 | 3.268 |
+| 10 | 2.883 | 2.884 | not steady | 2.313 | 3.412 | 3.423 |
+| 11 | 3.016 | 3.015 | not steady | 2.424 | 3.559 | 3.568 |
+| 12 | 3.142 | 3.140 | not steady | 2.531 | 3.699 | 3.706 |
 | 13 | 3.263 | 3.259 | 2.714 | 2.634 | 3.833 | 3.837 |
-| 14 | 3.374 | 3.373 | 2.803 | 2.733 | 3.962 | 3.960 |
-| 15 | 3.497 | 3.481 | 2.863 | 2.827 | 4.086 | 4.077 |
+| 14 | 3.374 | 3.373 | not steady | 2.733 | 3.962 | 3.960 |
+| 15 | not steady | 3.481 | not steady | 2.827 | 4.086 | 4.077 |
 
 ![f against code](f_code.png)
 
 The model runs up to 5.6% above the transistors at codes 0 to 3 at tt and fast (their frequency
 falls with the core's swing, which the model's AC-fitted excess phase does not follow; design
-notes, item 54), and within 3% at the other codes (under them at slow's high codes).
+notes, item 54), and within 1.7% from code 4 up. At slow only code 13 gives a transistor
+figure, and the model lies 2.9% under it.
 
 ## Start-up and recovery
 
@@ -133,16 +136,16 @@ Recovery from large events (sequence bench, extracted; t90 from the event into 9
 
 | Event | tt | slow | fast |
 |---|---|---|---|
-| first power-up, code 0 / code 15 (from BIAS_EN, C_DC empty) | 37.2 / 42.4 us | 46.0 / 59.9 us | 22.5 / 31.9 us |
-| a 20 us short of the coil, code 0 (from the end of the short) | 14.1 us | 17.7 us | 9.4 us |
-| code step 0 -> 15 | 56.6 us | 35.1 us | 70.6 us |
-| code step 15 -> 0 | 14.9 us | 21.8 us | 11.9 us |
-| integrator forced to its maximum-IB4 end, code 15 | 28.5 us | 34.3 us | 23.9 us |
-| release from standby with C1 0.5 V off VCM, code 15 | 42.1 us | **no restart within 100 us** | restarts |
+| first power-up, code 0 / code 15 (from BIAS_EN, C_DC empty) | 37.2 / 42.4 us | 46.0 / 60.1 us | 23.1 / 31.8 us |
+| a 20 us short of the coil, code 0 (from the end of the short) | 14.1 us | 21.9 us | 9.3 us |
+| code step 0 -> 15 | 56.6 us | 35.2 us | 71.3 us |
+| code step 15 -> 0 | 13.4 us | 16.8 us | 12.1 us |
+| integrator forced to its maximum-IB4 end, code 15 | 28.5 us | 34.2 us | 23.9 us |
+| release from standby with C1 0.5 V off VCM, code 15 | 42.2 us | **dies, regrows at 40 us, not steady by 85 us** | 32.7 us |
 
-The last case is open: when COIL itself steps at the release, the amplitude loop's AC-coupled
-detector reads the step as amplitude and takes IB4 down, and the oscillation can die before
-the detector settles. In your application this means: keep COIL's load steady across an
+The last case is open at slow: when COIL itself steps at the release, the amplitude loop's
+AC-coupled detector reads the step as amplitude and takes IB4 down, and the oscillation can die
+before the detector settles. In your application this means: keep COIL's load steady across an
 OSC_EN release.
 
 ## Amplitude loop and buffer margins
@@ -178,6 +181,9 @@ wide-metal spacing rules in the project's own script (largest N+ to tie distance
 
 Listed in signoff/pending with causes and attempts in doc/design-notes.md: THD of one mismatch
 sample at code 0 (2.33%); the amplitude loop's phase margin at slow (33.1 and 44.8 degrees); the
-release with COIL stepping at slow; the model's frequency at codes 0 to 3 (up to 5.6% high) and
-its start-up at slow code 15 (46.2 us); the block rows on RX, the sections' inner pole, Z match
-and one saturation margin (18.5 mV at fast code 15).
+release with COIL stepping at slow; the model's frequency at codes 0 to 3 (up to 5.6% high, no
+figure at tt and slow where the shortened transistor runs are not steady) and its start-up at
+slow code 15 (46.2 us); the block rows on RX, the sections' inner pole, Z match and one
+saturation margin (18.5 mV at fast code 15). COIL's standby offset reaches -250 mV at one
+mismatch sample (tt, code 15), outside the ready window of +-150 mV, so such a part would not
+become ready after a power-up.

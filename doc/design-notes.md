@@ -579,7 +579,10 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     (step_up_osc_ok and step_down_osc_ok 0 at slow and tt), so the step up keeps 90 us and the
     step down 105 us. Simulated time is 740 us a corner (710 before); what shrinks is the
     longest run. The headroom bench runs 110 us at code 15 where it settles (tt and fast; the
-    same margins as at 250 us, headroom, schematic) and 250 us at the cold corner only.
+    same margins as at 250 us, headroom, schematic) and 250 us at the cold corner only. The CI
+    run on a clean clone of 3a27a6f took 38 min 47 s (41 min 20 s on f1c938e): its user time,
+    279 core-minutes on 8 cores, sets a floor of 35 minutes, and the sequence runs, started
+    after the osc bench's 22, still end last (at 36 to 38 minutes).
 
 60. *The model's transistor runs as a staircase of codes.* To make the 20 us transistor runs of
     the model bench steady, a cut ran the codes as two staircases (0 to 7 and 8 to 15, each code
@@ -614,8 +617,8 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
 - **The model** (items 54 and 60): its frequency is up to 5.6% above the transistors' at codes 0
   to 3 (tt and fast, CI run on f1c938e), and its start-up at slow code 15 takes 46.2 us (the
   transistors 34.7 us). The 20 us transistor runs are still settling at some codes: at slow over
-  their whole 12 to 20 us window (periods up to 3.6% off their mean), at tt at code 15 (a trend
-  of 1.4% over the window), so those corners print no figure. Longer runs would settle them,
+  their whole 12 to 20 us window (every code but 13 in the CI run on 3a27a6f), at tt at code 15
+  (a trend of 1.28% over the window), so those corners print no figure. Longer runs would settle them,
   and a staircase of codes in one run does not (item 60).
 - **Start-up at the f_lowest crossing** (ss, wcs, 125 C, 3.0 V, code 15): t90 43.4 us with the
   amplitude loop before item 47 (doc/crossings.md).
@@ -623,4 +626,5 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
   (20 mV needed); the other runs' smallest margins are 26 mV or more (headroom, schematic).
 - The own budget rows on the CCCII's inner pole (50 x f0) and Z match are not met; the design
   carries the excess phase and is centred on it (loop bench, core_loop).
-- **CI time** (item 52): 41 min on 8 cores.
+- **CI time** (items 52 and 59): 38 min 47 s on 8 cores (CI run on 3a27a6f), 279 core-minutes of
+  transients, so the runs themselves have to shrink.
