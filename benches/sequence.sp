@@ -1,6 +1,7 @@
 * sequence: the whole oscillator through its large events, run {run}. Each event starts from
-* the steady state that the one before leaves; every segment is long enough for its recovery
-* and for the 32 cycles that meas/sequence_post.py measures at its end. Four runs of at most
+* the state that the one before leaves, a steady one except where the release of run 3 does not
+* settle (slow, signoff/pending); every segment is long enough for its recovery and for the 32
+* cycles that meas/sequence_post.py measures at its end. Four runs of at most
 * 215 us, so that they run side by side.
 *   run 1, code 0:  power  BIAS_EN rises at 0.2 us with OSC_EN high and C_DC empty (0 V)
 *                   short  the coil shorted (0.1 ohm) from 115 to 135 us; the event is its end;

@@ -583,6 +583,11 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     run on a clean clone of 3a27a6f took 38 min 47 s (41 min 20 s on f1c938e): its user time,
     279 core-minutes on 8 cores, sets a floor of 35 minutes, and the sequence runs, started
     after the osc bench's 22, still end last (at 36 to 38 minutes).
+    At slow the release of run 3 is not steady when the code steps down at 90 us (its amplitude
+    still drifts 1.05% over its last 32 cycles), so that step starts from a settling state; its
+    own segment settles (step_down t90 16.8 us, sequence, slow, run 3, CI run on 3a27a6f).
+    release_bursts passes there (0.986) because the segment has no bursts, only a slow drift;
+    release_function and release_time carry the miss.
 
 60. *The model's transistor runs as a staircase of codes.* To make the 20 us transistor runs of
     the model bench steady, a cut ran the codes as two staircases (0 to 7 and 8 to 15, each code
