@@ -28,7 +28,8 @@ Renv ampr amp 1k
 Cenv amp 0 1n
 Bcoil coil 0 V = v(vcm) + v(amp)*sin(2*pi*2e6*time)
 
-xagc coil vcm i4tail ib4 oe en iagc avdd 0 vsine_agc
+* stl (COIL settled, from the ready cell) tied high: the plant does not move COIL's mean
+xagc coil vcm i4tail ib4 oe en en iagc avdd 0 vsine_agc
 
 .control
 save v(amp) v(xagc.vint)

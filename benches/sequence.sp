@@ -32,9 +32,6 @@
 .csparam tend = {tend}
 .csparam run = {run}
 
-* the ready latch set, as the earlier power-up left it: with COIL held off VCM in run 3's
-* standby, the latch has two operating points
-.nodeset v(xip.rdy)={vdd} v(xip.xrdy.rdyb)=0
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -81,6 +78,11 @@ Ssh lc 0 sh 0 swshort
 Vf1 f1 0 pwl(0 {r3} 5u {r3} 5.002u 0)
 Bc1 c1force 0 V = v(xip.vcm) + 0.5
 S1 xip.y1 c1force f1 0 swforce
+* runs 3 and 4: the ready latch held set through the operating point and let go at 0.1 us, as
+* the earlier power-up left it; with COIL held off VCM in run 3's standby COIL is not settled,
+* the latch has two operating points, and a nodeset did not hold at slow
+Vfr fr 0 pwl(0 {r3 + r4} 0.1u {r3 + r4} 0.102u 0)
+Srdy xip.rdy avdd fr 0 swforce
 Vf2 f2 0 pwl(0 0 100u 0 100.002u {r2} 101u {r2} 101.002u 0)
 Bint intforce 0 V = v(xip.xagc.vb) - 0.15
 S2 xip.xagc.vint intforce f2 0 swforce

@@ -39,8 +39,9 @@ xcore y1 y2 y3 y4 zp3 zp4 IREF b0 b1 b2 b3 be ib4 i4tail ivcm iagc ibuf vcm AVDD
 * AGC's own Cp the second pole on the 2 f0 ripple
 XCB4 ib4 AVSS cap_cmim w=36.5u l=36.5u
 
-* ready: bias and COIL settled after BIAS_EN
-xrdy COIL vcm be beb rdy AVDD AVSS vsine_ready
+* ready: bias and COIL settled after BIAS_EN; stl (COIL settled for 3 us) also ends the AGC's
+* hold after a release
+xrdy COIL vcm be beb rdy stl AVDD AVSS vsine_ready
 
 * internal enable: oei = OSC_EN AND BIAS_EN AND rdy, which releases the AGC from its standby level
 XMA1 oen oe  na   AVSS sg13_hv_nmos w=1u l=0.5u ng=1
@@ -61,6 +62,6 @@ xtank y1 y2 y3 y4 zp4 vcm AVSS vsine_tank
 vi3 zp3 y4 0
 
 xvcm vcm be ivcm AVDD AVSS vsine_vcm
-xagc COIL vcm i4tail ib4 oei be iagc AVDD AVSS vsine_agc
+xagc COIL vcm i4tail ib4 oei stl be iagc AVDD AVSS vsine_agc
 xbuf zp4 COIL be ibuf AVDD AVSS vsine_buf
 .ends vsine

@@ -1,11 +1,33 @@
 * vsine_agc: amplitude loop on IB4
-.subckt vsine_agc sense vcm i4tail ib4 osc_en en ibias avdd avss
+.subckt vsine_agc sense vcm i4tail ib4 osc_en stl en ibias avdd avss
 
 * control complements
 XMI1 enb  en     avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI2 enb  en     avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI3 oeb  osc_en avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI4 oeb  osc_en avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+
+* hold after the release: reb = not (osc_en and ((stl and htd) or run)). While reb is high the
+* detector's input is held at vcm and the run latch cleared, so the PI stays at its preset: for
+* the hold timer's 5 us after every release, and then until COIL has been settled for 3 us (stl,
+* the ready cell's test), because the AC-coupled detector would read a move of COIL (a release
+* from a forced state) as amplitude. Once the run latch has set, stl no longer acts.
+XMI5 reb  osc_en ni5  avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMI6 ni5  stl    ni6  avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMI13 ni6 htd    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMI11 ni5 run    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMI7 reb  osc_en avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMI8 np7  stl    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMI14 np7 htd    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMI12 reb run    np7  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMI9 re   reb    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMI10 re  reb    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+* estimated wire loads of the logic nodes that run across the cell
+Cwreb reb avss 5f
+Cwre re avss 5f
+Cwni5 ni5 avss 1f
+Cwni6 ni6 avss 1f
+Cwnp7 np7 avss 1f
 
 * bias from ibias (10 uA PTAT)
 XMA0 ibias ibias avss avss sg13_hv_nmos w=4u l=4u ng=1     $ 10 uA diode, W/L 1
@@ -48,12 +70,12 @@ XRVC2 vbl avss avss rppd w=0.5u l=161.55u b=0                 $ 84 kohm
 * attenuator: COIL - VCM to two thirds at sac, so that 1 mV of offset in the detector and OTA
 * moves the amplitude 2.8%. Rh to vcm sets the DC (3 us, so that a step of COIL at the
 * release is not read as amplitude for long; 53 kHz, well under f0); sac is reset to
-* vcm in standby so that a power-up step at COIL is not read as amplitude at the release.
+* vcm while reb is high (standby and the hold after the release).
 XCC sense sac cap_cmim w=51.6u l=51.6u                        $ 4 pF
 XCG sac avss cap_cmim w=36.5u l=36.5u                         $ 2 pF with the pairs' gates
 XRH sac vcm avss rhigh w=0.5u l=183.75u b=0                   $ 0.5 Mohm
-XMRS1 sac oeb    vcm avss sg13_hv_nmos w=1u l=0.5u ng=1
-XMRS2 sac osc_en vcm avdd sg13_hv_pmos w=2u l=0.5u ng=1
+XMRS1 sac reb    vcm avss sg13_hv_nmos w=1u l=0.5u ng=1
+XMRS2 sac re     vcm avdd sg13_hv_pmos w=2u l=0.5u ng=1
 
 * full-wave detector: an NMOS pair follows the soft maximum of sac and vcm, a PMOS pair their
 * soft minimum; the difference of the two common sources is even in sac - vcm (ripple at 2 f0).
@@ -137,12 +159,16 @@ XCHT ht avss cap_cmim w=51.6u l=51.6u                         $ 4 pF
 XMH2 ht oeb avss avss sg13_hv_nmos w=1u l=0.5u ng=1
 XMH3 htl ht avss avss sg13_hv_nmos w=0.5u l=2u ng=1
 XMH4 htl ht avdd avdd sg13_hv_pmos w=1u   l=2u ng=1
+XMH5 htd htl avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMH6 htd htl avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+Cwhtd htd avss 2f
 
-* run latch (NOR pair, reset-dominant): cleared while osc_en is low, set by the comparator.
+* run latch (NOR pair, reset-dominant): cleared while reb is high, set by the comparator or
+* the hold timer.
 * While run is low the PI is held at the preset (vint and nci at vb).
-XML1 run  oeb  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XML1 run  reb  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML2 run  runb avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XML3 lr1  oeb  avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XML3 lr1  reb  avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XML4 run  runb lr1  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XML5 runb set  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML6 runb run  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1

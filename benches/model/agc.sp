@@ -12,7 +12,8 @@ Vvcm vcm 0 {vdd/2}
 Vsense sense 0 {vdd/2}
 ven en 0 {vdd}
 voe oe 0 dc 0
-xagc sense vcm i4tail ib4 oe en iagc avdd 0 vsine_agc
+* stl (COIL settled, from the ready cell) tied high, as in a settled standby
+xagc sense vcm i4tail ib4 oe en en iagc avdd 0 vsine_agc
 * vint forced for the steering's levels (off in standby)
 Vfv fv 0 dc 0
 Sfv xagc.vint fv sfv 0 swf
