@@ -45,7 +45,10 @@ Sem coil lc em 0 swempty
 
 .control
 save v(xip.rdy) v(coil) v(xip.vcm)
-* no oscillation in standby: a step of at most 0.2 us resolves rdy's edge well enough
+* no oscillation in standby: a step of at most 0.2 us resolves rdy's edge well enough. Sparse
+* 1.3 in place of KLU: with KLU one mismatch sample (tt, sample 7) stopped with a time step too
+* small as the ready latch set (design notes, item 58)
+option sparse
 tran 0.2u 70u
 let trdy = -1
 meas tran trdy when v(xip.rdy)=vhalf rise=1

@@ -1,7 +1,6 @@
 * sequence: the whole oscillator through its large events, run {run}. Each event starts from
-* the state that the one before leaves, a steady one except where the release of run 3 does not
-* settle (slow, signoff/pending); every segment is long enough for its recovery and for the 32
-* cycles that meas/sequence_post.py measures at its end. Four runs of at most
+* the steady state that the one before leaves; every segment is long enough for its recovery and
+* for the 32 cycles that meas/sequence_post.py measures at its end. Four runs of at most
 * 215 us, so that they run side by side.
 *   run 1, code 0:  power  BIAS_EN rises at 0.2 us with OSC_EN high and C_DC empty (0 V)
 *                   short  the coil shorted (0.1 ohm) from 115 to 135 us; the event is its end;
@@ -14,7 +13,8 @@
 *                          OSC_EN and C1 let go at 5 us
 *                   step_down  the code steps 15 -> 0 at 90 us; the run ends at 195 us
 *   run 4, code 0:  a release from standby at 5 us (no event), then
-*                   step_up  the code steps 0 -> 15 at 70 us; the run ends at 160 us
+*                   step_up  the code steps 0 -> 15 at 70 us; the run ends at 185 us, so that a
+*                          recovery up to the row's 100 us leaves its 32 cycles
 * The column mark carries each event's number from its edge on (1 power, 2 short, 3 step_up,
 * 4 intg, 5 release, 6 step_down) and busy is high while a bench switch acts (the short, the
 * forcing), so the post script ends each segment where the next disturbance starts.
@@ -28,7 +28,7 @@
 .param r2 = {run == 2 ? 1 : 0}
 .param r3 = {run == 3 ? 1 : 0}
 .param r4 = {run == 4 ? 1 : 0}
-.param tend = {215e-6*r1 + 170e-6*r2 + 195e-6*r3 + 160e-6*r4}
+.param tend = {215e-6*r1 + 170e-6*r2 + 195e-6*r3 + 185e-6*r4}
 .csparam tend = {tend}
 .csparam run = {run}
 

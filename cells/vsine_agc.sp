@@ -7,19 +7,33 @@ XMI2 enb  en     avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI3 oeb  osc_en avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI4 oeb  osc_en avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 
-* hold after the release: reb = not (osc_en and ((stl and htd) or run)). While reb is high the
-* detector's input is held at vcm and the run latch cleared, so the PI stays at its preset: for
-* the hold timer's 5 us after every release, and then until COIL has been settled for 3 us (stl,
-* the ready cell's test), because the AC-coupled detector would read a move of COIL (a release
-* from a forced state) as amplitude. Once the run latch has set, stl no longer acts.
+* hold after the release: reb = not (osc_en and ((htd and (sh or stl)) or run)). While reb is
+* high the detector's input is held at vcm and the run latch cleared, so the PI stays at its
+* preset. After every release the hold lasts the hold timer's 5 us (htd). If COIL was not
+* settled when osc_en rose (sh low: a release from a forced state, or during an excursion), it
+* lasts until COIL has been settled for 3 us (stl, the ready cell's test), because the
+* AC-coupled detector would read COIL's move as amplitude. sh follows stl in standby and keeps
+* its value while osc_en is high, so that a release from a settled standby is not held by the
+* small move of COIL's mean that the release itself makes. Once the run latch has set, stl no
+* longer acts.
+XMI15 sd   oeb    stl  avss sg13_hv_nmos w=0.5u l=0.5u ng=1      $ D latch: transparent in standby
+XMI16 sd   osc_en stl  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMI17 shb  sd     avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMI18 shb  sd     avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMI19 sh   shb    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMI20 sh   shb    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMI21 sd   osc_en sh   avss sg13_hv_nmos w=0.5u l=0.5u ng=1      $ holds while osc_en is high
+XMI22 sd   oeb    sh   avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI5 reb  osc_en ni5  avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMI6 ni5  stl    ni6  avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMI13 ni6 htd    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI11 ni5 run    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMI13 ni5 htd    ni6  avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMI6 ni6  stl    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMI23 ni6 sh     avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI7 reb  osc_en avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMI8 np7  stl    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMI14 np7 htd    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI12 reb run    np7  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMI14 np7 htd    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMI8 np7  stl    np8  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMI24 np8 sh     avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI9 re   reb    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI10 re  reb    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 * estimated wire loads of the logic nodes that run across the cell
@@ -28,6 +42,10 @@ Cwre re avss 5f
 Cwni5 ni5 avss 1f
 Cwni6 ni6 avss 1f
 Cwnp7 np7 avss 1f
+Cwnp8 np8 avss 1f
+Cwsd sd avss 2f
+Cwshb shb avss 2f
+Cwsh sh avss 2f
 
 * bias from ibias (10 uA PTAT)
 XMA0 ibias ibias avss avss sg13_hv_nmos w=4u l=4u ng=1     $ 10 uA diode, W/L 1

@@ -13,20 +13,20 @@ XMT4 tml tm avdd avdd sg13_hv_pmos w=1u   l=2u ng=1
 XMT5 tmh tml avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMT6 tmh tml avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 
-* settled test: COIL filtered (cf0, 1.4 us; then cf, a further 1.2 us, so that a 600 mV swing
-* at 0.8 MHz leaves about 10 mV) against a slower copy of itself (cs, 2.4 us from cf0). COIL
+* settled test: COIL filtered (cf0, 1.2 us; then cf, a further 1.2 us, so that a 600 mV swing
+* at 0.8 MHz leaves under 20 mV) against a slower copy of itself (cs, 2.4 us from cf0). COIL
 * counts as settled while cf stays within cs -+ n U_T ln 4 (about 45 mV at 27 C, a slope under
 * about 35 mV/us) and inside a wide window of vcm -+ 0.5 V, for the filter's 3 us (tf). The
 * window takes the core's standby offset over R_L (some 250 mV off vcm over mismatch) with
 * margin, and keeps rdy low while C_DC charges at a power-up, where the settled test's pairs run
-* out of headroom. cf and cs hang side by side on cf0 (0.12 Mohm against their 1.2 and 2.4
-* Mohm), and cs is tied to cf while cf is outside the window, so that after a large step (a
-* power-up, a release from a forced state) cs starts from cf at the window's edge. The rhigh
-* values here are typical at 27 C; at the slow corner (-40 C) they are 1.45 times as large.
-* The time constants are short because each adds to the wait after a release from a forced
-* state (design notes, item 61).
-XRC0 coil cf0 avss rhigh w=0.5u l=36.75u b=0                    $ 0.12 Mohm
-XCC0 cf0 vcm cap_cmim w=81.6u l=81.6u                           $ 10 pF, to vcm: with it to avss the operating point did not converge
+* out of headroom. cf and cs hang side by side on cf0, and cs is tied to cf while cf is outside
+* the window, so that after a large step (a power-up, a release from a forced state) cs starts
+* from cf at the window's edge. The rhigh values here are typical at 27 C; at the slow corner
+* (-40 C) they are 1.45 times as large. The time constants are short because each adds to the
+* wait after a release from a forced state; the first resistor is not lower because COIL's
+* current through it returns into vcm, which C1..C3, R1 and R_L share (design notes, item 61).
+XRC0 coil cf0 avss rhigh w=0.5u l=150u b=0                      $ 0.49 Mohm
+XCC0 cf0 vcm cap_cmim w=40u l=40u                               $ 2.4 pF, to vcm: with it to avss the operating point did not converge
 XRCF cf0 cf avss rhigh w=0.5u l=367.5u b=0                      $ 1.2 Mohm
 XCCF cf vcm cap_cmim w=25.8u l=25.8u                            $ 1 pF
 XRCS cf0 cs avss rhigh w=0.5u l=735u b=0                        $ 2.4 Mohm

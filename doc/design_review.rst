@@ -1,11 +1,12 @@
 vsine design review
 ===================
 
-The plan was reviewed four times by reviewers who had no part in it and read only the
+The plan was reviewed five times by reviewers who had no part in it and read only the
 specification and the plan: once before any circuit (R1 to R6), once after the first circuit (the
-second review's two cases and R7 to R12), once on the changes for the corners (N1 to N5), and once
+second review's two cases and R7 to R12), once on the changes for the corners (N1 to N5), once
 on the amplitude loop's hold after the release (N6 to N10, design notes, item 57), which was taken
-out again. Each
+out again, and once on the ready test on whether COIL has settled with the hold on it (N11 to
+N15, design notes, item 61). Each
 finding below gives its failing case, its severity, the fix or the reason for none, and the run that
 covers it. Results name their run: ``signoff sim signoff/vsine.toml BENCH --corner C`` or the
 sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit 3a27a6f, whose core is
@@ -170,3 +171,47 @@ the extracted layout (marked extracted); block benches are schematic.
        CI time stays listed in signoff/pending.
      - ``.ci/run`` on a clean clone of 3a27a6f: 38 min 47 s, 279 core-minutes (open, pending
        ci-time).
+   * - N11
+     - During a long hold at the low code the oscillation grows toward its free-running limit
+       (about 620 mV), and its ripple on a single 2 us filter (35 mV at 1.4 MHz, 65 mV at 0.8
+       MHz) crosses the settled test's thresholds every cycle, so the hold never ends.
+     - serious
+     - cf has two poles (1.4 and 1.2 us at 27 C): about 10 mV of ripple for 600 mV at 0.8 MHz;
+       a wide window of VCM +-0.5 V on the mean.
+     - The ready cell alone with a 600 mV sine at 0.8 MHz on COIL: settled stays set (tt and
+       slow, scratch run of vsine_ready); ``sequence`` run 3 at every corner (below).
+   * - N12
+     - The hold timer starting from OSC_EN, not from the internal enable, would have run out
+       before the core starts when OSC_EN rises before rdy; the settled flag is already set.
+     - serious
+     - None needed: the AGC's hold timer and the hold run from the internal enable oei (OSC_EN
+       and BIAS_EN and rdy), so the 5 us start at oei's edge.
+     - ``sequence`` runs 1 and 2 (BIAS_EN rising with OSC_EN high): power_osc_ok 1 at every
+       corner (below).
+   * - N13
+     - A settled flag left high from standby could end the hold before the move of COIL at the
+       release has been seen.
+     - moderate
+     - tf is emptied at once by any unsettled reading; the hold lasts at least the timer's 5 us
+       after oei rises, and a flag that was low at the release (the D latch sh) keeps the hold
+       until COIL has settled anew.
+     - ``sequence`` run 3 (release with C1 0.5 V off VCM) at every corner (below).
+   * - N14
+     - The NMOS pairs of the settled test have no headroom while C_DC charges at a power-up
+       (COIL under about 0.9 V); their outputs could read as settled, and a COIL stuck at a rail
+       would pass.
+     - moderate
+     - A wide window (VCM +-0.5 V) on the same filtered COIL with the former window's
+       comparators, ANDed with the settled test.
+     - The ready cell alone with COIL ramping from 0 V and with COIL held 0.6 V over VCM: rdy
+       sets only once COIL is inside the window and still, and never at +0.6 V (tt and slow,
+       scratch runs); ``ready`` over 8 samples (below).
+   * - N15
+     - A longer hold at the preset delays every start-up: the release itself moves COIL's mean a
+       little, so the settled test could hold a plain release and miss the 40 us start-up.
+     - moderate
+     - The hold ends on the settled test only if COIL was not settled at the release (the D
+       latch sh, transparent in standby); a release from a settled standby keeps the timer's 5
+       us.
+     - ``osc`` start-up at slow code 15: 39.3 us with the hold on the test after every release,
+       back to the value before the change with the latch (below).

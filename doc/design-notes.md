@@ -604,6 +604,45 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     1aa6126). With the trend check it gives 1.872 MHz at code 0 and fails its row
     (model_range, slow, planted fault).
 
+61. *A ready test on whether COIL has settled, and the hold after the release on it.* The ready
+    window of item 57 (COIL within VCM +-150 mV) asked the wrong question: COIL's standby level is
+    VCM plus the core's DC offset through R_L, which spreads 250 mV over mismatch. vsine_ready now
+    asks whether COIL has stopped moving: COIL filtered (cf) against a slower copy of itself (cs),
+    by two comparators whose input pairs have a 4:1 width ratio in weak inversion, so that their
+    thresholds are +-n U_T ln 4 (about 45 mV at 27 C) wherever COIL sits, and inside a wide
+    window of VCM +-0.5 V, which keeps rdy low while C_DC charges at a power-up and the settled
+    test's pairs have no headroom. The window's taps moved from +-150 to +-500 mV. The amplitude
+    loop's hold after the release (item 57) is back on this test: after every release the
+    detector stays reset and the PI at its preset for the hold timer's 5 us, and if COIL was not
+    settled when the internal enable rose (a D latch, sh, follows the test in standby), until COIL
+    has been settled for 3 us. A fresh reviewer's five cases on the plan are N11 to N15 of
+    doc/design_review.rst. Cuts on the way, each in scratch runs of the sequence bench's release
+    (slow, run 3, extracted) or of the ready cell alone on COIL waveforms recorded from it:
+    - cs 8 us behind cf in a series ladder: the ladder's slowest mode is its Elmore sum (about
+      11 us, 12 at -40 C), so after the release the test waited 55 us and the hold ended at 60
+      us; the oscillation, whose preset at slow code 15 lies under the critical IB4, was not
+      steady by the code step at 90 us (release_osc_ok 0). cf and cs now hang side by side on a
+      first section of 0.12 Mohm, with 1.2 and 2.4 Mohm of rhigh behind it, and the filter tf is
+      3 us (was 5). rhigh is 1.45 times its typical value at the slow corner (-40 C, wcs) and 0.6
+      times at the fast one, so every time constant of the cell moves by 2.4 times over the
+      corners.
+    - cs tied to cf by a transmission gate while cf is outside the wide window, so that after a
+      large step the slow copy starts from the window's edge: with the gate alone the operating
+      point of the release case did not converge at slow (COIL held at 2.97 V); 0.12 Mohm in
+      series with the gate converged.
+    - The hold ending on the settled test after every release: the small move of COIL's mean at
+      the release (IB4 from its floor to the preset changes CCCII4's offset) held the start-up
+      at slow code 15 to 39.3 us (40 allowed; osc, slow, extracted). The D latch keeps the hold
+      at the timer's 5 us after a release from a settled standby, as before item 57.
+    - A nodeset of the ready latch in the sequence bench's run 3 no longer held at slow (the
+      operating point found rdy low, as the settled test is not met with C1 held off VCM); the
+      bench holds rdy through the operating point with a switch instead.
+    The ready bench (benches/ready.sp, new) powers up in standby with C_DC empty and prints the
+    time from BIAS_EN to rdy, at the corners and over the 8 mismatch samples at code 15: 16.1 to
+    18.1 us at tt over the samples, including the one whose COIL sits 240 mV under VCM (ready,
+    tt, extracted). With KLU one sample stopped with a time step too small as the ready latch set
+    (as in item 58); the bench runs on Sparse 1.3.
+
 ## Open (listed in signoff/pending)
 
 - **THD over mismatch** (item 55): one sample at 2.33% at code 0 (osc, tt, extracted, CI run on
