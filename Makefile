@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 GDS := build/gds/vsine_core.gds
 
 .PHONY: all osc test check signoff pending gds rules layout picture core_loop model model_range plots \
-	cccii cccii4 loop dac vcm ls headroom agc_set buf_stb agc_stb sequence
+	cccii cccii4 loop dac vcm ls headroom agc_set buf_stb agc_stb sequence ready
 
 all: check
 
@@ -37,6 +37,10 @@ cccii cccii4 loop dac vcm ls headroom agc_set: $(VENV)/ready
 # Benches of the whole oscillator on the extracted core, one corner.
 buf_stb agc_stb sequence: $(VENV)/ready $(GDS)
 	$(SIM) $@ --corner $(CORNER) --samples 0 -j $(JOBS)
+
+# The ready circuit after a power-up in standby, over the 8 mismatch samples at typical.
+ready: $(VENV)/ready $(GDS)
+	$(SIM) ready --corner tt --samples 8 -j $(JOBS)
 
 # The behavioural model (meas/model_bench.py), one corner: `model` against the transistors over
 # the 16 codes (its table in build/signoff/vsine/spec/model/CORNER/model.csv), `model_range`

@@ -45,11 +45,9 @@ Sem coil lc em 0 swempty
 
 .control
 save v(xip.rdy) v(coil) v(xip.vcm)
-* no oscillation in standby: a step of at most 0.2 us resolves rdy's edge well enough. Sparse
-* 1.3 in place of KLU: with KLU one mismatch sample (tt, sample 7) stopped with a time step too
-* small as the ready latch set (design notes, item 58)
-option sparse
-tran 0.2u 70u
+* a step of at most 50 ns: with 0.1 and 0.2 us two mismatch samples (tt, samples 3 and 7)
+* stopped with a time step too small as the ready latch set (design notes, item 58)
+tran 50n 70u
 let trdy = -1
 meas tran trdy when v(xip.rdy)=vhalf rise=1
 let off = (v(coil)[length(v(coil))-1] - v(xip.vcm)[length(v(coil))-1])*1e3

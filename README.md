@@ -107,6 +107,7 @@ at `CORNER=tt` (or `slow`, `fast`):
 |---|---|
 | `make cccii`, `cccii4`, `loop`, `dac`, `vcm`, `ls`, `headroom`, `agc_set` | block benches on the schematic cells (signoff/vsine_blocks.toml) |
 | `make buf_stb`, `agc_stb`, `sequence` | benches of the whole oscillator on the extracted core (signoff/vsine.toml); `sequence` runs the large events (first power-up, coil short, code steps, integrator forcing, release with C1 off VCM) |
+| `make ready` | the ready circuit after a power-up in standby over the 8 mismatch samples at typical (BIAS_EN to rdy; signoff/vsine.toml) |
 | `make model`, `model_range` | the behavioural model (models/vsine.va): against the transistors over the 16 codes, and its own figures at the end codes (meas/model_bench.py) |
 | `make plots` | the datasheet's curves doc/*.png from the runs of signoff/vsine.toml (doc/plots.py) |
 | `make core_loop` | the drawn core's opened loop (signoff/vsine_core.toml) |

@@ -622,26 +622,41 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
       11 us, 12 at -40 C), so after the release the test waited 55 us and the hold ended at 60
       us; the oscillation, whose preset at slow code 15 lies under the critical IB4, was not
       steady by the code step at 90 us (release_osc_ok 0). cf and cs now hang side by side on a
-      first section of 0.12 Mohm, with 1.2 and 2.4 Mohm of rhigh behind it, and the filter tf is
-      3 us (was 5). rhigh is 1.45 times its typical value at the slow corner (-40 C, wcs) and 0.6
-      times at the fast one, so every time constant of the cell moves by 2.4 times over the
-      corners.
+      first section, with 1.2 and 2.4 Mohm of rhigh behind it, and the filter tf is 3 us (was
+      5): the hold ended 26 us after the release, and the release is steady (t90 56.2 us,
+      sequence, slow, run 3, extracted). rhigh is 1.45 times its typical value at the slow
+      corner (-40 C, wcs) and 0.6 times at the fast one, so every time constant of the cell
+      moves by 2.4 times over the corners.
     - cs tied to cf by a transmission gate while cf is outside the wide window, so that after a
       large step the slow copy starts from the window's edge: with the gate alone the operating
       point of the release case did not converge at slow (COIL held at 2.97 V); 0.12 Mohm in
       series with the gate converged.
-    - The hold ending on the settled test after every release: the small move of COIL's mean at
-      the release (IB4 from its floor to the preset changes CCCII4's offset) held the start-up
-      at slow code 15 to 39.3 us (40 allowed; osc, slow, extracted). The D latch keeps the hold
-      at the timer's 5 us after a release from a settled standby, as before item 57.
+    - The hold ending on the settled test after every release, and the start-up: with it the
+      start-up at slow code 15 took 39.3 us (40 allowed; 34.7 us before; osc, slow,
+      extracted). A D latch (sh) that keeps the hold at the timer's 5 us after a release from a
+      settled standby did not change it: the test stayed set through that release and the
+      timer ended the hold at 13 us in both. The cause was the ready filter's first section
+      (0.12 Mohm into 10 pF to vcm): COIL's current through it returns into vcm, which C1..C3,
+      R1 and R_L share, and the oscillation grew from a smaller seed (4 mV against 8 mV at 19
+      us). With 0.49 Mohm and 2.4 pF the start-up is 35.0 us, with the 10 pF to avss 34.0 us
+      (scratch runs of osc, slow, code 15, extracted); the cell keeps the first, since a cap to
+      avss had stopped the operating point before. The D latch stays: a release from a settled
+      standby is held by the timer alone, whatever the release does to COIL's mean.
+    - At fast the code step up kills the oscillation, which restarts some 50 us later (step_up
+      t90 71.3 us in the CI run on 3a27a6f); with these cells the restart came 5 us later and
+      the segment, which ended 90 us after the step, left fewer than 32 steady cycles
+      (step_up_osc_ok 0, sequence, fast, run 4). A segment shorter than the row's 100 us
+      cannot show a recovery near the limit, so run 4 now ends 115 us after the step: t90 79.3
+      us (sequence, fast, run 4, extracted).
     - A nodeset of the ready latch in the sequence bench's run 3 no longer held at slow (the
       operating point found rdy low, as the settled test is not met with C1 held off VCM); the
       bench holds rdy through the operating point with a switch instead.
     The ready bench (benches/ready.sp, new) powers up in standby with C_DC empty and prints the
-    time from BIAS_EN to rdy, at the corners and over the 8 mismatch samples at code 15: 16.1 to
-    18.1 us at tt over the samples, including the one whose COIL sits 240 mV under VCM (ready,
-    tt, extracted). With KLU one sample stopped with a time step too small as the ready latch set
-    (as in item 58); the bench runs on Sparse 1.3.
+    time from BIAS_EN to rdy over the 8 mismatch samples at code 15 (the sequence bench's
+    power-up covers the corners): 16.1 to 18.1 us at tt over the samples, including the one
+    whose COIL sits 240 mV under VCM (ready, tt, extracted). With a step of at most 0.1 or 0.2 us one sample or another stopped with a
+    time step too small as the ready latch set (as in item 58; samples 7 and 3, on KLU and on
+    Sparse 1.3 alike); with at most 50 ns both ran through on KLU.
 
 ## Open (listed in signoff/pending)
 
@@ -651,13 +666,11 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
   window.
 - **Phase margin of the amplitude loop at slow** (items 43, 48, 49 and 56): 33.1 degrees at code
   15 and 44.8 at code 0.
-- **The release while COIL steps** (items 53, 56 and 57): at slow the release from standby with
-  C1 off VCM does not restart within 100 us. A hold of the amplitude loop until COIL is in the
-  ready window restarted it at every corner, but never ended for a mismatch sample whose COIL
-  sits 250 mV off VCM in standby, and was taken out.
-- **The ready window against COIL's offset** (item 57): COIL's standby offset reaches -250 mV
-  over the 8 samples at tt code 15, outside the window of +-150 mV, so such a part would not set
-  rdy after a power-up; the bench's operating point hides it.
+- **A release during an excursion of COIL** (items 53 and 61): a release while COIL still
+  settles from a large excursion did not restart within 70 us at tt before the hold on the
+  settled test. With it, scratch runs of the sequence bench's run 3 with C1 let go 3 us before
+  OSC_EN rises restart (t90 38.4 us at tt and 54.1 us at slow from C1's release, extracted);
+  the case is not a CI run.
 - **The model** (items 54 and 60): its frequency is up to 5.6% above the transistors' at codes 0
   to 3 (tt and fast, CI run on f1c938e), and its start-up at slow code 15 takes 46.2 us (the
   transistors 34.7 us). The 20 us transistor runs are still settling at some codes: at slow over
