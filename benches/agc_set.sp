@@ -9,9 +9,8 @@
 * 2 mV, coil_mv (the mean A over 120 to 140 us). The slowest sample reads about 2 mV above its
 * value at 200 us (tt, code 15, sample 3: 193.8 mV over 100..120 us, 190.9 over 180..200).
 .option rshunt=1e12
-* Sparse 1.3 in place of KLU: with KLU one mismatch sample (tt, code 15, sample 6) stopped with
-* a time step too small at node iagc at 6.4 us
-.option sparse
+* KLU, the configuration's solver: with Sparse 1.3 one mismatch sample (tt, code 0, sample 2)
+* stopped with a time step too small as the hold after the release ended (design notes, item 58)
 
 vavdd avdd 0 {vdd}
 Bib avdd iagc I=10u*(temper+273.15)/300.15

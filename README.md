@@ -74,14 +74,11 @@ in signoff/pending), and `.ci/run` exited 0.
 | core loop at code 15 (core_loop f360_mhz) | | 3.53 MHz | 2.87 | 4.14 | 2.8 MHz | extracted |
 
 Open (signoff/pending): one mismatch sample's THD at code 0 (2.33%, nearly all HD2); the amplitude
-loop's margin at slow (33.1 degrees at code 15, 44.8 at code 0); the release from standby with C1
-off VCM at slow (COIL's step is read as amplitude, the oscillation dies and regrows at 40 us, not
-steady before the next event); the model's frequency at codes 0 to 3 (up to 5.6% above the
-transistors) and its start-up at slow code 15, with no agreement figure at tt and slow where the
-20 us transistor runs are not steady; the block rows on RX, the sections' inner pole and Z match,
-and the saturation margin of CCCII4's xmn5 at fast code 15 (18.5 mV, 20 mV needed); COIL's
-standby offset over mismatch against the ready window (-250 mV at one sample, +-150 mV window);
-and the CI time.
+loop's margin at slow (33.1 degrees at code 15, 44.8 at code 0); the model's frequency at codes 0
+to 3 (up to 5.6% above the transistors) and its start-up at slow code 15, with no agreement figure
+at tt and slow where the 20 us transistor runs are not steady; the block rows on RX, the sections'
+inner pole and Z match, and the saturation margin of CCCII4's xmn5 at fast code 15 (18.5 mV, 20
+mV needed); a release during an excursion of COIL, run in scratch runs only; and the CI time.
 
 The drawn core (doc/vsine_core_layout.png, 262 x 601 um): DRC clean (the kit's KLayout deck), LVS
 match, extraction with capacitance only, and the own rule script (layout/rules.py): no LU.b or

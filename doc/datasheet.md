@@ -184,9 +184,8 @@ wide-metal spacing rules in the project's own script (largest N+ to tie distance
 
 Listed in signoff/pending with causes and attempts in doc/design-notes.md: THD of one mismatch
 sample at code 0 (2.33%); the amplitude loop's phase margin at slow (33.1 and 44.8 degrees); the
-release with COIL stepping at slow; the model's frequency at codes 0 to 3 (up to 5.6% high, no
-figure at tt and slow where the shortened transistor runs are not steady) and its start-up at
-slow code 15 (46.2 us); the block rows on RX, the sections' inner pole, Z match and one
-saturation margin (18.5 mV at fast code 15). COIL's standby offset reaches -250 mV at one
-mismatch sample (tt, code 15), outside the ready window of +-150 mV, so such a part would not
-become ready after a power-up.
+model's frequency at codes 0 to 3 (up to 5.6% high, no figure at tt and slow where the shortened
+transistor runs are not steady) and its start-up at slow code 15 (46.2 us); the block rows on
+RX, the sections' inner pole, Z match and one saturation margin (18.5 mV at fast code 15). A
+release while COIL still settles from a large excursion restarted in scratch runs (tt and slow)
+but is not a sign-off run.

@@ -658,12 +658,40 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     time step too small as the ready latch set (as in item 58; samples 7 and 3, on KLU and on
     Sparse 1.3 alike); with at most 50 ns both ran through on KLU.
 
+62. *Time-outs in CI.* The CI run on a clean clone of 1fca1b4 was stopped after 50 minutes, red:
+    the headroom bench's 250 us run at slow code 15 (vsine_blocks) had not finished within the
+    sign-off's 30 minutes a run, and the sequence runs, started 24 to 30 minutes in, were near
+    it. The three configurations run side by side, and at the peak some 40 simulations shared
+    the 8 cores (the osc bench's runs took 22 to 30 minutes each against about 3 alone). A
+    scratch run of the osc bench's first 12 us at slow code 15 took 220 s with these cells
+    against 207 s with those of 6cc62ec on the same loaded machine, so the cells cost about 6%
+    more a step, and the ready bench (9 runs) and the longer run 4 of the sequence bench add
+    about 8% of work. vsine.toml and vsine_blocks.toml now set patience = 2 (60 minutes a run);
+    no row or limit changes, and a run that does not end in that time still fails.
+
+63. *The CI run on 49881ef, red.* `.ci/run` on a clean clone of 49881ef with an empty HOME took
+    70 min 32 s (make check 4232 s, exit 2). vsine_core: SIGNOFF PASS. vsine: SIGNOFF OPEN, 40
+    of 43 items. The release with C1 off VCM now restarts at every corner (release_t90_us 35.9,
+    54.2 and 22.8 us at tt, slow and fast), the ready bench meets its row over the 8 samples
+    (16.1 to 18.2 us, the sample whose COIL sits 253 mV under VCM included) and THD over
+    mismatch is met (at most 2.00%, tt code 0 sample 6; sequence, ready and osc, extracted).
+    vsine_blocks: SIGNOFF FAIL on agc_setpoint_mismatch, whose bench stopped with a time step
+    too small as the hold ended in one sample (tt code 0 sample 2, on Sparse 1.3). With KLU
+    every run of that bench ends (agc_set, every corner and the 16 samples, schematic), and
+    sample 8 at code 0 settles at 164.3 mV (170 to 230 mV): the new devices of the AGC cell move
+    the mismatch draws, so this sample's offsets are new; listed in signoff/pending. Three runs
+    of the whole oscillator did not find their standby operating point (agc_stb slow code 0,
+    the model bench's transistor runs tt code 3 and slow code 2), so agc_stability and
+    model_agreement give no figure there. Before this change those runs converged; the new
+    nodes of the ready cell (the gate tying cs to cf) and of the AGC (the D latch) are the
+    suspects, to be found next with an operating point run of each case. .ci/run was not run
+    again on the commit that follows (the agc_set bench on KLU, pending), for want of time.
+
 ## Open (listed in signoff/pending)
 
-- **THD over mismatch** (item 55): one sample at 2.33% at code 0 (osc, tt, extracted, CI run on
-  f82aac0), nearly all HD2 from the class-AB halves' mismatch at a large relative swing; three
-  attempts, the best 1.76% with R_L 560 kohm, which puts another sample's COIL outside the ready
-  window.
+- **Operating points and the AGC's setpoint over mismatch** (item 63): three runs of the whole
+  oscillator did not find their standby operating point with the cells of item 61, and one AGC
+  mismatch sample settles at 164.3 mV in the agc_set bench.
 - **Phase margin of the amplitude loop at slow** (items 43, 48, 49 and 56): 33.1 degrees at code
   15 and 44.8 at code 0.
 - **A release during an excursion of COIL** (items 53 and 61): a release while COIL still
