@@ -41,34 +41,37 @@ R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shi
 ## Results
 
 Figures from the `signoff run` of each configuration that `.ci/run` made on a clean clone of
-commit 3a27a6f with an empty HOME (the circuit and benches of this commit; the commit after it
-changed documents and the datasheet's curves only). The rows of signoff/vsine.toml are marked
+commit 49881ef with an empty HOME. That run was red: vsine_blocks ended SIGNOFF FAIL on
+agc_setpoint_mismatch (one run stopped with a time step too small). The commit after it runs
+that bench on KLU, with which every run of it ends, and lists its one miss in signoff/pending
+(doc/design-notes.md, item 63); `.ci/run` was not run again on it. The rows of signoff/vsine.toml are marked
 **extracted**: the core (vsine_core) is simulated from the netlist that Magic extracts from its
 drawn GDS, with wiring capacitance, and the other cells from their schematics; the model rows are **model** (models/vsine.va, its
 parameters from block simulations at the corner). The block rows of signoff/vsine_blocks.toml
 are **schematic**, and the core's own rows of signoff/vsine_core.toml **extracted**. The
-verdicts: SIGNOFF PASS for vsine_core, SIGNOFF OPEN for vsine and vsine_blocks (every failed row
-in signoff/pending), and `.ci/run` exited 0.
+verdicts: SIGNOFF PASS for vsine_core, SIGNOFF OPEN for vsine (every failed row in
+signoff/pending), SIGNOFF FAIL for vsine_blocks, and `.ci/run` exited 2.
 
 | Row (figure) | tt, code 0 | tt, code 15 | slow, codes 0 / 15 | fast, codes 0 / 15 | Limit | View |
 |---|---|---|---|---|---|---|
 | function (osc_ok) | 1 | 1 | 1 / 1 | 1 / 1 | 1 | extracted |
 | frequency (f_mhz) | 0.987 MHz | 3.489 MHz | 0.791 / 2.842 | 1.209 / 4.088 | code 0 <= 1.4, code 15 >= 2.8 | extracted |
 | THD of i3, 32 cycles (thd_pct) | 0.73% | 0.48% | 1.07 / 0.48% | 0.86 / 0.50% | 2% (0.5% stretch at tt) | extracted |
-| coil amplitude (coil_mv) | 200.0 mV | 200.2 mV | 182.2 / 181.1 | 219.3 / 220.0 | 150 to 250 mV | extracted |
-| start-up, OSC_EN to 90..110% (t90_us) | 21.0 us | 26.2 us | 20.6 / 34.7 | 12.7 / 21.4 | 40 us | extracted |
-| supply current (idd_ma) | 1.04 mA | 0.78 mA | | | 2.5 mA at tt code 15 | extracted |
-| amplitude loop phase margin (agc_stb pm_deg) | 51.4 deg | 45.9 deg | **44.8** / **33.1** | 45.1 / 54.0 | 45 deg | extracted |
+| coil amplitude (coil_mv) | 200.1 mV | 200.3 mV | 182.2 / 181.1 | 219.4 / 220.0 | 150 to 250 mV | extracted |
+| start-up, OSC_EN to 90..110% (t90_us) | 21.0 us | 26.3 us | 21.1 / 35.0 | 12.6 / 22.4 | 40 us | extracted |
+| supply current (idd_ma) | 1.06 mA | 0.80 mA | | | 2.5 mA at tt code 15 | extracted |
+| amplitude loop phase margin (agc_stb pm_deg) | 51.4 deg | 46.0 deg | **no figure** (operating point) / **33.2** | **44.96** / no figure | 45 deg | extracted |
 | buffer phase margin, coil / open / shorted | 72.2 / 81.4 / 86.9 deg | | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
-| release kick (i3_kick_ratio) | 0.68 | 0.23 | 0.64 / 0.23 | 1.20 / 0.35 | 1.5 | extracted |
+| release kick (i3_kick_ratio) | 0.69 | 0.23 | 0.64 / 0.23 | 1.22 / 0.34 | 1.5 | extracted |
 | IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.58% | 0.005% | 0.90 / 0.004% | 0.36 / 0.005% | 1% | extracted |
-| first power-up, BIAS_EN to 90..110% (sequence power_t90_us) | 37.2 us | 42.4 us | 46.0 / 60.1 | 23.1 / 31.8 | 100 us | extracted |
-| coil short 20 us, recovery (short_t90_us, code 0) | 14.1 us | | 21.9 | 9.3 | 100 us | extracted |
-| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 56.6 / 13.4 us | | 35.2 / 16.8 | 71.3 / 12.1 | 100 us | extracted |
-| integrator at its maximum-IB4 end (intg_t90_us, code 15) | | 28.5 us | 34.2 | 23.9 | 100 us | extracted |
-| release with C1 0.5 V off VCM (release_t90_us, code 15) | | 42.2 us | **not steady** (dies, regrows at 40 us) | 32.7 us | 100 us | extracted |
-| over 8 mismatch samples at tt (osc) | 0.952 to 1.040 MHz, THD 0.63 to **2.33%**, 181.2 to 218.2 mV | 3.358 to 3.645 MHz, THD 0.24 to 0.73%, 173.6 to 222.6 mV | | | as above | extracted |
-| model against the transistors, 16 codes (model freq_err_pct) | **no figure**: code 15's 20 us run not steady (5.35% at code 1 before the check) | | **no figure**: 15 of 16 runs not steady | **5.59%** (code 1) | 5% | model and extracted |
+| first power-up, BIAS_EN to 90..110% (sequence power_t90_us) | 37.6 us | 42.4 us | 46.6 / 60.4 | 22.5 / 32.3 | 100 us | extracted |
+| coil short 20 us, recovery (short_t90_us, code 0) | 14.1 us | | 21.7 | 9.4 | 100 us | extracted |
+| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 57.2 / 12.7 us | | 35.4 / 16.0 | 71.0 / 11.7 | 100 us | extracted |
+| integrator at its maximum-IB4 end (intg_t90_us, code 15) | | 28.4 us | 34.3 | 23.9 | 100 us | extracted |
+| release with C1 0.5 V off VCM (release_t90_us, code 15) | | 35.9 us | 54.2 | 22.8 us | 100 us | extracted |
+| over 8 mismatch samples at tt (osc) | 0.948 to 1.032 MHz, THD 0.63 to 2.00%, 184.0 to 213.9 mV | 3.361 to 3.643 MHz, THD 0.25 to 0.76%, 183.3 to 217.7 mV | | | as above | extracted |
+| ready after a power-up in standby, 8 samples (ready t_rdy_us) | | 16.1 to 18.2 us | | | 60 us | extracted |
+| model against the transistors, 16 codes (model freq_err_pct) | **no figure**: code 3's run found no operating point | | **no figure**: code 2's run found no operating point | **5.65%** | 5% | model and extracted |
 | model's code range (model_range f_code0 / f_code15) | 1.027 MHz | 3.481 MHz | 0.796 / 2.827 | 1.268 / 4.077 | as the frequency | model |
 | model's start-up over 8 phases / THD over 256 cycles | 16.9 us / 0.24% | | **46.2 us** / 0.32% | 14.3 us / 0.16% | 40 us / 2% | model |
 | core loop at code 15 (core_loop f360_mhz) | | 3.53 MHz | 2.87 | 4.14 | 2.8 MHz | extracted |
@@ -132,17 +135,17 @@ through six transistor-level level shifters, so the check's logic items do not a
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 3a27a6f with an empty HOME took 38 min 47 s on 8 cores (make
-check 2327 s), green but over the 30 minutes it should take; signoff/pending lists it as ci-time.
-The three configurations run side by side (`make signoff`), vsine_core ending first (about 10
-min, with its faults), then vsine_blocks, then vsine (spec check 2268 s). Its work is 279
-core-minutes (user time), nearly all transients on one ngspice thread each: the osc bench's 22
-locked runs (3 corners x 2 codes and 8 mismatch samples x 2 codes at tt, 110 us at code 0 and 85
-us at code 15), the sequence bench's 12 runs (160 to 215 us), the model bench's 48 shortened runs
-of 20 us with its loop decks, agc_stb's 6 runs and the headroom bench's 6. With 279
-core-minutes on 8 cores the run cannot end under 35 minutes, so the time has to come from the
-work itself (doc/design-notes.md, items 52 and 59). The runs before it took 41 min 20 s
-(f1c938e), 40 min 0 s (f82aac0) and 38 min 17 s (0273315).
+`.ci/run` on a clean clone of commit 49881ef with an empty HOME took 70 min 32 s on 8 cores (make
+check 4232 s) and exited 2 (vsine_blocks FAIL, above); signoff/pending lists the time as ci-time.
+The three configurations run side by side (`make signoff`); vsine's spec check took 4126 s. At
+the peak some 40 simulations shared the 8 cores, and the osc bench's runs took 22 to 30 minutes
+each, so vsine and vsine_blocks allow 60 minutes a run (patience = 2; doc/design-notes.md,
+item 62). The work: the osc bench's 22 locked runs (3 corners x 2 codes and 8 mismatch samples x
+2 codes at tt, 110 us at code 0 and 85 us at code 15), the sequence bench's 12 runs (170 to 215
+us), the model bench's 48 shortened runs of 20 us with its loop decks, agc_stb's 6 runs, the
+headroom bench's 6 and the ready bench's 9. The run on 3a27a6f took 38 min 47 s with 279
+core-minutes; on 8 cores that alone sets a floor of 35 minutes, so the time has to come from the
+work itself (items 52 and 59).
 
 ## Documents
 

@@ -70,7 +70,10 @@ with them. Tie IREF to a 10 uA PTAT source (the benches use 10 uA x T/300.15 K w
 ## Electrical characteristics
 
 Over the three corners (tt, slow, fast) and, where named, the 8 mismatch samples at tt; min, typ
-(tt) and max; all from `signoff run` on 3a27a6f, extracted core unless the view says otherwise.
+(tt) and max, extracted core unless the view says otherwise. The rows of frequency, THD at the
+corners, the buffer and the model's own figures are from `signoff run` on 3a27a6f; the others
+from the run on 49881ef, which changed the ready circuit and the AGC's hold (the frequency and
+THD rows it repeats agree within 0.1%).
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -79,19 +82,19 @@ Over the three corners (tt, slow, fast) and, where named, the 8 mismatch samples
 | Frequency, code 15 | corners | 2.842 MHz | 3.489 MHz | 4.088 MHz | at least 2.8 MHz | osc, extracted |
 | Frequency, code 15 | mismatch | 3.358 MHz | | 3.645 MHz | at least 2.8 MHz | osc, extracted |
 | Coil amplitude (peak) | corners, both codes | 181.1 mV | 200.0 mV | 220.0 mV | 150 to 250 mV | osc, extracted |
-| Coil amplitude (peak) | mismatch, both codes | 173.6 mV | | 222.6 mV | 150 to 250 mV | osc, extracted |
+| Coil amplitude (peak) | mismatch, both codes | 183.3 mV | | 217.7 mV | 150 to 250 mV | osc, extracted |
 | THD of i3, 32 cycles | corners, both codes | 0.48% | 0.73% (code 0) | 1.07% | at most 2% | osc, extracted |
-| THD of i3, 32 cycles | mismatch | 0.24% | | **2.33%** (code 0, one sample) | at most 2% | osc, extracted |
+| THD of i3, 32 cycles | mismatch | 0.25% | | 2.00% (code 0, one sample) | at most 2% | osc, extracted |
 | THD of i3, 256 cycles | corners, end codes | 0.16% | 0.24% | 0.32% | at most 2% | model_range, model |
-| Start-up, OSC_EN to 90..110% | corners, both codes | 12.7 us | 21.0 us (code 0) | 34.7 us | at most 40 us | osc, extracted |
+| Start-up, OSC_EN to 90..110% | corners, both codes | 12.6 us | 21.0 us (code 0) | 35.0 us | at most 40 us | osc, extracted |
 | Start-up over 8 start phases | corners, end codes | 14.3 us | 16.9 us | **46.2 us** (slow) | at most 40 us | model_range, model |
-| First power-up, BIAS_EN to 90..110% | corners, both codes | 23.1 us | 37.2 us (code 0) | 60.1 us | at most 100 us | sequence, extracted |
-| Supply current, running | tt, code 15 | | 0.78 mA | | at most 2.5 mA | osc, extracted |
-| Amplitude loop phase margin | corners, both codes | **33.1 deg** (slow, code 15) | 51.4 deg (code 0) | 54.0 deg | at least 45 deg | agc_stb, extracted |
+| First power-up, BIAS_EN to 90..110% | corners, both codes | 22.5 us | 37.6 us (code 0) | 60.4 us | at most 100 us | sequence, extracted |
+| Supply current, running | tt, code 15 | | 0.80 mA | | at most 2.5 mA | osc, extracted |
+| Amplitude loop phase margin | corners, both codes | **33.2 deg** (slow, code 15; no figure at slow code 0 and fast code 15) | 51.4 deg (code 0) | 51.4 deg | at least 45 deg | agc_stb, extracted |
 | Buffer phase margin, with the coil | corners | 64.5 deg | 72.2 deg | 78.3 deg | at least 45 deg | buf_stb, schematic buffer |
 | IB4 ripple at 2 f0 | corners, both codes | 0.004% | 0.58% (code 0) | 0.90% | at most 1% | osc, extracted |
-| Release kick of i3 | corners, both codes | 0.23 | 0.68 (code 0) | 1.20 | at most 1.5 | osc, extracted |
-| Model frequency error | corners, 16 codes | | **no figure** (tt: code 15's run not steady) | **5.59%** (fast, code 1; no figure at slow) | at most 5% | model, model and extracted |
+| Release kick of i3 | corners, both codes | 0.23 | 0.69 (code 0) | 1.22 | at most 1.5 | osc, extracted |
+| Model frequency error | corners, 16 codes | | **no figure** (tt: code 3's run found no operating point) | **5.65%** (fast; no figure at slow) | at most 5% | model, model and extracted |
 
 ## Code table
 
@@ -141,12 +144,12 @@ Recovery from large events (sequence bench, extracted; t90 from the event into 9
 
 | Event | tt | slow | fast |
 |---|---|---|---|
-| first power-up, code 0 / code 15 (from BIAS_EN, C_DC empty) | 37.2 / 42.4 us | 46.0 / 60.1 us | 23.1 / 31.8 us |
-| a 20 us short of the coil, code 0 (from the end of the short) | 14.1 us | 21.9 us | 9.3 us |
-| code step 0 -> 15 | 56.6 us | 35.2 us | 71.3 us |
-| code step 15 -> 0 | 13.4 us | 16.8 us | 12.1 us |
-| integrator forced to its maximum-IB4 end, code 15 | 28.5 us | 34.2 us | 23.9 us |
-| release from standby with C1 0.5 V off VCM, code 15 | 42.2 us | **dies, regrows at 40 us, not steady by 85 us** | 32.7 us |
+| first power-up, code 0 / code 15 (from BIAS_EN, C_DC empty) | 37.6 / 42.4 us | 46.6 / 60.4 us | 22.5 / 32.3 us |
+| a 20 us short of the coil, code 0 (from the end of the short) | 14.1 us | 21.7 us | 9.4 us |
+| code step 0 -> 15 | 57.2 us | 35.4 us | 71.0 us |
+| code step 15 -> 0 | 12.7 us | 16.0 us | 11.7 us |
+| integrator forced to its maximum-IB4 end, code 15 | 28.4 us | 34.3 us | 23.9 us |
+| release from standby with C1 0.5 V off VCM, code 15 | 35.9 us | 54.2 us | 22.8 us |
 
 In the last case COIL falls 1.4 V at the release and settles over about 13 us; the amplitude
 loop holds its preset until COIL has been still for 3 us, and then starts.
@@ -183,9 +186,11 @@ wide-metal spacing rules in the project's own script (largest N+ to tie distance
 ## What is not met
 
 Listed in signoff/pending with causes and attempts in doc/design-notes.md: THD of one mismatch
-sample at code 0 (2.33%); the amplitude loop's phase margin at slow (33.1 and 44.8 degrees); the
-model's frequency at codes 0 to 3 (up to 5.6% high, no figure at tt and slow where the shortened
-transistor runs are not steady) and its start-up at slow code 15 (46.2 us); the block rows on
+the AGC's setpoint of one mismatch sample (164.3 mV, agc_set, schematic); the amplitude loop's
+phase margin (33.2 degrees at slow code 15, 44.96 at fast code 0, and no figure where the
+standby operating point did not converge); the
+model's frequency at codes 0 to 3 (up to 5.65% high at fast; no figure at tt and slow, where a
+shortened transistor run found no operating point) and its start-up at slow code 15 (46.2 us); the block rows on
 RX, the sections' inner pole, Z match and one saturation margin (18.5 mV at fast code 15). A
 release while COIL still settles from a large excursion restarted in scratch runs (tt and slow)
 but is not a sign-off run.
