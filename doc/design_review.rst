@@ -9,7 +9,7 @@ out again, and once on the ready test on whether COIL has settled with the hold 
 N15, design notes, item 61). Each
 finding below gives its failing case, its severity, the fix or the reason for none, and the run that
 covers it. Results name their run: ``signoff sim signoff/vsine.toml BENCH --corner C`` or the
-sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit 3a27a6f, whose core is
+sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit 3a27a6f or 49881ef, whose core is
 the extracted layout (marked extracted); block benches are schematic.
 
 .. list-table::
@@ -138,7 +138,9 @@ the extracted layout (marked extracted); block benches are schematic.
        us at tt, slow and fast (extracted). Then ``osc`` over mismatch failed as this case
        predicts: at tt code 15 sample 1 COIL sits 250 mV off VCM in standby, the hold never
        ended and the coil ran at 621 mV (CI run on 677e642). The hold was taken out; the release
-       rows are open again (signoff/pending).
+       rows are open again (signoff/pending). The hold is back on a test of whether COIL has
+       settled (N11 to N15): sample 1 no longer holds it, and the release rows are met (CI run on
+       49881ef).
    * - N7
      - Once the run latch has set the window no longer acts, so a coil short that moves COIL's
        mean could again be read as amplitude and kill the oscillation.
@@ -179,7 +181,7 @@ the extracted layout (marked extracted); block benches are schematic.
      - cf has two poles (1.4 and 1.2 us at 27 C): about 10 mV of ripple for 600 mV at 0.8 MHz;
        a wide window of VCM +-0.5 V on the mean.
      - The ready cell alone with a 600 mV sine at 0.8 MHz on COIL: settled stays set (tt and
-       slow, scratch run of vsine_ready); ``sequence`` run 3 at every corner (below).
+       slow, scratch run of vsine_ready); ``sequence`` run 3 at every corner: release_osc_ok 1, t90 35.9, 54.2 and 22.8 us at tt, slow and fast (CI run on 49881ef, extracted).
    * - N12
      - The hold timer starting from OSC_EN, not from the internal enable, would have run out
        before the core starts when OSC_EN rises before rdy; the settled flag is already set.
@@ -187,7 +189,7 @@ the extracted layout (marked extracted); block benches are schematic.
      - None needed: the AGC's hold timer and the hold run from the internal enable oei (OSC_EN
        and BIAS_EN and rdy), so the 5 us start at oei's edge.
      - ``sequence`` runs 1 and 2 (BIAS_EN rising with OSC_EN high): power_osc_ok 1 at every
-       corner (below).
+       corner: power_t90_us 22.5 to 60.4 us (CI run on 49881ef, extracted).
    * - N13
      - A settled flag left high from standby could end the hold before the move of COIL at the
        release has been seen.
@@ -195,7 +197,7 @@ the extracted layout (marked extracted); block benches are schematic.
      - tf is emptied at once by any unsettled reading; the hold lasts at least the timer's 5 us
        after oei rises, and a flag that was low at the release (the D latch sh) keeps the hold
        until COIL has settled anew.
-     - ``sequence`` run 3 (release with C1 0.5 V off VCM) at every corner (below).
+     - ``sequence`` run 3 (release with C1 0.5 V off VCM) at every corner: met (CI run on 49881ef, extracted).
    * - N14
      - The NMOS pairs of the settled test have no headroom while C_DC charges at a power-up
        (COIL under about 0.9 V); their outputs could read as settled, and a COIL stuck at a rail
@@ -205,7 +207,7 @@ the extracted layout (marked extracted); block benches are schematic.
        comparators, ANDed with the settled test.
      - The ready cell alone with COIL ramping from 0 V and with COIL held 0.6 V over VCM: rdy
        sets only once COIL is inside the window and still, and never at +0.6 V (tt and slow,
-       scratch runs); ``ready`` over 8 samples (below).
+       scratch runs); ``ready`` over 8 samples: 16.1 to 18.2 us, the sample 253 mV under VCM included (CI run on 49881ef, extracted).
    * - N15
      - A longer hold at the preset delays every start-up: the release itself moves COIL's mean a
        little, so the settled test could hold a plain release and miss the 40 us start-up.
@@ -214,4 +216,4 @@ the extracted layout (marked extracted); block benches are schematic.
        latch sh, transparent in standby); a release from a settled standby keeps the timer's 5
        us.
      - ``osc`` start-up at slow code 15: 39.3 us with the hold on the test after every release,
-       back to the value before the change with the latch (below).
+       from the vcm coupling of the ready filter, not the hold (design notes, item 61); 35.0 us with the filter's first section at 0.49 Mohm (CI run on 49881ef, extracted).
