@@ -215,5 +215,6 @@ the extracted layout (marked extracted); block benches are schematic.
      - The hold ends on the settled test only if COIL was not settled at the release (the D
        latch sh, transparent in standby); a release from a settled standby keeps the timer's 5
        us.
-     - ``osc`` start-up at slow code 15: 39.3 us with the hold on the test after every release,
-       from the vcm coupling of the ready filter, not the hold (design notes, item 61); 35.0 us with the filter's first section at 0.49 Mohm (CI run on 49881ef, extracted).
+     - ``osc`` start-up at slow code 15: 39.3 us in the first cut, with or without the latch;
+       the cause was the ready filter's current into vcm, not the hold (design notes, item 61).
+       35.0 us with the filter's first section at 0.49 Mohm (CI run on 49881ef, extracted).
