@@ -76,12 +76,14 @@ signoff/pending), SIGNOFF FAIL for vsine_blocks, and `.ci/run` exited 2.
 | model's start-up over 8 phases / THD over 256 cycles | 16.9 us / 0.24% | | **46.2 us** / 0.32% | 14.3 us / 0.16% | 40 us / 2% | model |
 | core loop at code 15 (core_loop f360_mhz) | | 3.53 MHz | 2.87 | 4.14 | 2.8 MHz | extracted |
 
-Open (signoff/pending): one mismatch sample's THD at code 0 (2.33%, nearly all HD2); the amplitude
-loop's margin at slow (33.1 degrees at code 15, 44.8 at code 0); the model's frequency at codes 0
-to 3 (up to 5.6% above the transistors) and its start-up at slow code 15, with no agreement figure
-at tt and slow where the 20 us transistor runs are not steady; the block rows on RX, the sections'
-inner pole and Z match, and the saturation margin of CCCII4's xmn5 at fast code 15 (18.5 mV, 20
-mV needed); a release during an excursion of COIL, run in scratch runs only; and the CI time.
+Open (signoff/pending): three runs of the whole oscillator that found no standby operating point
+with the new ready and AGC cells (agc_stb at slow code 0, the model bench's transistor runs at tt
+code 3 and slow code 2); the AGC's setpoint of one mismatch sample in the agc_set bench (164.3
+mV); the amplitude loop's margin (33.2 degrees at slow code 15, 44.96 at fast code 0); the
+model's frequency at codes 0 to 3 (5.65% at fast) and its start-up at slow code 15; the block
+rows on RX, the sections' inner pole and Z match, and the saturation margin of CCCII4's xmn5 at
+fast code 15 (18.5 mV, 20 mV needed); a release during an excursion of COIL, run in scratch runs
+only; and the CI time.
 
 The drawn core (doc/vsine_core_layout.png, 262 x 601 um): DRC clean (the kit's KLayout deck), LVS
 match, extraction with capacitance only, and the own rule script (layout/rules.py): no LU.b or
