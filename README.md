@@ -42,9 +42,10 @@ R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shi
 
 Figures from the `signoff run` of each configuration that `.ci/run` made on a clean clone of
 commit 49881ef with an empty HOME. That run was red: vsine_blocks ended SIGNOFF FAIL on
-agc_setpoint_mismatch (one run stopped with a time step too small). The commit after it runs
-that bench on KLU, with which every run of it ends, and lists its one miss in signoff/pending
-(doc/design-notes.md, item 63); `.ci/run` was not run again on it. The rows of signoff/vsine.toml are marked
+agc_setpoint_mismatch (one run stopped with a time step too small). The commit after it
+(bada91b) runs that bench on KLU and lists the row's one miss in signoff/pending; `signoff run
+signoff/vsine_blocks.toml` on a clean clone of bada91b then ended SIGNOFF OPEN (exit 0, 10 min 33
+s, every failed row pending; doc/design-notes.md, item 63). `.ci/run` was not run again. The rows of signoff/vsine.toml are marked
 **extracted**: the core (vsine_core) is simulated from the netlist that Magic extracts from its
 drawn GDS, with wiring capacitance, and the other cells from their schematics; the model rows are **model** (models/vsine.va, its
 parameters from block simulations at the corner). The block rows of signoff/vsine_blocks.toml

@@ -684,8 +684,9 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     the model bench's transistor runs tt code 3 and slow code 2), so agc_stability and
     model_agreement give no figure there. Before this change those runs converged; the new
     nodes of the ready cell (the gate tying cs to cf) and of the AGC (the D latch) are the
-    suspects, to be found next with an operating point run of each case. .ci/run was not run
-    again on the commit that follows (the agc_set bench on KLU, pending), for want of time.
+    suspects, to be found next with an operating point run of each case. On bada91b (the
+    agc_set bench on KLU, pending) `signoff run signoff/vsine_blocks.toml` on a clean clone
+    ended SIGNOFF OPEN in 10 min 33 s, every failed row pending; .ci/run was not run again.
 
 ## Open (listed in signoff/pending)
 
