@@ -1,7 +1,7 @@
 * ready: the ready circuit after a power-up in standby, at code {code}. BIAS_EN rises at 0.2 us
 * with OSC_EN low and C_DC empty (0 V); the run ends at 70 us. Prints t_rdy_us (BIAS_EN's edge to
 * rdy) and coil_off_mv (COIL's standby offset from VCM at the end); a run in which rdy does not
-* set prints no t_rdy_us, so that its row fails as not measured. Over mismatch COIL's standby
+* set prints neither, so that its row fails as not measured. Over mismatch COIL's standby
 * offset (the core's offset through R_L) spreads some 250 mV at code 15: the ready test must set
 * rdy wherever that offset puts COIL.
 .include cells/vsine.sp
@@ -50,9 +50,10 @@ save v(xip.rdy) v(coil) v(xip.vcm)
 tran 50n 70u
 let trdy = -1
 meas tran trdy when v(xip.rdy)=vhalf rise=1
-let off = (v(coil)[length(v(coil))-1] - v(xip.vcm)[length(v(coil))-1])*1e3
-echo "coil_off_mv = $&off"
+* both figures only from a run that set rdy, so that a run that stopped early prints neither
 if trdy > 0
+ let off = (v(coil)[length(v(coil))-1] - v(xip.vcm)[length(v(coil))-1])*1e3
+ echo "coil_off_mv = $&off"
  let tr = (trdy - 0.2e-6)*1e6
  echo "t_rdy_us = $&tr"
 end

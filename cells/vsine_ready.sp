@@ -14,9 +14,10 @@ XMT5 tmh tml avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMT6 tmh tml avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 
 * settled test: COIL filtered (cf0, 1.2 us; then cf, a further 1.2 us, so that a 600 mV swing
-* at 0.8 MHz leaves under 20 mV) against a slower copy of itself (cs, 2.4 us from cf0). COIL
-* counts as settled while cf stays within cs -+ n U_T ln 4 (about 45 mV at 27 C, a slope under
-* about 35 mV/us) and inside a wide window of vcm -+ 0.5 V, for the filter's 3 us (tf). The
+* at 0.8 MHz does not trip the test at any corner, item 61) against a slower copy of itself (cs, 2.4 us from cf0). COIL
+* counts as settled while cf stays within cs -+ n U_T ln 4 (about 45 mV at 27 C; a COIL ramp
+* trips it above 30 to 40 mV/us at tt, 15 to 20 at slow and 70 or more at fast, item 61) and
+* inside a wide window of vcm -+ 0.5 V, for the filter's 3 us (tf). The
 * window takes the core's standby offset over R_L (some 250 mV off vcm over mismatch) with
 * margin, and keeps rdy low while C_DC charges at a power-up, where the settled test's pairs run
 * out of headroom. cf and cs hang side by side on cf0, and cs is tied to cf while cf is outside

@@ -52,10 +52,11 @@ the amplitude loop. PTAT bias keeps RX = U_T/(2 IB), and so the frequency, flat 
 | running | high | high | everything | 1.05 mA at code 0, 0.78 mA at code 15 (osc, tt, last 20 us, extracted; the spec's row: 0.785 mA at tt code 15, 2.5 mA allowed) |
 
 Standby holds the sections at their own operating point, the amplitude loop at its floor and COIL
-at VCM (plus the core's offset through R_L, up to 240 mV over mismatch), so the release starts
+at VCM (plus the core's offset through R_L, up to 253 mV over the 8 samples at tt code 15, ready, extracted), so the release starts
 from a settled state. The internal enable waits after BIAS_EN, whatever the order of BIAS_EN and
-OSC_EN, for the bias (a 15 us timer) and for COIL to be still: its slope under about 35 mV/us
-and its level within VCM +-0.5 V, for 3 us. Over the 8 mismatch samples this took 16.1 to 18.2 us
+OSC_EN, for the bias (a 15 us timer) and for COIL to be still for 3 us: within VCM +-0.5 V and
+with a slope under 30 to 40 mV/us at tt (15 to 20 at slow, 70 or more at fast; scratch runs of the
+ready cell alone with COIL ramps, schematic). Over the 8 mismatch samples this took 16.1 to 18.2 us
 from BIAS_EN at tt, code 15 (ready, extracted). If COIL is still moving when the oscillator is
 released (a standby that something disturbed), the amplitude loop stays at its preset until COIL
 has settled, so that its detector does not read COIL's move as amplitude.
@@ -151,7 +152,8 @@ Recovery from large events (sequence bench, extracted; t90 from the event into 9
 | integrator forced to its maximum-IB4 end, code 15 | 28.4 us | 34.3 us | 23.9 us |
 | release from standby with C1 0.5 V off VCM, code 15 | 35.9 us | 54.2 us | 22.8 us |
 
-In the last case COIL falls 1.4 V at the release and settles over about 13 us; the amplitude
+In the last case COIL falls 1.4 V at the release and settles over about 13 us (sequence, slow,
+run 3, extracted); the amplitude
 loop holds its preset until COIL has been still for 3 us, and then starts.
 
 ## Amplitude loop and buffer margins

@@ -654,7 +654,13 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     The ready bench (benches/ready.sp, new) powers up in standby with C_DC empty and prints the
     time from BIAS_EN to rdy over the 8 mismatch samples at code 15 (the sequence bench's
     power-up covers the corners): 16.1 to 18.1 us at tt over the samples, including the one
-    whose COIL sits 240 mV under VCM (ready, tt, extracted). With a step of at most 0.1 or 0.2 us one sample or another stopped with a
+    whose COIL sits 240 mV under VCM (ready, tt, extracted; 253 mV in the CI run on 49881ef).
+    The settled test's slope threshold, from the ready cell alone with COIL ramps (scratch runs,
+    schematic, the final sizes): a ramp trips it above 30 to 40 mV/us at tt, 15 to 20 at slow
+    (-40 C, wcs) and only above 70 at fast, where the wide window acts first; the 3 us filter
+    and COIL's own settling after a release do the rest. A 600 mV sine at 0.8 MHz on COIL (the
+    swing a long hold could reach at the low code) does not trip it at tt, slow or fast
+    (scratch runs of the ready cell alone, typical passives). With a step of at most 0.1 or 0.2 us one sample or another stopped with a
     time step too small as the ready latch set (as in item 58; samples 7 and 3, on KLU and on
     Sparse 1.3 alike); with at most 50 ns both ran through on KLU.
 
