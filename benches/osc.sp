@@ -48,7 +48,7 @@ Ccoil lc 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(coil) v(lc) v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xagc.cmp) v(xip.xrdy.tm) v(xip.xrdy.tf) v(xip.vcm) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(oe)
+save v(coil) v(lc) v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xrdy.tm) v(xip.xrdy.tf) v(xip.vcm) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(oe)
 tran 10n $&trun
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)
@@ -57,6 +57,6 @@ let idvdd = -i(vdvdd)
 let vib4 = v(xip.ib4)
 let ven = v(oe)
 wrdata osc.dat i3 vcoil iavdd idvdd ven vib4
-wrdata dbg.dat v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xagc.cmp) v(xip.xrdy.tm) v(xip.xrdy.tf) v(coil) v(xip.vcm)
+wrdata dbg.dat v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xrdy.tm) v(xip.xrdy.tf) v(coil) v(xip.vcm)
 .endc
 .end

@@ -7,33 +7,19 @@ XMI2 enb  en     avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI3 oeb  osc_en avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI4 oeb  osc_en avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 
-* hold after the release: reb = not (osc_en and ((htd and (sh or stl)) or run)). While reb is
-* high the detector's input is held at vcm and the run latch cleared, so the PI stays at its
-* preset. After every release the hold lasts the hold timer's 5 us (htd). If COIL was not
-* settled when osc_en rose (sh low: a release from a forced state, or during an excursion), it
-* lasts until COIL has been settled for 3 us (stl, the ready cell's test), because the
-* AC-coupled detector would read COIL's move as amplitude. sh follows stl in standby and keeps
-* its value while osc_en is high, so that a release from a settled standby is not held by the
-* small move of COIL's mean that the release itself makes. Once the run latch has set, stl no
-* longer acts.
-XMI15 sd   oeb    stl  avss sg13_hv_nmos w=0.5u l=0.5u ng=1      $ D latch: transparent in standby
-XMI16 sd   osc_en stl  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMI17 shb  sd     avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMI18 shb  sd     avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMI19 sh   shb    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMI20 sh   shb    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMI21 sd   osc_en sh   avss sg13_hv_nmos w=0.5u l=0.5u ng=1      $ holds while osc_en is high
-XMI22 sd   oeb    sh   avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+* hold after the release: reb = not (osc_en and ((htd and stl) or run)). While reb is high the
+* detector's input is held at vcm and the run latch cleared, so the PI stays at its preset. After
+* every release the hold lasts the hold timer's 5 us (htd), and longer while COIL has not been
+* settled for 3 us (stl, the ready cell's test), because the AC-coupled detector would read COIL's
+* move as amplitude. Once the run latch has set, stl no longer acts.
 XMI5 reb  osc_en ni5  avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI11 ni5 run    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI13 ni5 htd    ni6  avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI6 ni6  stl    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMI23 ni6 sh     avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI7 reb  osc_en avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI12 reb run    np7  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI14 np7 htd    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMI8 np7  stl    np8  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMI24 np8 sh     avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMI8 np7  stl    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI9 re   reb    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI10 re  reb    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 * estimated wire loads of the logic nodes that run across the cell
@@ -42,39 +28,26 @@ Cwre re avss 5f
 Cwni5 ni5 avss 1f
 Cwni6 ni6 avss 1f
 Cwnp7 np7 avss 1f
-Cwnp8 np8 avss 1f
-Cwsd sd avss 2f
-Cwshb shb avss 2f
-Cwsh sh avss 2f
 
 * bias from ibias (10 uA PTAT)
 XMA0 ibias ibias avss avss sg13_hv_nmos w=4u l=4u ng=1     $ 10 uA diode, W/L 1
 XMA1 pa    ibias avss avss sg13_hv_nmos w=0.5u l=5u ng=1   $ 1 uA into the PMOS diode
 XMA2 pa    pa    avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ PMOS diode at 1 uA, W/L 2
-XMA3 nb    pa    avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ 1 uA into a second NMOS diode
-XMA4 nb    nb    avss avss sg13_hv_nmos w=1u l=1u ng=1     $ W/L 1 at 1 uA: reference of the 40 nA tails
 XMT1 ds    ibias avss avss sg13_hv_nmos w=3u l=10u ng=1   $ detector, N half: 3 uA, area for the offset
 XMT2 rs    ibias avss avss sg13_hv_nmos w=3u l=10u ng=1   $ setpoint replica, N half
-XMT3 r8s   ibias avss avss sg13_hv_nmos w=1.5u l=5u ng=1   $ 0.6 replica, N half
 XMT4 dps   pa    avdd avdd sg13_hv_pmos w=24u l=4u ng=2    $ detector, P half: 3 uA
 XMT5 rps   pa    avdd avdd sg13_hv_pmos w=24u l=4u ng=2    $ setpoint replica, P half
-XMT6 r8ps  pa    avdd avdd sg13_hv_pmos w=12u l=2u ng=1    $ 0.6 replica, P half
 XMT7 ot    pq    avdd avdd sg13_hv_pmos w=5.5u l=10u ng=1  $ OTA PMOS tail: 0.275 of qd (W/L 0.55 against 2)
 XMT8 ont   qd    avss avss sg13_hv_nmos w=2.75u l=10u ng=1 $ OTA NMOS tail: 0.275 of qd (W/L 0.275)
-XMT9 ct    pa    avdd avdd sg13_hv_pmos w=2u l=5u ng=1     $ comparator PMOS pair: 200 nA
-XMT10 cnt  nb    avss avss sg13_hv_nmos w=1u l=5u ng=1     $ comparator NMOS pair: 200 nA
 
 * setpoint taps, a rppd chain from avdd through vcm to avss (the two halves carry equal
-* currents, so vcm takes none): vrp/vrm = vcm +- 44.1 mV and vr8p/vr8m = vcm +- 26.5 mV (0.6 of it) at 3.3 V,
-* ratiometric to AVDD. A replica pair with +-v on its gates has the mean of a detector pair whose
+* currents, so vcm takes none): vrp/vrm = vcm +- 44.1 mV at 3.3 V, ratiometric to AVDD. A replica pair with +-v on its gates has the mean of a detector pair whose
 * gate carries a sine of peak v / 0.34 (0.354 at small and 0.318 at large signals, so the
 * amplitude moves under 2% from -40 to 125 C), and the attenuator passes two thirds of COIL.
 XMSW1 dtop enb avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1      $ off with en low
 XRA1 dtop vrp  avss rppd w=0.5u l=379.9u b=0                  $ 197.6 kohm
-XRB1 vrp  vr8p avss rppd w=2u l=16.7u b=0                     $ 2.17 kohm
-XRC1 vr8p vcm  avss rppd w=2u l=25.05u b=0                    $ 3.26 kohm
-XRC2 vcm  vr8m avss rppd w=2u l=25.05u b=0
-XRB2 vr8m vrm  avss rppd w=2u l=16.7u b=0
+XRB1 vrp  vcm  avss rppd w=2u l=41.75u b=0                     $ 5.43 kohm
+XRB2 vcm  vrm  avss rppd w=2u l=41.75u b=0
 XRA2 vrm  dbot avss rppd w=0.5u l=379.9u b=0
 XMSW3 dbot en avss avss sg13_hv_nmos w=2u l=0.5u ng=1
 
@@ -110,10 +83,6 @@ XMR1 avdd vrp  rs   avss sg13_hv_nmos w=20u l=1u ng=2
 XMR2 avdd vrm  rs   avss sg13_hv_nmos w=20u l=1u ng=2
 XMR3 avss vrp  rps  avdd sg13_hv_pmos w=20u l=1u ng=2
 XMR4 avss vrm  rps  avdd sg13_hv_pmos w=20u l=1u ng=2
-XMR5 avdd vr8p r8s  avss sg13_hv_nmos w=20u l=1u ng=2
-XMR6 avdd vr8m r8s  avss sg13_hv_nmos w=20u l=1u ng=2
-XMR7 avss vr8p r8ps avdd sg13_hv_pmos w=20u l=1u ng=2
-XMR8 avss vr8m r8ps avdd sg13_hv_pmos w=20u l=1u ng=2
 
 * detector filters: 200 kohm with 1.3 pF, 610 kHz, for the IB4 ripple at 2 f0 of code 0
 XRF1 ds  dnf avss rhigh w=0.5u l=73.5u b=0
@@ -144,33 +113,7 @@ XRZ vint nci avss rhigh w=0.5u l=136u b=0                     $ 370 kohm
 XCI nci avss cap_cmim w=97.8u l=97.8u                         $ 14.3 pF
 XCP vint avss cap_cmim w=21.9u l=21.9u                        $ 0.72 pF: keeps the IB4 ripple under 1%
 
-* level comparator: the OTA's structure against the 0.6 replica, output cmp high once the
-* detector passes 0.6 of the setpoint. It is that low because at the preset the core can settle
-* on its own near 0.9 of the setpoint.
-XMC1 c1   dnf  ct  avdd sg13_hv_pmos w=10u l=2u ng=1
-XMC2 cmp  r8s  ct  avdd sg13_hv_pmos w=10u l=2u ng=1
-XMC3 c1   c1   avss avss sg13_hv_nmos w=2u l=4u ng=1
-XMC4 cmp  c1   avss avss sg13_hv_nmos w=2u l=4u ng=1
-XMC5 c5   r8ps cnt avss sg13_hv_nmos w=10u l=2u ng=1
-XMC6 c6   dpf  cnt avss sg13_hv_nmos w=10u l=2u ng=1
-XMC7 c5   c5   avdd avdd sg13_hv_pmos w=4u l=4u ng=1
-XMC8 cmp  c5   avdd avdd sg13_hv_pmos w=4u l=4u ng=1
-XMC9 c6   c6   avdd avdd sg13_hv_pmos w=4u l=4u ng=1
-XMC10 c1  c6   avdd avdd sg13_hv_pmos w=4u l=4u ng=1
-XMC15 cmp  oeb  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1     $ low in standby: no floating gate
-XMC11 cmpb cmp avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMC12 cmpb cmp avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMC13 set  cmpb n13  avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMC16 n13  htl  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMC14 set  cmpb avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMC17 set  htl  avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-* estimated wire loads of the logic nodes
-Cwcmp cmp avss 2f
-Cwcmpb cmpb avss 2f
-Cwset set avss 2f
-
-* hold timer: sets the run latch 5 us after the release whatever the level, so that a preset
-* that falls short of the threshold at some corner cannot hold the loop for good
+* hold timer: sets the run latch 5 us after the release
 XMH1 htop oeb avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XRHT htop ht avss rhigh w=0.5u l=735u b=0                     $ 2 Mohm
 XCHT ht avss cap_cmim w=51.6u l=51.6u                         $ 4 pF
@@ -181,16 +124,15 @@ XMH5 htd htl avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMH6 htd htl avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 Cwhtd htd avss 2f
 
-* run latch (NOR pair, reset-dominant): cleared while reb is high, set by the comparator or
-* the hold timer.
+* run latch (NOR pair, reset-dominant): cleared while reb is high, set by the hold timer.
 * While run is low the PI is held at the preset (vint and nci at vb).
 XML1 run  reb  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML2 run  runb avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML3 lr1  reb  avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XML4 run  runb lr1  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XML5 runb set  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XML5 runb htd  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML6 runb run  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XML7 lr2  set  avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XML7 lr2  htd  avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XML8 runb run  lr2  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XML9 hold  run avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML10 hold run avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1

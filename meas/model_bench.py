@@ -195,7 +195,7 @@ def passive_text():
 
 def model_card(p):
     keys = ["ib", "rxr", "a", "c", "gzp", "gzn", "tin", "r1", "c4", "rx4r", "a4", "tg", "rl",
-            "i4t", "kfl", "kst", "att", "nut", "nst", "vr", "vr8", "tf", "iota", "rz", "cint",
+            "i4t", "kfl", "kst", "att", "nut", "nst", "vr", "tf", "iota", "rz", "cint",
             "cp", "thold", "vbl", "tr", "tb4"]
     return ".model vsine_par vsine_model " + " ".join(f"{k}={p[k]:.6g}" for k in keys)
 
@@ -261,7 +261,7 @@ def block_decks(ex, header, netlist, work, codes):
     ptext, pprint = passive_text()
     agc_body = (read_text(f"{BDIR}/agc.sp").replace("@PASSIVES@", ptext)
                 .replace("@PASSIVE_PRINTS@", pprint))
-    agc_needs = ("vr_v", "vr8_v", "vbl_v", "ifl_a", "nutn_v", "nutp_v", "ipre_a", "iota_a",
+    agc_needs = ("vr_v", "vbl_v", "ifl_a", "nutn_v", "nutp_v", "ipre_a", "iota_a",
                  "nst_v", "imax_a") + tuple(n for n, _, _ in PASSIVES)
     tasks = {}
     for c in codes:
@@ -302,7 +302,6 @@ def parameters(c, ibc, i4c, loop, agc, ut):
     p["nut"] = 0.5 * (af["nutn_v"] + af["nutp_v"])
     p["nst"] = af["nst_v"]
     p["vr"] = abs(af["vr_v"])
-    p["vr8"] = abs(af["vr8_v"])
     p["tf"] = af["rf"] * af["cf"]
     p["iota"] = af["iota_a"]
     p["rz"], p["cint"], p["cp"] = af["rz"], af["cint"], af["cp"]

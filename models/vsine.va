@@ -19,10 +19,10 @@
 // Buffer: coil follows rl x4 through the pole tb.
 // Amplitude loop (no fast attack; every level a fraction of i4t):
 //   detector  d(s) = nut [ln(1 + e^(s/nut)) + ln(1 + e^(-s/nut))],  s = att coil,
-//             filtered by tf; replica dr = 2 nut ln(2 cosh(vr / nut)) (0.6 replica: vr8)
+//             filtered by tf; replica dr = 2 nut ln(2 cosh(vr / nut))
 //   OTA       i = iota tanh((d - dr) / (2 nut)) into vint
 //   PI        rz in series with cint, cp across; held at the preset (vint = vb) until the run
-//             latch q sets (level above the 0.6 replica, or the hold timer at thold)
+//             latch q sets at the end of the hold timer (thold)
 //   steering  IB4 = i4t (kfl + kst / (1 + exp((vint - vref) / nst))),
 //             vref = vb - vbl e^(-t / tr) (the soft release), through the ib4 pole tb4
 `include "disciplines.vams"
@@ -59,7 +59,6 @@ module vsine_model(y1, y2, y3, y4, coil, i3, ib4);
     parameter real nut = 0.035 from (0:inf);      // detector pairs' n UT, V
     parameter real nst = 0.035 from (0:inf);      // steering pair's n UT, V
     parameter real vr = 0.044 from (0:inf);       // setpoint replica tap, V
-    parameter real vr8 = 0.0265 from (0:inf);     // 0.6 replica tap, V
     parameter real tf = 0.26e-6 from [0:inf);     // detector filter, s
     parameter real iota = 0.3e-6 from (0:inf);    // OTA output current, both halves, A
     parameter real rz = 370e3 from (0:inf);
@@ -71,7 +70,7 @@ module vsine_model(y1, y2, y3, y4, coil, i3, ib4);
     parameter real tr = 0.5e-6 from (0:inf);      // the release's time constant, s
     parameter real tb4 = 0.2e-6 from [0:inf);     // ib4 node pole, s
 
-    real ut, ibu, ix1, ix2, ix3, ix4, ib4a, zn4, s, d, d0, dr, dr8, iot, setl, sett, vref, frac;
+    real ut, ibu, ix1, ix2, ix3, ix4, ib4a, zn4, s, d, d0, dr, iot, sett, vref, frac;
 
     analog function real softplus;
         input u;
@@ -142,13 +141,11 @@ module vsine_model(y1, y2, y3, y4, coil, i3, ib4);
         d0 = nut * ln(4.0);
         d = nut * (softplus(s / nut) + softplus(-s / nut)) - d0;
         dr = 2 * nut * ln(cosh(vr / nut)) + 2 * nut * ln(2.0) - d0;
-        dr8 = 2 * nut * ln(cosh(vr8 / nut)) + 2 * nut * ln(2.0) - d0;
         I(lv) <+ tf * ddt(V(lv)) + V(lv) - d;
-        // run latch: set by the 0.6 level or the hold timer, never cleared while running
+        // run latch: set by the hold timer, never cleared while running
         I(h) <+ thold / ln(2.0) * ddt(V(h)) + V(h) - 1.0;
-        setl = sig((V(lv) - dr8) / (0.05 * nut));
         sett = sig((V(h) - 0.5) / 0.02);
-        I(q) <+ 20e-9 * ddt(V(q)) - (1.0 - V(q)) * max(setl, sett);
+        I(q) <+ 20e-9 * ddt(V(q)) - (1.0 - V(q)) * sett;
         // OTA and PI, vint and the capacitor's node referred to vb
         iot = iota * tanh((V(lv) - dr) / (2 * nut));
         I(vi) <+ cp * ddt(V(vi)) + (V(vi) - V(vc)) / rz - V(q) * iot

@@ -24,14 +24,12 @@ Vsfv sfv 0 dc 0
 * standby: the taps, the floor and the detectors' slopes
 op
 let vr = v(xagc.vrp)-v(vcm)
-let vr8 = v(xagc.vr8p)-v(vcm)
 let vbl = v(xagc.vb)-v(xagc.vbl)
 let vb = v(xagc.vb)
 let ifl = i(vib4)
 let nutn = @n.xagc.xmd1.nsg13_hv_nmos[ids]/@n.xagc.xmd1.nsg13_hv_nmos[gm]
 let nutp = @n.xagc.xmd3.nsg13_hv_pmos[ids]/@n.xagc.xmd3.nsg13_hv_pmos[gm]
 echo "vr_v = $&vr"
-echo "vr8_v = $&vr8"
 echo "vbl_v = $&vbl"
 echo "ifl_a = $&ifl"
 echo "nutn_v = $&nutn"
