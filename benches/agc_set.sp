@@ -28,7 +28,10 @@ Cenv amp 0 1n
 Bcoil coil 0 V = v(vcm) + v(amp)*sin(2*pi*2e6*time)
 
 * stl (COIL settled, from the ready cell) tied high: the plant does not move COIL's mean
-xagc coil vcm i4tail ib4 oe en en iagc avdd 0 vsine_agc
+* the code's MSB, which sets the PI's capacitor
+vb3 b3 0 {code >= 8 ? vdd : 0}
+vb3b b3b 0 {code >= 8 ? 0 : vdd}
+xagc coil vcm i4tail ib4 oe en en b3 b3b iagc avdd 0 vsine_agc
 
 .control
 save v(amp) v(xagc.vint)

@@ -62,6 +62,6 @@ xtank y1 y2 y3 y4 zp4 vcm AVSS vsine_tank
 vi3 zp3 y4 0
 
 xvcm vcm be ivcm AVDD AVSS vsine_vcm
-xagc COIL vcm i4tail ib4 oei stl be iagc AVDD AVSS vsine_agc
+xagc COIL vcm i4tail ib4 oei stl be b3 b3b iagc AVDD AVSS vsine_agc
 xbuf zp4 COIL be ibuf AVDD AVSS vsine_buf
 .ends vsine

@@ -1,5 +1,5 @@
 * vsine_agc: amplitude loop on IB4
-.subckt vsine_agc sense vcm i4tail ib4 osc_en stl en ibias avdd avss
+.subckt vsine_agc sense vcm i4tail ib4 osc_en stl en b3 b3b ibias avdd avss
 
 * control complements
 XMI1 enb  en     avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
@@ -37,8 +37,8 @@ XMT1 ds    ibias avss avss sg13_hv_nmos w=3u l=10u ng=1   $ detector, N half: 3 
 XMT2 rs    ibias avss avss sg13_hv_nmos w=3u l=10u ng=1   $ setpoint replica, N half
 XMT4 dps   pa    avdd avdd sg13_hv_pmos w=24u l=4u ng=2    $ detector, P half: 3 uA
 XMT5 rps   pa    avdd avdd sg13_hv_pmos w=24u l=4u ng=2    $ setpoint replica, P half
-XMT7 ot    pq    avdd avdd sg13_hv_pmos w=5.5u l=10u ng=1  $ OTA PMOS tail: 0.275 of qd (W/L 0.55 against 2)
-XMT8 ont   qd    avss avss sg13_hv_nmos w=2.75u l=10u ng=1 $ OTA NMOS tail: 0.275 of qd (W/L 0.275)
+XMT7 ot    pq    avdd avdd sg13_hv_pmos w=9.35u l=10u ng=1 $ OTA PMOS tail: 0.4675 of qd (W/L 0.935 against 2)
+XMT8 ont   qd    avss avss sg13_hv_nmos w=4.675u l=10u ng=1 $ OTA NMOS tail: 0.4675 of qd (W/L 0.4675)
 
 * setpoint taps, a rppd chain from avdd through vcm to avss (the two halves carry equal
 * currents, so vcm takes none): vrp/vrm = vcm +- 44.1 mV at 3.3 V, ratiometric to AVDD. A replica pair with +-v on its gates has the mean of a detector pair whose
@@ -51,11 +51,13 @@ XRB2 vcm  vrm  avss rppd w=2u l=41.75u b=0
 XRA2 vrm  dbot avss rppd w=0.5u l=379.9u b=0
 XMSW3 dbot en avss avss sg13_hv_nmos w=2u l=0.5u ng=1
 
-* steering references, avdd to avss: vcas 0.40 AVDD, vb 0.30 AVDD, vbl 150 mV under vb
+* steering references, avdd to avss: vcas 0.40 AVDD, vb 0.30 AVDD, the preset vbp 50 mV and vbl
+* 150 mV under vb
 XMSW2 btop enb avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1
 XRVA btop vcas avss rppd w=0.5u l=380.8u b=0                  $ 198 kohm
 XRVB vcas vb   avss rppd w=0.5u l=63.5u b=0                   $ 33 kohm
-XRVC1 vb  vbl  avss rppd w=0.5u l=28.85u b=0                  $ 15 kohm: vbl = vb - 150 mV
+XRVC1 vb  vbp  avss rppd w=0.5u l=9.62u b=0                   $ 5 kohm: vbp = vb - 50 mV
+XRVC3 vbp vbl  avss rppd w=0.5u l=19.23u b=0                  $ 10 kohm: vbl = vb - 150 mV
 XRVC2 vbl avss avss rppd w=0.5u l=161.55u b=0                 $ 84 kohm
 
 * attenuator: COIL - VCM to two thirds at sac, so that 1 mV of offset in the detector and OTA
@@ -64,7 +66,7 @@ XRVC2 vbl avss avss rppd w=0.5u l=161.55u b=0                 $ 84 kohm
 * vcm while reb is high (standby and the hold after the release).
 XCC sense sac cap_cmim w=51.6u l=51.6u                        $ 4 pF
 XCG sac avss cap_cmim w=36.5u l=36.5u                         $ 2 pF with the pairs' gates
-XRH sac vcm avss rhigh w=0.5u l=183.75u b=0                   $ 0.5 Mohm
+XRH sac vcm avss rppd w=0.5u l=961.5u b=0                     $ 0.5 Mohm
 XMRS1 sac reb    vcm avss sg13_hv_nmos w=1u l=0.5u ng=1
 XMRS2 sac re     vcm avdd sg13_hv_pmos w=2u l=0.5u ng=1
 
@@ -84,11 +86,11 @@ XMR2 avdd vrm  rs   avss sg13_hv_nmos w=20u l=1u ng=2
 XMR3 avss vrp  rps  avdd sg13_hv_pmos w=20u l=1u ng=2
 XMR4 avss vrm  rps  avdd sg13_hv_pmos w=20u l=1u ng=2
 
-* detector filters: 200 kohm with 1.3 pF, 610 kHz, for the IB4 ripple at 2 f0 of code 0
-XRF1 ds  dnf avss rhigh w=0.5u l=73.5u b=0
-XRF2 dps dpf avss rhigh w=0.5u l=73.5u b=0
-XCF1 dnf avss cap_cmim w=29.4u l=29.4u
-XCF2 dpf avss cap_cmim w=29.4u l=29.4u
+* detector filters: 200 kohm with 1.74 pF, 460 kHz, for the IB4 ripple at 2 f0 of code 0
+XRF1 ds  dnf avss rppd w=0.5u l=384.6u b=0
+XRF2 dps dpf avss rppd w=0.5u l=384.6u b=0
+XCF1 dnf avss cap_cmim w=34.1u l=34.1u
+XCF2 dpf avss cap_cmim w=34.1u l=34.1u
 
 * OTA: the PMOS pair compares the N halves, the NMOS pair the P halves; the NMOS pair's
 * currents are turned by PMOS mirrors so that both act on vint with one sign (into vint when
@@ -108,14 +110,24 @@ XMO8 vint o5  avdd avdd sg13_hv_pmos w=1u l=8u ng=1
 XMO9 o6   o6  avdd avdd sg13_hv_pmos w=1u l=8u ng=1
 XMO10 o1  o6  avdd avdd sg13_hv_pmos w=1u l=8u ng=1
 
-* PI: Rz (rhigh, 370 kohm) in series with Cint (14.3 pF, zero at 5.3 us), Cp (0.72 pF) across
-XRZ vint nci avss rhigh w=0.5u l=136u b=0                     $ 370 kohm
-XCI nci avss cap_cmim w=97.8u l=97.8u                         $ 14.3 pF
-XCP vint avss cap_cmim w=21.9u l=21.9u                        $ 0.72 pF: keeps the IB4 ripple under 1%
+* PI: Rz in series with Cint, Cp across. Every time constant of the loop is rppd and cap_cmim,
+* so the crossover keeps its place between the PI's zero and the ripple poles over the corners.
+* At codes 0 to 7 (b3 low) a second 32 pF joins Cint and the zero falls from 8 to 16 us: there
+* the envelope's own lag below the crossover is larger, and the low zero gives it back. At the
+* upper codes it is held at the preset, so a code step down shares it with Cint as a partial
+* preset.
+XRZ vint nci avss rppd w=0.5u l=480.8u b=0                     $ 250 kohm
+XCI nci avss cap_cmim w=146u l=146u                           $ 32 pF
+XCI2 nci2 avss cap_cmim w=146u l=146u                         $ 32 pF, codes 0 to 7
+XMK1 nci b3b nci2 avss sg13_hv_nmos w=2u l=0.5u ng=1
+XMK2 nci b3  nci2 avdd sg13_hv_pmos w=4u l=0.5u ng=1
+XMK3 nci2 b3  vbp avss sg13_hv_nmos w=1u l=0.5u ng=1
+XMK4 nci2 b3b vbp avdd sg13_hv_pmos w=2u l=0.5u ng=1
+XCP vint avss cap_cmim w=25.8u l=25.8u                        $ 1 pF: keeps the IB4 ripple under 1%
 
 * hold timer: sets the run latch 5 us after the release
 XMH1 htop oeb avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
-XRHT htop ht avss rhigh w=0.5u l=735u b=0                     $ 2 Mohm
+XRHT htop ht avss rppd w=0.5u l=3846u b=0                     $ 2 Mohm
 XCHT ht avss cap_cmim w=51.6u l=51.6u                         $ 4 pF
 XMH2 ht oeb avss avss sg13_hv_nmos w=1u l=0.5u ng=1
 XMH3 htl ht avss avss sg13_hv_nmos w=0.5u l=2u ng=1
@@ -125,7 +137,7 @@ XMH6 htd htl avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 Cwhtd htd avss 2f
 
 * run latch (NOR pair, reset-dominant): cleared while reb is high, set by the hold timer.
-* While run is low the PI is held at the preset (vint and nci at vb).
+* While run is low the PI is held at the preset (vint and nci at vbp).
 XML1 run  reb  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML2 run  runb avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML3 lr1  reb  avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
@@ -136,10 +148,10 @@ XML7 lr2  htd  avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XML8 runb run  lr2  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XML9 hold  run avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML10 hold run avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-XMP1 vint hold vb avss sg13_hv_nmos w=1u l=0.5u ng=1
-XMP2 vint run  vb avdd sg13_hv_pmos w=2u l=0.5u ng=1
-XMP3 nci  hold vb avss sg13_hv_nmos w=1u l=0.5u ng=1
-XMP4 nci  run  vb avdd sg13_hv_pmos w=2u l=0.5u ng=1
+XMP1 vint hold vbp avss sg13_hv_nmos w=1u l=0.5u ng=1
+XMP2 vint run  vbp avdd sg13_hv_pmos w=2u l=0.5u ng=1
+XMP3 nci  hold vbp avss sg13_hv_nmos w=1u l=0.5u ng=1
+XMP4 nci  run  vbp avdd sg13_hv_pmos w=2u l=0.5u ng=1
 Cwrun run avss 2f
 Cwrunb runb avss 2f
 Cwhold hold avss 2f
@@ -172,8 +184,8 @@ XMS2 avss vbr s2 avdd sg13_hv_pmos w=20u l=1u ng=2
 * to avss) in standby and rises to vb in about 1.5 us after the release, so IB4 moves from the
 * floor to the preset over a few cycles. A step of IB4 would move CCCII4's X offset at once, and
 * over its RX (7 kohm at code 0) kick i3 to several times its running amplitude.
-XRR vb vbr avss rhigh w=0.5u l=183.75u b=0                    $ 0.5 Mohm
-XCR vbr avss cap_cmim w=25.8u l=25.8u                         $ 1 pF
+XRR vb vbr avss rppd w=0.5u l=961.5u b=0                      $ 0.5 Mohm
+XCR vbr avss cap_cmim w=40.8u l=40.8u                         $ 2.5 pF
 XMR9 vbr oeb vbl avss sg13_hv_nmos w=1u l=0.5u ng=1            $ standby: vbr at vbl
 XMS3 ib4  oeb sd1 avdd sg13_hv_pmos w=2u l=0.5u ng=1          $ open in standby
 .ends vsine_agc

@@ -5,7 +5,7 @@
 * threshold. beb (the level-shifted BIAS_EN's complement) empties it, so a power-up ramp or a
 * short BIAS_EN low pulse always restarts it from 0 V.
 XMT1 ttop beb avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
-XRT ttop tm avss rhigh w=0.5u l=735u b=0                        $ 2.4 Mohm
+XRT ttop tm avss rppd w=0.5u l=4615u b=0                        $ 2.4 Mohm
 XCT tm avss cap_cmim w=88u l=88u                                $ 11.6 pF
 XMT2 tm beb avss avss sg13_hv_nmos w=1u l=0.5u ng=1
 XMT3 tml tm avss avss sg13_hv_nmos w=0.5u l=2u ng=1
@@ -22,15 +22,15 @@ XMT6 tmh tml avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 * margin, and keeps rdy low while C_DC charges at a power-up, where the settled test's pairs run
 * out of headroom. cf and cs hang side by side on cf0, and cs is tied to cf while cf is outside
 * the window, so that after a large step (a power-up, a release from a forced state) cs starts
-* from cf at the window's edge. The rhigh values here are typical at 27 C; at the slow corner
-* (-40 C) they are 1.45 times as large. The time constants are short because each adds to the
+* from cf at the window's edge. The filters and the timers are rppd, so their time constants
+* hold within about 10% over the corners. The time constants are short because each adds to the
 * wait after a release from a forced state; the first resistor is not lower because COIL's
 * current through it returns into vcm, which C1..C3, R1 and R_L share (design notes, item 61).
-XRC0 coil cf0 avss rhigh w=0.5u l=150u b=0                      $ 0.49 Mohm
+XRC0 coil cf0 avss rppd w=0.5u l=942.3u b=0                     $ 0.49 Mohm
 XCC0 cf0 vcm cap_cmim w=40u l=40u                               $ 2.4 pF, to vcm: with it to avss the operating point did not converge
-XRCF cf0 cf avss rhigh w=0.5u l=367.5u b=0                      $ 1.2 Mohm
+XRCF cf0 cf avss rppd w=0.5u l=2308u b=0                        $ 1.2 Mohm
 XCCF cf vcm cap_cmim w=25.8u l=25.8u                            $ 1 pF
-XRCS cf0 cs avss rhigh w=0.5u l=735u b=0                        $ 2.4 Mohm
+XRCS cf0 cs avss rppd w=0.5u l=4615u b=0                        $ 2.4 Mohm
 XCCS cs vcm cap_cmim w=25.8u l=25.8u                            $ 1 pF
 XRT7 cf cft avss rhigh w=0.5u l=36.75u b=0                      $ 0.12 Mohm: with the gates alone the operating point did not converge (slow, COIL held at 2.97 V)
 XMT7 cft out cs avss sg13_hv_nmos w=1u l=0.5u ng=1              $ cs tied to cf outside the window
@@ -111,7 +111,7 @@ XMN8 winb cd avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 * filter: tf charges (about 3 us) only while COIL stays settled; a move, or beb, empties it
 * at once
 XMF1 ftop winb avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
-XRF ftop tf avss rhigh w=0.5u l=735u b=0                        $ 2.4 Mohm
+XRF ftop tf avss rppd w=0.5u l=4615u b=0                        $ 2.4 Mohm
 XCF tf avss cap_cmim w=36.5u l=36.5u                            $ 2 pF
 XMF2 tf winb avss avss sg13_hv_nmos w=1u l=0.5u ng=1
 XMF3 tf beb  avss avss sg13_hv_nmos w=1u l=0.5u ng=1

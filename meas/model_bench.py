@@ -169,7 +169,7 @@ def device_line(path, inst):
 
 # the passives of the amplitude loop, measured at the corner from replicas of their lines
 PASSIVES = [("rz", "cells/vsine_agc.sp", "XRZ"), ("cint", "cells/vsine_agc.sp", "XCI"),
-            ("cp", "cells/vsine_agc.sp", "XCP"), ("rf", "cells/vsine_agc.sp", "XRF1"),
+            ("cint2", "cells/vsine_agc.sp", "XCI2"), ("cp", "cells/vsine_agc.sp", "XCP"), ("rf", "cells/vsine_agc.sp", "XRF1"),
             ("cf", "cells/vsine_agc.sp", "XCF1"), ("rht", "cells/vsine_agc.sp", "XRHT"),
             ("cht", "cells/vsine_agc.sp", "XCHT"), ("rr", "cells/vsine_agc.sp", "XRR"),
             ("cr", "cells/vsine_agc.sp", "XCR"), ("cb4", "cells/vsine.sp", "XCB4"),
@@ -196,7 +196,7 @@ def passive_text():
 def model_card(p):
     keys = ["ib", "rxr", "a", "c", "gzp", "gzn", "tin", "r1", "c4", "rx4r", "a4", "tg", "rl",
             "i4t", "kfl", "kst", "att", "nut", "nst", "vr", "tf", "iota", "rz", "cint",
-            "cp", "thold", "vbl", "tr", "tb4"]
+            "cp", "thold", "vbl", "vpre", "tr", "tb4"]
     return ".model vsine_par vsine_model " + " ".join(f"{k}={p[k]:.6g}" for k in keys)
 
 
@@ -261,7 +261,7 @@ def block_decks(ex, header, netlist, work, codes):
     ptext, pprint = passive_text()
     agc_body = (read_text(f"{BDIR}/agc.sp").replace("@PASSIVES@", ptext)
                 .replace("@PASSIVE_PRINTS@", pprint))
-    agc_needs = ("vr_v", "vbl_v", "ifl_a", "nutn_v", "nutp_v", "ipre_a", "iota_a",
+    agc_needs = ("vr_v", "vbl_v", "vpre_v", "ifl_a", "nutn_v", "nutp_v", "ipre_a", "iota_a",
                  "nst_v", "imax_a") + tuple(n for n, _, _ in PASSIVES)
     tasks = {}
     for c in codes:
@@ -304,9 +304,12 @@ def parameters(c, ibc, i4c, loop, agc, ut):
     p["vr"] = abs(af["vr_v"])
     p["tf"] = af["rf"] * af["cf"]
     p["iota"] = af["iota_a"]
-    p["rz"], p["cint"], p["cp"] = af["rz"], af["cint"], af["cp"]
+    p["rz"], p["cp"] = af["rz"], af["cp"]
+    # the second PI capacitor joins at codes 0 to 7 (the code's MSB low)
+    p["cint"] = af["cint"] + (af["cint2"] if c < 8 else 0.0)
     p["thold"] = af["rht"] * af["cht"] * math.log(2.0)
     p["vbl"] = abs(af["vbl_v"])
+    p["vpre"] = abs(af["vpre_v"])
     p["tr"] = af["rr"] * af["cr"]
     p["tb4"] = af["cb4"] / lf["gm4_s"]
     p["f360"] = f360

@@ -21,7 +21,7 @@
 //   detector  d(s) = nut [ln(1 + e^(s/nut)) + ln(1 + e^(-s/nut))],  s = att coil,
 //             filtered by tf; replica dr = 2 nut ln(2 cosh(vr / nut))
 //   OTA       i = iota tanh((d - dr) / (2 nut)) into vint
-//   PI        rz in series with cint, cp across; held at the preset (vint = vb) until the run
+//   PI        rz in series with cint, cp across; held at the preset (vint = vb - vpre) until the run
 //             latch q sets at the end of the hold timer (thold)
 //   steering  IB4 = i4t (kfl + kst / (1 + exp((vint - vref) / nst))),
 //             vref = vb - vbl e^(-t / tr) (the soft release), through the ib4 pole tb4
@@ -65,6 +65,7 @@ module vsine_model(y1, y2, y3, y4, coil, i3, ib4);
     parameter real cint = 14.3e-12 from (0:inf);
     parameter real cp = 0.72e-12 from (0:inf);
     parameter real ghold = 1e-4 from (0:inf);     // the preset switches' conductance, S
+    parameter real vpre = 0.05 from [0:inf);      // the preset under vb, V
     parameter real thold = 5.5e-6 from (0:inf);   // hold timer: the latch sets by then
     parameter real vbl = 0.15 from [0:inf);       // the release starts this far under vb, V
     parameter real tr = 0.5e-6 from (0:inf);      // the release's time constant, s
@@ -149,8 +150,8 @@ module vsine_model(y1, y2, y3, y4, coil, i3, ib4);
         // OTA and PI, vint and the capacitor's node referred to vb
         iot = iota * tanh((V(lv) - dr) / (2 * nut));
         I(vi) <+ cp * ddt(V(vi)) + (V(vi) - V(vc)) / rz - V(q) * iot
-                 + (1.0 - V(q)) * ghold * V(vi);
-        I(vc) <+ cint * ddt(V(vc)) - (V(vi) - V(vc)) / rz + (1.0 - V(q)) * ghold * V(vc);
+                 + (1.0 - V(q)) * ghold * (V(vi) + vpre);
+        I(vc) <+ cint * ddt(V(vc)) - (V(vi) - V(vc)) / rz + (1.0 - V(q)) * ghold * (V(vc) + vpre);
         // steering with the soft release, through the ib4 node's pole (uA)
         I(r) <+ tr * ddt(V(r)) + V(r) - 1.0;
         vref = -vbl * (1.0 - V(r));

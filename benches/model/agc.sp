@@ -13,7 +13,9 @@ Vsense sense 0 {vdd/2}
 ven en 0 {vdd}
 voe oe 0 dc 0
 * stl (COIL settled, from the ready cell) tied high, as in a settled standby
-xagc sense vcm i4tail ib4 oe en en iagc avdd 0 vsine_agc
+vb3 b3 0 {code >= 8 ? vdd : 0}
+vb3b b3b 0 {code >= 8 ? 0 : vdd}
+xagc sense vcm i4tail ib4 oe en en b3 b3b iagc avdd 0 vsine_agc
 * vint forced for the steering's levels (off in standby)
 Vfv fv 0 dc 0
 Sfv xagc.vint fv sfv 0 swf
@@ -26,18 +28,21 @@ op
 let vr = v(xagc.vrp)-v(vcm)
 let vbl = v(xagc.vb)-v(xagc.vbl)
 let vb = v(xagc.vb)
+let vpre = v(xagc.vb)-v(xagc.vbp)
+let vbp = v(xagc.vbp)
 let ifl = i(vib4)
 let nutn = @n.xagc.xmd1.nsg13_hv_nmos[ids]/@n.xagc.xmd1.nsg13_hv_nmos[gm]
 let nutp = @n.xagc.xmd3.nsg13_hv_pmos[ids]/@n.xagc.xmd3.nsg13_hv_pmos[gm]
 echo "vr_v = $&vr"
 echo "vbl_v = $&vbl"
+echo "vpre_v = $&vpre"
 echo "ifl_a = $&ifl"
 echo "nutn_v = $&nutn"
 echo "nutp_v = $&nutp"
-* running, vint forced at vb (the preset) and at avss (the steering's top)
+* running, vint forced at vbp (the preset) and at avss (the steering's top)
 alter voe dc = $&v(avdd)
 alter vsfv dc = 1
-alter vfv dc = $&vb
+alter vfv dc = $&vbp
 op
 let ipre = i(vib4)
 let it7 = abs(@n.xagc.xmt7.nsg13_hv_pmos[ids])
