@@ -13,10 +13,11 @@
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-* the 10 uA PTAT bench reference, sunk by the IP
+* the bench reference for IREF: 10 uA PTAT sunk by the IP, from a source of 10 Mohm, with 5 pF
+* of pad, ESD and trace at the pin
 Biref avdd iref i=10u*(temper+273.15)/300.15
 Rirefp avdd iref 10Meg
-Cirefp avdd iref 1p
+Cirefp iref 0 5p
 * controls at DVDD levels through 1 kohm: BIAS_EN high, OSC_EN with a 2 ns edge; the code static
 Vb0 c0s 0 {dvdd*(code-2*floor(code/2))}
 Vb1 c1s 0 {dvdd*(floor(code/2)-2*floor(code/4))}
@@ -31,6 +32,8 @@ Rc3 c3s c3 1k
 Rbe bes be 1k
 Roe oes oe 1k
 
+* the run latch's standby state (cleared): a guide for the operating point's Newton steps
+.nodeset v(xip.xagc.run)=0 v(xip.xagc.runb)={vdd}
 xip avdd 0 dvdd iref c0 c1 c2 c3 be oe coil vsine
 
 * coil network

@@ -1,9 +1,10 @@
 * vsine_bias bench: code DAC ib1..ib3 over the 16 codes, fixed currents, enables, compliance
 vdd avdd 0 {vdd}
-* the bench reference: the IP sinks 10 uA PTAT
-Biref avdd iref I=10u*(temper+273.15)/300.15
+* the bench reference for IREF: 10 uA PTAT sunk by the IP, from a source of 10 Mohm, with 5 pF
+* of pad, ESD and trace at the pin
+Biref avdd iref i=10u*(temper+273.15)/300.15
 Rirefp avdd iref 10Meg
-Cirefp avdd iref 1p
+Cirefp iref 0 5p
 * code b3..b0 from a swept code value, each bit at AVDD level through 1 kohm
 vcode code 0 dc 0
 Bb0 sb0 0 V={vdd}*(floor(v(code)+0.5)-2*floor(floor(v(code)+0.5)/2))

@@ -9,9 +9,11 @@
 
 vavdd avdd 0 {vdd}
 vvcm vcm 0 {0.5*vdd}
-* the 10 uA PTAT bench reference, sunk by the IP
+* the bench reference for IREF: 10 uA PTAT sunk by the IP, from a source of 10 Mohm, with 5 pF
+* of pad, ESD and trace at the pin
 Biref avdd iref i=10u*(temper+273.15)/300.15
 Rirefp avdd iref 10Meg
+Cirefp iref 0 5p
 * controls at AVDD level: bias enabled, the code static
 Vb0 b0 0 {vdd*(code-2*floor(code/2))}
 Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}

@@ -35,11 +35,11 @@
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-* the 10 uA PTAT bench reference, sunk by the IP; 10 pF at the pin (pad and trace) because with
-* 1 pF the power-up stopped with a time step too small at node iref (tt, code 15)
+* the bench reference for IREF: 10 uA PTAT sunk by the IP, from a source of 10 Mohm, with 5 pF
+* of pad, ESD and trace at the pin
 Biref avdd iref i=10u*(temper+273.15)/300.15
 Rirefp avdd iref 10Meg
-Cirefp avdd iref 10p
+Cirefp iref 0 5p
 * controls at DVDD levels through 1 kohm, 2 ns edges. Runs 1 and 2: BIAS_EN rising at 0.2 us,
 * OSC_EN high. Runs 3 and 4: BIAS_EN high, OSC_EN rising at 5 us. The code bits step together
 * (run 3 down at 90 us, run 4 up at 70 us)
@@ -56,6 +56,8 @@ Rc3 cs c3 1k
 Rbe bes be 1k
 Roe oes oe 1k
 
+* the run latch's standby state (cleared): a guide for the operating point's Newton steps
+.nodeset v(xip.xagc.run)=0 v(xip.xagc.runb)={vdd}
 xip avdd 0 dvdd iref c0 c1 c2 c3 be oe coil vsine
 
 * coil network (the datasheet's)

@@ -22,6 +22,9 @@ XMI14 np7 htd    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI8 np7  stl    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI9 re   reb    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI10 re  reb    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+* stack nodes to avss while their series device is off, so that standby defines them
+XMI15 ni5 oeb    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMI16 ni6 htl    avss avss sg13_hv_nmos w=0.5u l=2u ng=1     $ weak: at 0.5 um the run stopped as htd rose
 * estimated wire loads of the logic nodes that run across the cell
 Cwreb reb avss 5f
 Cwre re avss 5f
@@ -134,6 +137,7 @@ XML5 runb htd  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML6 runb run  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML7 lr2  htd  avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XML8 runb run  lr2  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XML11 lr1 reb  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1        $ lr1 low while reb is high
 XML9 hold  run avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML10 hold run avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMP1 vint hold vb avss sg13_hv_nmos w=1u l=0.5u ng=1

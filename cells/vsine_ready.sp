@@ -128,6 +128,7 @@ XMS3 setb tmh avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMS4 setb stl avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMS5 set  setb avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMS6 set  setb avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMS7 sn1  tml  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1         $ sn1 low while tmh is low
 
 * ready latch (NOR pair), reset-dominant while the timer is below its threshold
 XML1 rdy  tml  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
@@ -138,6 +139,9 @@ XML5 rdyb set  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML6 rdyb rdy  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XML7 lr2  set  avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XML8 rdyb rdy  lr2  avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+* stack nodes to avss while their series device is off, so that standby defines them
+XML9 lr1  tml  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XML10 lr2 set  avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * estimated wire loads of the logic nodes
 Cwtml tml avss 2f

@@ -2,8 +2,11 @@
 * model. meas/model_bench.py puts the corner's header and the bias cell (cells/vsine_bias.sp)
 * before this text. The loads are those of benches/dac.sp.
 vdd avdd 0 {vdd}
-Biref avdd iref I=10u*(temper+273.15)/300.15
+* the bench reference for IREF: 10 uA PTAT sunk by the IP, from a source of 10 Mohm, with 5 pF
+* of pad, ESD and trace at the pin
+Biref avdd iref i=10u*(temper+273.15)/300.15
 Rirefp avdd iref 10Meg
+Cirefp iref 0 5p
 vcode code 0 dc 0
 Bb0 sb0 0 V={vdd}*(floor(v(code)+0.5)-2*floor(floor(v(code)+0.5)/2))
 Bb1 sb1 0 V={vdd}*(floor(floor(v(code)+0.5)/2)-2*floor(floor(v(code)+0.5)/4))

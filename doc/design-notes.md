@@ -694,6 +694,35 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     agc_set bench on KLU, pending) `signoff run signoff/vsine_blocks.toml` on a clean clone
     ended SIGNOFF OPEN in 10 min 33 s, every failed row pending; .ci/run was not run again.
 
+64. *Standby operating points and the IREF pin.* Operating-point runs of the decks as signoff
+    builds them (build/signoff, rerun by hand with `op`) showed three things. First, ngspice never
+    finds the standby point of the whole oscillator by its direct Newton iteration (every node
+    NaN after one iteration, on KLU and on Sparse 1.3 alike); it rests on dynamic gmin stepping,
+    and where that failed the true gmin stepping, source stepping and the transient op failed
+    too, every node NaN. Second, the node that the message names, iref, is only the first
+    unknown in the node list: in the model bench's transistor run at tt code 3 with the cells of
+    fb87452 (the CI failure at 6.62 us) v(iref) stays at 0.887 V to the last point, the run stops
+    as the hold timer's htd rises, and the same deck with only the three IREF lines moved to its
+    end runs to 20 us. Third, the stack nodes held by rshunt and leakage alone: lr1 of the run
+    latch and lr2 of the ready latch sat at 0.240 V with rshunt 1 Tohm and at 4 mV with 10
+    Gohm (op, model bench's osc deck, tt code 3). At 4fe5b5b agc_stb at slow code 0 converged,
+    but the model bench's osc deck at slow code 2 did not (op, slow, extracted). Fixes: an NMOS
+    to avss at ni5 (gate oeb), ni6 (gate htl) and lr1 (gate reb) in vsine_agc, and at lr1 (gate
+    tml), lr2 (gate set) and sn1 (gate tml) in vsine_ready, each on only while its node's series
+    device is off; a nodeset of the run latch's standby state (run low, runb high) in the
+    benches of the whole oscillator; and one IREF reference in every bench, 10 uA PTAT from 10
+    Mohm with 5 pF to ground at the pin (pad, ESD and trace) in place of 1 pF, 10 pF or none.
+    The operating point is still found by gmin stepping alone and stays sensitive to small
+    changes: with ni6's NMOS at 0.5 um the tt code 3 run stopped at 6.61 us as htd rose (KLU and
+    Sparse 1.3 alike), and without it the slow code 2 operating point failed again; at 2 um
+    (weak) both run to 20 us (model bench's osc deck, tt code 3 and slow code 2, extracted).
+    agc_stb at slow code 0 ran to its end with 45.37 degrees (45.40 before), and the osc bench
+    at tt code 15 gave 3.4898 MHz, THD 0.477%, 199.04 mV, t90 26.35 us and 0.777 mA against
+    3.4898 MHz, 0.478%, 199.04 mV, 26.39 us and 0.777 mA before (extracted; both runs with ni6's
+    NMOS at 0.5 um). The reference diode of vsine_bias (XMN0, 20u/8u, about 67 uS at 10 uA) is a
+    low-impedance node and needs no capacitance; the capacitance at the pin only changed the
+    numerics.
+
 ## Open (listed in signoff/pending)
 
 - **Operating points and the AGC's setpoint over mismatch** (item 63): three runs of the whole
