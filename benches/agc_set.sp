@@ -1,13 +1,13 @@
 * agc_set: the amplitude loop's setpoint, the AGC alone in a loop with a plant of the core.
 * The plant stands in for the core and buffer: COIL = vcm + A sin(2 pi 2 MHz t) with
-* A = 200 mV + 0.1 V/uA (IB4 - 0.4 I4TAIL), held between 0 and 600 mV. Its gain is low enough
-* that the loop settles on the PI's integrator alone, so the amplitude it settles at is the
-* AGC's setpoint, set by the replica taps and the offsets of its pairs, whatever the plant.
+* A = 200 mV + 0.3 V/uA (IB4 - 0.5 I4TAIL), held between 0 and 600 mV, so that it starts near
+* 200 mV from the preset. The loop settles on the PI's integrator, so the amplitude it settles at
+* is the AGC's setpoint, set by the replica taps and the offsets of its pairs, whatever the
+* plant.
 * I4TAIL is the core's tail at code {code} (35 - code units of 0.114 uA, PTAT); IB4 goes into
 * a 0.6 V source. BIAS_EN high from the start, OSC_EN rising at 5 us.
-* Prints drift_mv (the change of the mean A from 100..120 us to 120..140 us) and, if it is under
-* 2 mV, coil_mv (the mean A over 120 to 140 us). The slowest sample reads about 2 mV above its
-* value at 200 us (tt, code 15, sample 3: 193.8 mV over 100..120 us, 190.9 over 180..200).
+* Prints drift_mv (the change of the mean A from 160..180 us to 180..200 us) and, if it is under
+* 2 mV, coil_mv (the mean A over 180 to 200 us).
 .option rshunt=1e12
 * KLU, the configuration's solver: with Sparse 1.3 one mismatch sample (tt, code 0, sample 2)
 * stopped with a time step too small as the hold after the release ended (design notes, item 58)
@@ -21,7 +21,7 @@ Vvcm vcm 0 {vdd/2}
 ven en 0 {vdd}
 voe oe 0 pwl(0 0 5u 0 5.02u {vdd})
 * the plant's envelope and the COIL it makes
-Benv ampr 0 V = min(0.6, max(0, 0.2 + 0.1e6*(i(Vib4) - 0.4*{(35-code)*0.114e-6}*(temper+273.15)/300.15)))
+Benv ampr 0 V = min(0.6, max(0, 0.2 + 0.3e6*(i(Vib4) - 0.5*{(35-code)*0.114e-6}*(temper+273.15)/300.15)))
 * a 1 us lag smooths the clamps' corners for the time step
 Renv ampr amp 1k
 Cenv amp 0 1n
@@ -35,9 +35,9 @@ xagc coil vcm i4tail ib4 oe en en b3 b3b iagc avdd 0 vsine_agc
 
 .control
 save v(amp) v(xagc.vint)
-tran 10n 140u
-meas tran a1 avg v(amp) from=100u to=120u
-meas tran a2 avg v(amp) from=120u to=140u
+tran 10n 200u
+meas tran a1 avg v(amp) from=160u to=180u
+meas tran a2 avg v(amp) from=180u to=200u
 let cm = a2*1e3
 let dr = (a2-a1)*1e3
 echo "drift_mv = $&dr"

@@ -22,9 +22,10 @@ XMI14 np7 htd    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI8 np7  stl    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI9 re   reb    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI10 re  reb    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-* stack nodes to avss while their series device is off, so that standby defines them
-XMI15 ni5 oeb    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMI16 ni6 htl    avss avss sg13_hv_nmos w=0.5u l=2u ng=1     $ weak: at 0.5 um the run stopped as htd rose
+* stack nodes defined in standby: ni5 precharged high, ni6 low. Neither device conducts when its
+* node's series devices do, so reb cannot glitch at the release or as htd rises
+XMI15 ni5 osc_en avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+XMI16 ni6 oeb    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 * estimated wire loads of the logic nodes that run across the cell
 Cwreb reb avss 5f
 Cwre re avss 5f
@@ -97,31 +98,31 @@ XCF2 dpf avss cap_cmim w=34.1u l=34.1u
 
 * OTA: the PMOS pair compares the N halves, the NMOS pair the P halves; the NMOS pair's
 * currents are turned by PMOS mirrors so that both act on vint with one sign (into vint when
-* the detector is above the setpoint). The tails are 0.275 (0.4 I4TAIL - 0.62 uA), 260 to 310 nA
-* at code 0 and 80 to 110 nA at code 15: the envelope's gain to IB4 grows with f0, about three
-* times from code 0 to code 15, and a tail that falls with the code keeps the crossover below the
-* loop's upper poles. Pairs of 80 um2 and mirrors in strong inversion (1u/8u) hold the offset;
-* longer mirrors put their poles near f0, and the f0 of the two halves no longer cancels.
+* the detector is above the setpoint). The tails are 0.4675 (0.4 I4TAIL - 0.62 uA), 430 nA at
+* code 0 and 130 nA at code 15 at tt: the envelope's gain to IB4 grows with f0, and a tail that
+* falls with the code keeps the crossover below the ripple poles. Pairs of 80 um2 and mirrors of
+* 1u/8u hold the offset; longer mirrors put their poles near f0, and the f0 of the two halves no
+* longer cancels.
 XMO1 o1   dnf ot  avdd sg13_hv_pmos w=20u l=4u ng=2     $ 80 um2: 0.5 mV a device (1 sigma)
 XMO2 vint rs  ot  avdd sg13_hv_pmos w=20u l=4u ng=2
-XMO3 o1   o1  avss avss sg13_hv_nmos w=1u l=8u ng=1      $ strong inversion: offset about 0.45x of the pair's
+XMO3 o1   o1  avss avss sg13_hv_nmos w=1u l=8u ng=1      $ gm/ID 6 to 9 /V at tt
 XMO4 vint o1  avss avss sg13_hv_nmos w=1u l=8u ng=1
 XMO5 o5   rps ont avss sg13_hv_nmos w=20u l=4u ng=2     $ 80 um2: 0.8 mV a device (1 sigma)
 XMO6 o6   dpf ont avss sg13_hv_nmos w=20u l=4u ng=2
-XMO7 o5   o5  avdd avdd sg13_hv_pmos w=1u l=8u ng=1      $ strong inversion, pole near 8 MHz
+XMO7 o5   o5  avdd avdd sg13_hv_pmos w=1u l=8u ng=1      $ moderate inversion at 80 to 230 nA: o5's pole near 2 MHz at code 15
 XMO8 vint o5  avdd avdd sg13_hv_pmos w=1u l=8u ng=1
 XMO9 o6   o6  avdd avdd sg13_hv_pmos w=1u l=8u ng=1
 XMO10 o1  o6  avdd avdd sg13_hv_pmos w=1u l=8u ng=1
 
 * PI: Rz in series with Cint, Cp across. Every time constant of the loop is rppd and cap_cmim,
 * so the crossover keeps its place between the PI's zero and the ripple poles over the corners.
-* At codes 0 to 7 (b3 low) a second 32 pF joins Cint and the zero falls from 8 to 16 us: there
-* the envelope's own lag below the crossover is larger, and the low zero gives it back. At the
-* upper codes it is held at the preset, so a code step down shares it with Cint as a partial
-* preset.
+* At codes 0 to 7 (b3 low) a second 16 pF joins Cint and the zero falls from 8 to 12 us: there
+* the envelope's own lag below the crossover is larger, and the lower zero gives phase back. A
+* lower zero still would lengthen the start-up's tail. At the upper codes it is held at the
+* preset, so a code step down shares it with Cint as a partial preset.
 XRZ vint nci avss rppd w=0.5u l=480.8u b=0                     $ 250 kohm
 XCI nci avss cap_cmim w=146u l=146u                           $ 32 pF
-XCI2 nci2 avss cap_cmim w=146u l=146u                         $ 32 pF, codes 0 to 7
+XCI2 nci2 avss cap_cmim w=103.3u l=103.3u                     $ 16 pF, codes 0 to 7
 XMK1 nci b3b nci2 avss sg13_hv_nmos w=2u l=0.5u ng=1
 XMK2 nci b3  nci2 avdd sg13_hv_pmos w=4u l=0.5u ng=1
 XMK3 nci2 b3  vbp avss sg13_hv_nmos w=1u l=0.5u ng=1
@@ -174,7 +175,7 @@ XMU2 s2   vcas st avdd sg13_hv_pmos w=16u l=4u ng=8
 XMU3 qd   vcas st avdd sg13_hv_pmos w=16u l=4u ng=8
 * the 8 units that bypass ib4 bias the OTA: 0.4 I4TAIL less a fixed PTAT share into qd, turned
 * once for the PMOS tail
-XMF1 qd   ibias avss avss sg13_hv_nmos w=1u l=14.5u ng=1   $ 0.62 uA of it to avss: 3.3:1 over the codes
+XMF1 qd   ibias avss avss sg13_hv_nmos w=1u l=14.5u ng=1   $ 0.62 uA of it to avss: the tails fall 3.3:1 over the codes
 XMQ1 qd   qd   avss avss sg13_hv_nmos w=2u l=2u ng=1     $ diode, W/L 1 at 1 uA (code 0)
 XMQ2 pq   qd   avss avss sg13_hv_nmos w=2u l=2u ng=1     $ its copy into the PMOS diode
 XMQ3 pq   pq   avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ PMOS diode, W/L 2
