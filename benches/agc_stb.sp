@@ -1,10 +1,13 @@
 * agc_stb: the amplitude loop's gain on transistors at code {code}, by series injection.
 * The whole oscillator of the osc bench runs from the OSC_EN edge at 10 us. The route from the
 * AGC's integrator output vint to its steering gate vg (Rwvg in vsine_agc) is opened (alter)
-* and closed by Binj, 0 V until 60 us and then five tones of 3 mV each, 25, 50, 100, 200 and
-* 400 kHz: 1, 2, 4, 8 and 16 whole periods in the Fourier window 70 to 110 us.
-* T = -Vint/Vg at each tone (meas/agc_post.py); the crossover lies between two tones and
-* the phase margin is read there. Tones and window are those of the post command.
+* and closed by Binj: seven tones of 2 mV each at the odd multiples of 25 kHz from 25 to 325
+* kHz. Odd multiples keep the second-order products (twice a tone, the sum or difference of
+* two) off the tones, and the spread phases keep the sum's peak at 5.4 mV (10 mV with the
+* phases at zero). The injection ramps in from 30 to 40 us, and the start-up and the onset
+* have settled by the Fourier window, 70 to 110 us (one period of 25 kHz, whole periods of
+* every tone): at fast code 0, later windows of a run to 150 us read the same margin.
+* T = -Vint/Vg at each tone (meas/agc_post.py). Tones and window are those of the post command.
 .include cells/vsine.sp
 
 * 1 Tohm from every node to ground: with BIAS_EN low, or in standby, many nodes of the AGC and
@@ -41,9 +44,10 @@ Rcoil lr 0 18.43
 Ccoil lc 0 5p
 
 * the injection, in series between vint and the steering gate
-Binj xip.xagc.vg xip.xagc.vint V = u(time-60e-6)*3e-3*(sin(2*pi*25e3*(time-60e-6))
-+ + sin(2*pi*50e3*(time-60e-6)) + sin(2*pi*100e3*(time-60e-6)) + sin(2*pi*200e3*(time-60e-6))
-+ + sin(2*pi*400e3*(time-60e-6)))
+Binj xip.xagc.vg xip.xagc.vint V = 2e-3*(uramp(time-30e-6)-uramp(time-40e-6))/10e-6*(
++ sin(2*pi*25e3*time+0/180*pi) + sin(2*pi*75e3*time+90/180*pi) + sin(2*pi*125e3*time+275/180*pi)
++ + sin(2*pi*175e3*time+350/180*pi) + sin(2*pi*225e3*time+310/180*pi)
++ + sin(2*pi*275e3*time+115/180*pi) + sin(2*pi*325e3*time+55/180*pi))
 
 .control
 set wr_singlescale

@@ -9,15 +9,17 @@ The bench writes (set wr_singlescale, set wr_vecnames)
     wrdata agc.dat vint vg
 
 with vint the integrator output and vg the steering gate, the injection source between
-them. --tones are the injected frequencies in Hz, --window the Fourier window in seconds
-(whole periods of every tone). Prints
+them. --tones are the injected frequencies in Hz (no tone at twice another or at the sum or
+difference of two others), --window the Fourier window in seconds (whole periods of every
+tone). Prints
 
     pm_deg   phase margin at the crossover (deg)
     fc_khz   crossover frequency (kHz)
 
-and on stderr |T| and its phase at every tone. A missing or garbled file, a tone that
-does not fit the window, a swapped sign or a loop gain that never crosses 1 between the
-tones prints nothing on stdout and exits 1.
+and on stderr the injected amplitude, |T| and its phase at every tone. A missing or garbled
+file, a tone that does not fit the window, a tone set with second-order products on a tone,
+tones that do not make up the injection vg - vint, a swapped sign or a loop gain that never
+crosses 1 between the tones prints nothing on stdout and exits 1.
 """
 
 import os
@@ -76,13 +78,13 @@ def parse(argv):
 def main(argv):
     try:
         path, tones, (t0, t1) = parse(argv)
-        fc, pm, T = agc_margin_file(path, tones, t0, t1)
+        fc, pm, T, injection = agc_margin_file(path, tones, t0, t1)
     except MeasError as e:
         print(f"agc_post: {e}", file=sys.stderr)
         return 1
-    for f, g in zip(sorted(tones), T):
-        print(f"agc_post: {f / 1e3:8.3f} kHz  |T| {abs(g):8.4g}  phase {np.degrees(np.angle(g)):7.1f} deg",
-              file=sys.stderr)
+    for f, g, v in zip(sorted(tones), T, injection):
+        print(f"agc_post: {f / 1e3:8.3f} kHz  injected {abs(v) * 1e3:6.3f} mV  |T| {abs(g):8.4g}  "
+              f"phase {np.degrees(np.angle(g)):7.1f} deg", file=sys.stderr)
     print(f"pm_deg = {pm:.6g}")
     print(f"fc_khz = {fc / 1e3:.6g}")
     return 0

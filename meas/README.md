@@ -7,7 +7,9 @@ numpy and the standard library only (doc/plots.py adds matplotlib); tests need p
                          supply current, settling; measure_osc() gives every osc figure
     vsine_meas/stb.py    loop_margin(): UGF and phase margin of T = -returned/injected
     vsine_meas/agc.py    agc_margin(): the amplitude loop's gain at injected tones from a
-                         transient record (joint least squares of offset, ramp and tones)
+                         transient record (smoothed, then a joint least-squares fit of offset,
+                         ramp and every multiple of the window's fundamental), the margin read
+                         on cubics in log f through four neighbouring tones
     vsine_meas/sequence.py  the sequence bench's record split at its events, each segment
                          measured by measure_osc()
     vsine_meas/model.py  the model's parameter fits (X law, inner and gain-stage lags) and the
