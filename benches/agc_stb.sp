@@ -1,12 +1,14 @@
 * agc_stb: the amplitude loop's gain on transistors at code {code}, by series injection.
 * The whole oscillator of the osc bench runs from the OSC_EN edge at 10 us. The route from the
 * AGC's integrator output vint to its steering gate vg (Rwvg in vsine_agc) is opened (alter)
-* and closed by Binj: seven tones of 2 mV each at the odd multiples of 25 kHz from 25 to 325
+* and closed by Binj: seven tones of 1 mV each at the odd multiples of 25 kHz from 25 to 325
 * kHz. Odd multiples keep the second-order products (twice a tone, the sum or difference of
-* two) off the tones, and the spread phases keep the sum's peak at 5.4 mV (10 mV with the
-* phases at zero). The injection ramps in from 30 to 40 us, and the start-up and the onset
-* have settled by the Fourier window, 70 to 110 us (one period of 25 kHz, whole periods of
-* every tone): at fast code 0, later windows of a run to 150 us read the same margin.
+* two) off the tones, and the spread phases keep the sum's peak at 2.7 mV (5 mV with the
+* phases at zero). 1 mV, not more: at tt code 15 the loop is not linear enough, and 2 mV a
+* tone read the margin 0.8 degrees higher. The injection ramps in from 30 to 40 us, and the
+* start-up and the onset have settled by the Fourier window, 70 to 110 us (one period of 25
+* kHz, whole periods of every tone): at fast code 0, later windows of a run to 150 us read
+* the same margin.
 * T = -Vint/Vg at each tone (meas/agc_post.py). Tones and window are those of the post command.
 .include cells/vsine.sp
 
@@ -44,7 +46,7 @@ Rcoil lr 0 18.43
 Ccoil lc 0 5p
 
 * the injection, in series between vint and the steering gate
-Binj xip.xagc.vg xip.xagc.vint V = 2e-3*(uramp(time-30e-6)-uramp(time-40e-6))/10e-6*(
+Binj xip.xagc.vg xip.xagc.vint V = 1e-3*(uramp(time-30e-6)-uramp(time-40e-6))/10e-6*(
 + sin(2*pi*25e3*time+0/180*pi) + sin(2*pi*75e3*time+90/180*pi) + sin(2*pi*125e3*time+275/180*pi)
 + + sin(2*pi*175e3*time+350/180*pi) + sin(2*pi*225e3*time+310/180*pi)
 + + sin(2*pi*275e3*time+115/180*pi) + sin(2*pi*325e3*time+55/180*pi))

@@ -45,7 +45,7 @@ def exact_margin(T_of_f, f_lo=5e3, f_hi=2e6):
     return f[k], 180 + np.degrees(phase[k])
 
 
-def record(T_of_f, tones=TONES, phases=PHASES_DEG, amp=2e-3, dc=1.2, drift=0.0, n=40000,
+def record(T_of_f, tones=TONES, phases=PHASES_DEG, amp=1e-3, dc=1.2, drift=0.0, n=40000,
            tend=110e-6, injected=None, lines=(), onset=30e-6):
     """vint and vg as the bench writes them: vg - vint is the injection, vint = -T vg.
 

@@ -10,7 +10,7 @@ with V(f) the coefficient of the tone in a joint least-squares fit, over a windo
 periods of every tone, of an offset, a ramp and every multiple of the window's fundamental up
 to twice the highest tone. The ramp takes the loop's slow settling, which would otherwise
 leak into the lowest tone. The loop is not linear enough to leave the multiples between the
-tones empty (second-order products of some 0.5 mV beside 2 mV tones at tt code 15), and,
+tones empty (second-order products of 0.5 mV on vint from tones of 2 mV at tt code 15), and,
 left out of the fit, they leak into the tones through the ramp, since a sine over whole
 periods is not orthogonal to a ramp. Before the fit, vint and vg each pass three moving
 averages of 1 us, which take out the detector's ripple at f0 and 2 f0 (0.79 MHz and up; 3.6
