@@ -22,9 +22,8 @@ XMI14 np7 htd    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI8 np7  stl    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 XMI9 re   reb    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI10 re  reb    avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
-* stack nodes defined in standby: ni5 precharged high, ni6 low. Neither device conducts when its
-* node's series devices do, so reb cannot glitch at the release or as htd rises
-XMI15 ni5 osc_en avdd avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+* stack nodes to avss in standby. htd is low then, so neither meets the stack as htd rises
+XMI15 ni5 oeb    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI16 ni6 oeb    avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 * estimated wire loads of the logic nodes that run across the cell
 Cwreb reb avss 5f

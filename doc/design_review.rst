@@ -5,8 +5,9 @@ The plan was reviewed five times by reviewers who had no part in it and read onl
 specification and the plan: once before any circuit (R1 to R6), once after the first circuit (the
 second review's two cases and R7 to R12), once on the changes for the corners (N1 to N5), once
 on the amplitude loop's hold after the release (N6 to N10, design notes, item 57), which was taken
-out again, and once on the ready test on whether COIL has settled with the hold on it (N11 to
-N15, design notes, item 61). Each
+out again, once on the ready test on whether COIL has settled with the hold on it (N11 to
+N15, design notes, item 61), and once on the corners, the drawn core and the model (A1 to A5 on
+the amplitude loop; its model cases follow with the model's work). Each
 finding below gives its failing case, its severity, the fix or the reason for none, and the run that
 covers it. Results name their run: ``signoff sim signoff/vsine.toml BENCH --corner C`` or the
 sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit 3a27a6f or 49881ef, whose core is
@@ -195,8 +196,8 @@ the extracted layout (marked extracted); block benches are schematic.
        release has been seen.
      - moderate
      - tf is emptied at once by any unsettled reading; the hold lasts at least the timer's 5 us
-       after oei rises, and a flag that was low at the release (the D latch sh) keeps the hold
-       until COIL has settled anew.
+       after oei rises, and the hold lasts until COIL has settled anew (the D latch that first
+       did this for a flag low at the release was removed with A4).
      - ``sequence`` run 3 (release with C1 0.5 V off VCM) at every corner: met (CI run on 49881ef, extracted).
    * - N14
      - The NMOS pairs of the settled test have no headroom while C_DC charges at a power-up
@@ -214,7 +215,56 @@ the extracted layout (marked extracted); block benches are schematic.
      - moderate
      - The hold ends on the settled test only if COIL was not settled at the release (the D
        latch sh, transparent in standby); a release from a settled standby keeps the timer's 5
-       us.
+       us. The latch changed no start-up and was removed with A4.
      - ``osc`` start-up at slow code 15: 39.3 us in the first cut, with or without the latch;
        the cause was the ready filter's current into vcm, not the hold (design notes, item 61).
        35.0 us with the filter's first section at 0.49 Mohm (CI run on 49881ef, extracted).
+   * - A1
+     - rhigh sets the PI's zero, both ripple poles and the hold timer, 1.45 times typical at slow
+       and 0.60 times at fast, while Rz moves the crossover the other way: 33.2 degrees at slow
+       code 15 and 44.96 at fast code 0.
+     - serious
+     - Every time constant of the loop and of the ready cell in rppd, the loop re-centred (Rz
+       250 kohm, Cint 32 pF, filters 200 kohm with 1.74 pF, Cp 1 pF, OTA tails 0.4675 of qd),
+       and the preset 50 mV under vb, over the critical IB4 at every corner (design notes, item
+       65).
+     - ``agc_stb`` at both end codes and every corner: 57.2 / 51.3 / 47.2 / 50.6 / 61.6 / 62.8
+       degrees at tt 0 / tt 15 / slow 0 / slow 15 / fast 0 / fast 15; ``osc`` t90 at slow code
+       15 36.1 us, IB4 ripple 0.88% at slow code 0 (extracted; README for the CI run).
+   * - A2
+     - The code compensation falls short: the envelope's own lag below the crossover is larger at
+       code 0 (the loop's phase at 25 kHz -138 to -147 degrees against -104 to -118 at code 15).
+     - serious
+     - A second 16 pF joins Cint at codes 0 to 7 (b3 low), so the PI's zero follows the code
+       (8 us at the upper codes, 12 us at the lower); 32 pF gave 10 degrees more but a start-up
+       of 45 us at code 0.
+     - ``agc_stb`` at code 0: 47.2 / 57.2 / 61.6 degrees at slow / tt / fast; ``osc`` t90 at
+       code 0 29.2 / 35.0 / 34.0 us (extracted).
+   * - A3
+     - The loop-gain injection cannot decide 45 +- 2 degrees: tones on each other's products,
+       15 mV peaks, a window 10 us after the injection, an octave's interpolation.
+     - moderate
+     - Seven 1 mV tones at the odd multiples of 25 kHz with spread phases, ramped in 30 us before
+       the window; vint and vg smoothed alike against the detector's ripple; every multiple of
+       25 kHz fitted; the margin on cubics in log f (design notes, item 67).
+     - Tests on synthetic loops with one or two poles over the crossover catch a margin 5
+       degrees off and a swapped sign; ``agc_stb`` against 13-tone reference runs within 0.05
+       degrees at tt and fast code 0 and 0.3 at tt code 15 (extracted).
+   * - A4
+     - Standby operating points not found (agc_stb at slow code 0, the model bench's transistor
+       runs at slow code 2 and tt code 3) and stack nodes held by rshunt alone.
+     - serious
+     - The D latch removed; stack nodes defined in standby (ni5, ni6 and lr1 of the AGC, lr1, lr2
+       and sn1 of the ready cell); the run latch's standby state as a nodeset; one IREF
+       reference in every bench, 10 Mohm with 5 pF at the pin (design notes, items 64 and 66).
+     - Operating-point runs of the failing cases; ``agc_stb`` ran to its end at every corner and
+       code; the ``sequence`` run 1 at slow, which stopped as htd rose with ni5 precharged to
+       avdd, runs through with ni5's NMOS (extracted); every run of the CI run (README).
+   * - A5
+     - The 0.6 level comparator never acts: reb falls only once htd is high, and sac is held at
+       vcm while reb is high; its path draws about 6.4 uA.
+     - moderate
+     - Removed, with its replica taps and tails; the run latch sets on the hold timer (design
+       notes, item 66).
+     - ``osc`` at tt before and after: the same frequency, THD, amplitude and t90, supply 1.030
+       and 0.777 mA (extracted); ``sequence`` at every corner in the CI run (README).

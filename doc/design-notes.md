@@ -722,6 +722,100 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     NMOS at 0.5 um). The reference diode of vsine_bias (XMN0, 20u/8u, about 67 uS at 10 uA) is a
     low-impedance node and needs no capacitance; the capacitance at the pin only changed the
     numerics.
+    The NMOS at ni6 (gate htl) conducted with the stack for a moment as htd rose; it is now gated
+    by oeb like the one at ni5, so both conduct only while htd is low. At the release the one at
+    ni5 and XMI5 conduct together for an inverter delay, which can pull reb down briefly, but the
+    run latch cannot set then (htd is low). A PMOS that precharged ni5 to avdd instead (gate
+    osc_en) left ni5 floating 0.29 V over avdd after the release, and the sequence bench's run 1
+    at slow stopped with a time step too small as htd rose (29.95 us, on Sparse 1.3 and KLU
+    alike); with the NMOS, or with no device at ni5, the same deck ran through (scratch runs,
+    slow, extracted).
+
+65. *The amplitude loop on rppd, re-centred, with a preset over the critical IB4.* Rz, both
+    detector filters, the attenuator's Rh, the soft release, the hold timer and the ready cell's
+    filters and timer were rhigh, whose sheet resistance with its temperature coefficient is 1.45
+    times typical at slow and 0.60 times at fast. The PI's zero and the ripple poles moved one way
+    and the crossover the other, so the margin ran from 33.2 degrees (slow code 15) to 51.4 (tt
+    code 0) in the CI run on 49881ef. Every one of them is now rppd (1.09 and 0.92 times), with
+    the loop re-centred: Rz 250 kohm, Cint 32 pF (zero at 8 us), the detector filters 200 kohm
+    with 1.74 pF (460 kHz), Cp 1 pF, and the hold timer 2 Mohm with 4 pF (5.5 us at every corner,
+    8 us at slow before). The ready cell's filters and timer keep their values in rppd; its
+    window bias and the 0.12 Mohm in series with the gate stay rhigh, as they set no time.
+
+    The preset moved from vb to vbp, 50 mV under vb (0.52 I4TAIL at tt against 0.40). At vb it lay
+    under the critical IB4 at slow code 15, so the oscillation decayed through the hold and grew
+    late from a small seed. The running IB4 lies under the small-signal critical one, because the
+    X law of the gain stage is expansive, so the preset has to clear the critical IB4 and not the
+    running one. With vbp the preset stands over the running IB4 by 1.12 and 1.13 times at slow
+    codes 0 and 15, 1.76 and 1.39 at tt, 1.77 and 1.50 at fast (IB4's gate during the hold
+    against its settled value, osc, extracted). At slow the oscillation just holds its seed
+    through the hold, and at fast it grows to the zn4 limit: COIL reaches 1.1 V at fast code 15
+    and 1.5 V at fast code 0, 5.1 and 6.9 times the setpoint, 5 to 7 us after OSC_EN rises. The
+    start-up overshoot budget of 1.3 at the highest f0 (second review, R7) is therefore not kept
+    at the start-up. The trade was taken because the zn4 limit bounds the excursion, no run bursts
+    (amp_ratio 0.999 or more), and the loop brings COIL back within 36 us at fast code 15, while
+    any preset low enough to keep the budget at fast leaves slow code 15 under the critical IB4.
+    The soft release was slowed to 1.25 us (2.5 pF), because the higher preset kicked i3 to 1.58
+    and 1.84 times its running amplitude at tt and fast code 0 (osc, extracted).
+
+    The gain: the OTA's tails rose from 0.275 to 0.4675 of qd, because with 0.275 the slew of
+    vint (the tail over Cint) left the start-up at fast code 15 at 43.8 us. A loop of this kind
+    has a slew that the crossover and the zero fix, since gm and the tail scale together in weak
+    inversion, so the start-up and the margin trade through the zero.
+
+    The code factor: the phase of the loop at 25 kHz is -138 to -147 degrees at code 0 against
+    -104 to -118 at code 15 (attempt 1 below): the envelope's own pole lies lower at code 0. A
+    second 16 pF joins Cint at codes 0 to 7 (b3 low), so the zero there is at 12 us. A zero at 16
+    us (32 pF) gave code 0 up to 10 degrees more but left its start-up at 44 to 45 us: once the
+    proportional path has set IB4 near its running value, the amplitude relaxes at the zero's
+    rate (tt code 0: vint within 5 mV of its final value 4 us after the hold, COIL from 520 to 200
+    mV over the next 60 us). The capacitor is held at the preset at the upper codes, so a code
+    step down shares it with Cint as a partial preset.
+
+    The attempts, each with the six margins at tt code 0 / tt 15 / slow 0 / slow 15 / fast 0 /
+    fast 15 (agc_stb, extracted; attempts 1 to 4 with the former injection of five tones at 25
+    kHz times powers of 2, the last with the injection of item 67), and the start-up:
+
+    | Attempt | Margins (deg) | t90 at code 0 / 15 (us), and other |
+    |---|---|---|
+    | 1: rppd, Rz 250 kohm, Cint 32 pF, filters 1.74 pF, Cp 0.72 pF, tails 0.275, preset vb - 50 mV | 50.2 / 59.5 / 43.4 / 54.0 / 53.0 / 68.5 | tt 26.5 / 38.7, slow no steady record / 39.6, fast 25.0 / 43.8; kick 1.58 and 1.84 at tt and fast code 0 |
+    | 2: tails 0.4675, Cp 1 pF, soft release 2.5 pF | 51.4 / 53.0 / 44.1 / not run / not run / not run | tt 24.4 / not run, slow 23.2 / 36.1, fast 24.6 / 35.4; ripple 0.88% at slow code 0 |
+    | 3: and 32 pF more at codes 0 to 7 | 58.9 / as 2 / 53.8 / as 2 / 64.8 / as 2 | tt 45.1, slow no steady record, fast 44.0 at code 0 |
+    | 4: 16 pF more at codes 0 to 7 | not run / as 2 / 50.1 / as 2 / not run / as 2 | tt 35.0, slow 29.2, fast 34.0 at code 0 |
+    | 4, soft release 5 pF | not run | tt 37.5, slow 32.7, fast 34.6 at code 0; slow code 15 37.8 |
+    | 4, the circuit, new injection | 57.2 / 51.3 / 47.2 / 50.6 / 61.6 / 62.8 | tt 35.0 / 34.2, slow 29.2 / 36.1, fast 34.0 / 35.4 |
+
+    The runs: osc and agc_stb at one corner each, `signoff sim signoff/vsine.toml BENCH --corner C
+    --at code=N`, extracted core. The figures of the last row come from the same cells as the
+    CI run named in the README, and the README's table holds that run's own figures.
+
+66. *The level comparator and the D latch taken out.* The comparator that was to set the run
+    latch at 0.6 of the setpoint never acted: reb fell only once htd was high, and then htl was
+    low, so the latch's set input was already high, and while reb was high sac was held at vcm,
+    so the comparator read no amplitude. Its path (the 0.6 replica pairs and taps, its tails and
+    its gates) drew about 6.4 uA and was removed; the run latch now sets on htd alone. The D latch
+    that recorded whether COIL had settled at the release changed no start-up (item 61) and was
+    removed too: reb = not (osc_en and ((htd and stl) or run)). The osc bench at tt gave the
+    figures of the CI run on 49881ef again (0.986 and 3.490 MHz, t90 21.0 and 26.4 us, IB4 ripple
+    0.58% at code 0) with a supply current of 1.030 and 0.777 mA against 1.06 and 0.80 (osc, tt,
+    extracted). The model's latch sets on its hold timer alone as well.
+
+67. *The loop-gain injection.* The agc_stb bench injected five tones of 3 mV at 25 kHz times
+    powers of 2: every harmonic, sum and difference of two tones fell on another tone, the sum
+    peaked at 15 mV (IB4 +-11%), the Fourier window opened 10 us after the injection, and the
+    margin was read by linear interpolation over an octave. The bench now injects seven tones of 1
+    mV at the odd multiples of 25 kHz (25 to 325 kHz) with spread phases (2.7 mV peak), ramped
+    in from 30 to 40 us, with the window at 70 to 110 us; at tt code 15 2 mV a tone read 0.8
+    degrees higher than 1 mV. The post (meas/vsine_meas/agc.py) smooths vint and vg alike
+    against the detector's ripple at f0 (3.6 mV at tt code 0, 5.7 mV at fast code 0, which had
+    corrupted the fit), fits every multiple of 25 kHz up to 650 kHz (the second-order products
+    sit on the even multiples), and reads the margin on cubics in log f through four neighbouring
+    tones. On the cells before item 65: tt code 0 51.87 degrees (51.4 with the old injection),
+    tt code 15 45.06 (46.0), fast code 0 43.83 (44.96), slow code 15 33.42 (33.2); reference runs
+    with 13 tones at the odd multiples of 12.5 kHz over 70 to 150 us gave 51.93, 44.75 to 44.89
+    and 43.85 (agc_stb, extracted; the reference runs and slow code 15 are scratch runs). The
+    tests build the record as the bench does on loops with one or two poles over the crossover,
+    and catch a margin 5 degrees off and a swapped sign.
 
 ## Open (listed in signoff/pending)
 
