@@ -1,5 +1,6 @@
 * headroom: the core's saturation margins, oscillator running
-* OSC_EN rises at 5 us from standby; the run ends at 110 us (250 us at code 15 below 0 C). For
+* OSC_EN rises at 5 us from standby; the run ends at 110 us (250 us at code 15 and 160 us at
+* code 0 below 0 C, where the amplitude creeps back from its undershoot after the start-up). For
 * every IB source, translinear output device, Z-mirror copy and cascode of the four CCCIIs,
 * margin = |VDS| - |VDSsat| (PSP's vdss), the smallest over the last five cycles. Prints
 * margin_min_v, margin_ib_v (XMB1 and XMB4) and vcm_v; a figure whose vectors are missing, or an
@@ -11,7 +12,7 @@
 * bias split and the ready circuit's comparators stop the operating point without it
 .option rshunt=1e12
 
-.param trun = {code == 15 && temp_c < 0 ? 250e-6 : 110e-6}
+.param trun = {temp_c < 0 ? (code == 15 ? 250e-6 : 160e-6) : 110e-6}
 .csparam trun = {trun}
 
 vavdd avdd 0 {vdd}

@@ -1,10 +1,11 @@
 * sequence: the whole oscillator through its large events, run {run}. Each event starts from
 * the steady state that the one before leaves; every segment is long enough for its recovery and
 * for the 32 cycles that meas/sequence_post.py measures at its end. Four runs of at most
-* 215 us, so that they run side by side.
+* 270 us, so that they run side by side.
 *   run 1, code 0:  power  BIAS_EN rises at 0.2 us with OSC_EN high and C_DC empty (0 V)
-*                   short  the coil shorted (0.1 ohm) from 115 to 135 us; the event is its end;
-*                          the run ends at 215 us
+*                   short  the coil shorted (0.1 ohm) from 140 to 160 us; the event is its end;
+*                          the run ends at 270 us. Both segments leave room for the slow
+*                          creep back from an undershoot at slow code 0 (some 40 us)
 *   run 2, code 15: power  as run 1
 *                   intg   the AGC's integrator forced to its maximum-IB4 end (vint and its
 *                          capacitor 150 mV under vb) from 100 to 101 us; the event is its end;
@@ -28,7 +29,7 @@
 .param r2 = {run == 2 ? 1 : 0}
 .param r3 = {run == 3 ? 1 : 0}
 .param r4 = {run == 4 ? 1 : 0}
-.param tend = {215e-6*r1 + 170e-6*r2 + 195e-6*r3 + 185e-6*r4}
+.param tend = {270e-6*r1 + 170e-6*r2 + 195e-6*r3 + 185e-6*r4}
 .csparam tend = {tend}
 .csparam run = {run}
 
@@ -75,7 +76,7 @@ Ccoil lc 0 5p
 .model swempty sw vt=0.5 vh=0.1 ron=0.1 roff=1e13
 Vem em 0 pwl(0 {r1 + r2} 0.2u {r1 + r2} 0.202u 0)
 Sem coil lc em 0 swempty
-Vsh sh 0 pwl(0 0 115u 0 115.002u {r1} 135u {r1} 135.002u 0)
+Vsh sh 0 pwl(0 0 140u 0 140.002u {r1} 160u {r1} 160.002u 0)
 Ssh lc 0 sh 0 swshort
 Vf1 f1 0 pwl(0 {r3} 5u {r3} 5.002u 0)
 Bc1 c1force 0 V = v(xip.vcm) + 0.5
@@ -95,7 +96,7 @@ Vmark mark 0 pwl(0 0 0.2u 0 0.202u {r1 + r2} 5u {r1 + r2} 5.002u {r1 + r2 + 5*r3
 + 70u {r1 + r2 + 5*r3} 70.002u {r1 + r2 + 5*r3 + 3*r4}
 + 90u {r1 + r2 + 5*r3 + 3*r4} 90.002u {r1 + r2 + 6*r3 + 3*r4}
 + 101u {r1 + r2 + 6*r3 + 3*r4} 101.002u {r1 + 4*r2 + 6*r3 + 3*r4}
-+ 135u {r1 + 4*r2 + 6*r3 + 3*r4} 135.002u {2*r1 + 4*r2 + 6*r3 + 3*r4})
++ 160u {r1 + 4*r2 + 6*r3 + 3*r4} 160.002u {2*r1 + 4*r2 + 6*r3 + 3*r4})
 
 .control
 set wr_singlescale

@@ -32,15 +32,18 @@ build/signoff/cross_BENCH_CORNER/spec/ (the folder of each command is in its `--
 | Corner | Code | f_mhz | thd_pct | coil_mv | t90_us | i3_kick_ratio | ib4_ripple_pct | osc_ok | idd_ma | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | at least 2.8 at code 15, at most 1.4 at code 0 | at most 2 | 150 to 250 | at most 40 | at most 1.5 | at most 1 | 1 | | |
-| f_lowest | 15 | 3.0375 | 0.26962 | 180.63 | 33.175 | 0.38747 | 0.0020568 | 1 | 0.89294 | met |
-| f_highest | 0 | 1.2094 | 2.1945 | 223.4 | 15.632 | 0.45487 | 0.9191 | 1 | 1.0057 | missed (thd_pct) |
+| f_lowest | 15 | 3.0405 | 0.26709 | 179.24 | 48.879 | 0.50581 | 0.0020382 | 1 | 0.87699 | missed (t90_us) |
+| f_highest | 0 | 1.2354 | 1.7594 | 222.17 | 30.019 | 0.45978 | 0.98911 | 1 | 1.0065 | met |
 
 Both extremes oscillate and settle, and the frequency range holds with margin at both ends. These
-two runs are of the amplitude loop of items 47 to 49 of doc/design-notes.md (attenuator at two
-thirds, Cint 14.3 pF). At f_lowest code 15 the coil settles in 33.2 us. At f_highest code 0 the THD
-of i3 is 2.19 %, over the 2 % limit, with an IB4 ripple of 0.92 %. The runs on the two earlier
-amplitude loops are superseded: item 43's gave t90 43.4 us at f_lowest and a THD of 1.70 % at
-f_highest, and the one before it a THD of 2.13 % at f_highest.
+two runs are of the amplitude loop on rppd of item 65 of doc/design-notes.md. At f_highest code 0
+the THD of i3 is 1.76 % with an IB4 ripple of 0.99 %, both within their limits. At f_lowest code
+15 the start-up misses its 40 us: the preset lies 1.35 times over the running IB4 there (hot and
+slow process), the coil overshoots to 860 mV during the hold, and once the loop has set IB4 near
+its running value the amplitude relaxes at the oscillator's own slow envelope rate (t90 48.9 us).
+The loop of items 47 to 49 (rhigh, Cint 14.3 pF, preset at vb) gave t90 33.2 us at f_lowest and a
+THD of 2.19 % at f_highest; item 43's gave t90 43.4 us and 1.70 %, and the one before it a THD of
+2.13 % at f_highest.
 
 ## Core loop (core_loop, extracted core)
 

@@ -377,7 +377,9 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     extracted). Two further runs at slow (agc_stb and osc, extracted): Cp 0.36 pF gave 50.5 and
     41.8 degrees at codes 0 and 15 with the ripple at 1.49%; a share of 0.45 uA (tails falling
     less) gave 26.9 degrees at code 15. The circuit keeps Cp 0.72 pF and 0.62 uA, and the margin
-    at slow code 15 stays listed.
+    at slow code 15 stays listed. The 3.3:1 fall of the tails does not cancel the envelope's
+    growth with f0: on the rppd loop of item 65 (attempt 1, agc_stb, extracted) the crossover at
+    code 15 is 1.52 times that at code 0 at slow, 1.07 at tt and 0.93 at fast.
 49. *A slow tail after the start-up and after a coil short.* With Cint at 28.7 pF (zero at 10.6
     us) the coil came out of the start-up overshoot on the PI's slow doublet: 36.1 us to settle at
     tt code 15 (osc, extracted), 50.6 us for one mismatch sample at code 15, and the coil_short
@@ -770,7 +772,8 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     proportional path has set IB4 near its running value, the amplitude relaxes at the zero's
     rate (tt code 0: vint within 5 mV of its final value 4 us after the hold, COIL from 520 to 200
     mV over the next 60 us). The capacitor is held at the preset at the upper codes, so a code
-    step down shares it with Cint as a partial preset.
+    step down shares it with Cint as a partial preset. OTA slices switched by the code, the other
+    way to a code factor, would move the crossover and not the lag below it.
 
     The attempts, each with the six margins at tt code 0 / tt 15 / slow 0 / slow 15 / fast 0 /
     fast 15 (agc_stb, extracted; attempts 1 to 4 with the former injection of five tones at 25
@@ -819,27 +822,25 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
 
 ## Open (listed in signoff/pending)
 
-- **Operating points and the AGC's setpoint over mismatch** (item 63): three runs of the whole
-  oscillator did not find their standby operating point with the cells of item 61, and one AGC
-  mismatch sample settles at 164.3 mV in the agc_set bench.
-- **Phase margin of the amplitude loop at slow** (items 43, 48, 49 and 56): 33.1 degrees at code
-  15 and 44.8 at code 0.
 - **A release during an excursion of COIL** (items 53 and 61): a release while COIL still
   settles from a large excursion did not restart within 70 us at tt before the hold on the
   settled test. With it, scratch runs of the sequence bench's run 3 with C1 let go 3 us before
-  OSC_EN rises restart (t90 38.4 us at tt and 54.1 us at slow from C1's release, extracted);
-  the case is not a CI run.
+  OSC_EN rises restarted (t90 38.4 us at tt and 54.1 us at slow from C1's release, extracted,
+  with the cells of item 61); the case is not a CI run and was not rerun on the loop of item 65.
 - **The model** (items 54 and 60): its frequency is up to 5.6% above the transistors' at codes 0
-  to 3 (tt and fast, CI run on f1c938e), and its start-up at slow code 15 takes 46.2 us (the
-  transistors 34.7 us). The 20 us transistor runs are still settling at some codes: at slow over
-  their whole 12 to 20 us window (every code but 13 in the CI run on 3a27a6f), at tt at code 15
-  (a trend of 1.28% over the window), so those corners print no figure. Longer runs would settle them,
-  and a staircase of codes in one run does not (item 60).
-- **Start-up at the f_lowest crossing** (ss, wcs, 125 C, 3.0 V, code 15): t90 43.4 us with the
-  amplitude loop before item 47 (doc/crossings.md).
-- **Saturation margin at fast code 15**: CCCII4's xmn5 keeps 18.5 mV at the bottom of the swing
+  to 3 (tt and fast), and the 20 us transistor runs are still settling at some codes, so those
+  corners print no figure. Its start-up over 8 phases now meets its row (28.5 us at slow,
+  model_range).
+- **Start-up at the f_lowest crossing** (ss, wcs, 125 C, 3.0 V, code 15): t90 48.9 us on the
+  loop of item 65. The preset stands 1.35 to 1.77 times over the running IB4 at the hot corners
+  and 1.12 at slow; a preset offset that falls with temperature (about -0.4 mV/K) would bring the
+  hot corners near 1.2 while keeping slow, and is the next step.
+- **The start-up overshoot** (item 65): at fast COIL reaches the zn4 limit during the hold (5 to 7
+  times the setpoint), over the budget of 1.3 at the highest f0; the same preset offset would
+  reduce it.
+- **Saturation margin at fast code 15**: CCCII4's xmn5 keeps 17.9 mV at the bottom of the swing
   (20 mV needed); the other runs' smallest margins are 26 mV or more (headroom, schematic).
 - The own budget rows on the CCCII's inner pole (50 x f0) and Z match are not met; the design
   carries the excess phase and is centred on it (loop bench, core_loop).
-- **CI time** (items 52 and 59): 38 min 47 s on 8 cores (CI run on 3a27a6f), 279 core-minutes of
-  transients, so the runs themselves have to shrink.
+- **CI time** (items 52 and 59): see the README for the last CI run; some 40 simulations share
+  the 8 cores at the peak, so the runs themselves have to shrink.
