@@ -108,7 +108,9 @@ save v(coil) v(lc) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(mark) v(sh) v(f1)
 if $&run = 2 | $&run = 4
  option sparse
 end
-tran 10n $&tend
+* at most 5 ns a time step: with the solver's own choice some runs stopped with a time step
+* too small as the hold ended or at the start-up's peak (design notes, item 68)
+tran 10n $&tend 0 5n
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)
 let iavdd = -i(vavdd)

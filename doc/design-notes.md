@@ -820,6 +820,25 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     tests build the record as the bench does on loops with one or two poles over the crossover,
     and catch a margin 5 degrees off and a swapped sign.
 
+68. *A check run of the whole project on the loop of item 65.* `.ci/run` on a clean clone of
+    f4d4116 (empty HOME) ended red in 73 minutes with two kinds of failure. Four runs stopped with
+    a time step too small: the osc bench at tt code 15 sample 4 (16.4 us, at the start-up's peak
+    with COIL swinging 0.8 V), agc_stb at tt code 0 (14.8 us, as htd rose at the hold's end), the
+    sequence bench's run 3 at tt (25.3 us) and the model bench's transistor run at tt code 6. The
+    same decks ran through on Sparse 1.3, or on KLU with a time step of at most 5 ns; at most 10
+    ns was not enough for the sequence run (scratch reruns of the decks, extracted). The osc,
+    agc_stb, sequence and model transistor decks now run with at most 5 ns a step, which took 17%
+    more time than the solver's own choice (the osc deck at tt code 15 over 30 us, 140 s against
+    120 s). The other failure was a slow creep at slow code 0: after the start-up's overshoot the
+    amplitude undershoots by 3% and creeps back over some 40 us, so the sequence bench's run 1
+    (power-up and coil short) and the headroom bench at slow code 0 had no steady record in their
+    windows (amplitude drift 2.3% and 1.8%, and 0.64% over five cycles in headroom). Run 1 now
+    shorts the coil from 140 to 160 us and ends at 270 us (power_t90_us 53.4 us, short_t90_us
+    18.7 us, drift under 0.12%, sequence, slow, run 1, extracted), and the headroom bench runs
+    160 us at code 0 below 0 C (margin 52.7 mV, headroom, slow, code 0, schematic). The creep
+    comes from the slow corner's loop gain at code 0, about half that at tt (|T| 1.53 against
+    3.25 at 25 kHz, agc_stb, extracted), with the PI's zero at 12 us.
+
 ## Open (listed in signoff/pending)
 
 - **A release during an excursion of COIL** (items 53 and 61): a release while COIL still
