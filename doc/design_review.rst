@@ -7,7 +7,8 @@ second review's two cases and R7 to R12), once on the changes for the corners (N
 on the amplitude loop's hold after the release (N6 to N10, design notes, item 57), which was taken
 out again, once on the ready test on whether COIL has settled with the hold on it (N11 to
 N15, design notes, item 61), and once on the corners, the drawn core and the model (A1 to A5 on
-the amplitude loop; its model cases follow with the model's work). Each
+the amplitude loop; its model cases follow with the model's work), and once on the amplitude
+loop as A1 to A5 changed it (B1 to B5, design notes, items 65 to 68). Each
 finding below gives its failing case, its severity, the fix or the reason for none, and the run that
 covers it. Results name their run: ``signoff sim signoff/vsine.toml BENCH --corner C`` or the
 sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit 3a27a6f or 49881ef, whose core is
@@ -268,3 +269,44 @@ the extracted layout (marked extracted); block benches are schematic.
        notes, item 66).
      - ``osc`` at tt before and after: the same frequency, THD, amplitude and t90, supply 1.030
        and 0.777 mA (extracted); ``sequence`` at every corner in the CI run (README).
+   * - B1
+     - The settled input stl would have no effect once the run latch sets on htd alone, so a
+       first power-up would release the PI while C_DC still charges and wind IB4 to zero.
+     - serious (as reported)
+     - None: the run latch is reset-dominant and reb stays high while htd and stl are not both
+       high, so run cannot set before COIL has settled; the internal enable also waits for rdy,
+       which needs COIL settled after a power-up.
+     - ``sequence`` runs 1 and 2 (BIAS_EN rising with OSC_EN high, C_DC empty) at every corner
+       (CI run named in the README; power_t90_us 53.4 us at slow code 0, extracted).
+   * - B2
+     - A fixed 5.5 us hold with a preset 1.12 to 1.77 times the running IB4: at fast the coil
+       reaches the zn4 limit during the hold, far over the overshoot budget of 1.3, and the
+       f_lowest crossing starts in 48.9 us.
+     - serious
+     - Open: a preset that tracks the critical IB4 (a DC replica of CCCII4 against a copy of R1),
+       or a preset offset that falls with temperature, and an amplitude-sensing end of the hold;
+       the trade taken is recorded in the design notes, item 65.
+     - ``osc`` at fast codes 0 and 15 and the f_lowest crossing (doc/crossings.md); listed in
+       signoff/pending (crossing-f_lowest-startup).
+   * - B3
+     - The margin at slow code 0 (47.2 degrees) is under 50 and under a 10% margin on 45.
+     - moderate
+     - Not taken: 32 pF at codes 0 to 7 gave 53.8 degrees (former injection) but a start-up of
+       44 to 45 us at code 0 (design notes, item 65, attempt 3). Codes 7 and 8 are not measured.
+     - ``agc_stb`` at slow code 0 (CI run named in the README).
+   * - B4
+     - A long coil short winds the integrator to its maximum-IB4 end, and the coil returns at the
+       zn4 limit for about as long as the short lasted.
+     - moderate
+     - Open: a clamp of vint near the steering pair's range, or a re-armed preset after a long
+       low reading; not built.
+     - ``sequence`` run 1 covers a 20 us short (short_t90_us 18.7 us at slow, extracted); a 100 us
+       short was not run.
+   * - B5
+     - A code step 0 -> 15 at slow could run away to the zn4 limit, since the gain stage's
+       expansion at the larger swing outweighs IB4's fraction.
+     - moderate
+     - None for slow: the step recovers in 9.3 us there; at fast it takes 86.0 us, within the
+       100 us row.
+     - ``sequence`` run 4 at every corner (60.0 / 9.3 / 86.0 us at tt / slow / fast in the check
+       run on f4d4116, extracted).

@@ -9,7 +9,7 @@ RUNS is the spec folder of signoff/vsine.toml's output (default build/signoff/vs
     model/CORNER/model.csv        the model bench: f against code, transistors and model
     osc/tt_code_C/osc.dat         the osc bench at tt (extracted core): the start-up envelope
                                   and the i3 spectrum over the last 32 cycles
-    agc_stb/tt_code_C/agc.dat     the amplitude loop's gain at its five tones
+    agc_stb/tt_code_C/agc.dat     the amplitude loop's gain at its seven tones
     buf_stb/tt/lg_*.dat           the coil buffer's loop gain (coil, open, shorted)
 
     sequence/tt_run_1/seq.dat     the supply current with BIAS_EN low (its operating point)
@@ -39,7 +39,7 @@ from vsine_meas.stb import read_loop_gain  # noqa: E402
 from vsine_meas.wave import MeasError, read_wave  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-TONES = (25e3, 50e3, 100e3, 200e3, 400e3)   # as signoff/vsine.toml's agc_stb post
+TONES = (25e3, 75e3, 125e3, 175e3, 225e3, 275e3, 325e3)   # as signoff/vsine.toml's agc_stb post
 WINDOW = (70e-6, 110e-6)
 DOC = os.path.join(ROOT, "doc")
 

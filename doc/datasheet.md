@@ -66,7 +66,7 @@ has settled, so that its detector does not read COIL's move as amplitude.
 COIL drives a 100 nF C_DC in series with the coil: 22 uH with 18.43 ohm and 5 pF across it; the
 pin sees 5 pF. These are the benches' loads (benches/osc.sp), and every figure below is taken
 with them. Tie IREF to a 10 uA PTAT source (the benches use 10 uA x T/300.15 K with 10 Mohm and
-1 to 10 pF at the pin).
+5 pF at the pin).
 
 ## Electrical characteristics
 
