@@ -102,12 +102,6 @@ Vmark mark 0 pwl(0 0 0.2u 0 0.202u {r1 + r2} 5u {r1 + r2} 5.002u {r1 + r2 + 5*r3
 set wr_singlescale
 set wr_vecnames
 save v(coil) v(lc) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(mark) v(sh) v(f1) v(f2)
-* the linear solver: KLU (the configuration's) for runs 1 and 3, Sparse 1.3 for runs 2 and 4,
-* which stop under KLU with a time step too small 1.8 us after the integrator's forcing (tt) and
-* 0.5 us after the code step (slow) (design notes, item 58)
-if $&run = 2 | $&run = 4
- option sparse
-end
 * at most 5 ns a time step: with the solver's own choice some runs stopped with a time step
 * too small as the hold ended or at the start-up's peak (design notes, item 68)
 tran 10n $&tend 0 5n

@@ -829,7 +829,14 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     ns was not enough for the sequence run (scratch reruns of the decks, extracted). The osc,
     agc_stb, sequence and model transistor decks now run with at most 5 ns a step, which took 17%
     more time than the solver's own choice (the osc deck at tt code 15 over 30 us, 140 s against
-    120 s). The other failure was a slow creep at slow code 0: after the start-up's overshoot the
+    120 s). `.ci/run` on a clean clone of afa802d, with that step on KLU, stopped two more runs the
+    same way as the hold ended: the osc bench at tt code 0 sample 7 (10.9 us) and the model
+    bench's transistor run at tt code 8 (4.9 us). Both ran through on Sparse 1.3 with the same
+    step, and so did agc_stb at tt code 0 and the sequence bench's run 3 at tt, while 10 fF on the
+    AGC's stack and latch nodes cured only the first (scratch reruns, extracted). The
+    configuration now runs on Sparse 1.3, and the sequence bench no longer picks a solver by
+    run. The cause in the circuit is not found: the standby operating point itself is reached
+    only by gmin stepping (item 64). The other failure was a slow creep at slow code 0: after the start-up's overshoot the
     amplitude undershoots by 3% and creeps back over some 40 us, so the sequence bench's run 1
     (power-up and coil short) and the headroom bench at slow code 0 had no steady record in their
     windows (amplitude drift 2.3% and 1.8%, and 0.64% over five cycles in headroom). Run 1 now
