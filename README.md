@@ -40,51 +40,51 @@ R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shi
 
 ## Results
 
-Figures from the `signoff run` of each configuration that `.ci/run` made on a clean clone of
-commit 49881ef with an empty HOME. That run was red: vsine_blocks ended SIGNOFF FAIL on
-agc_setpoint_mismatch (one run stopped with a time step too small). The commit after it
-(bada91b) runs that bench on KLU and lists the row's one miss in signoff/pending; `signoff run
-signoff/vsine_blocks.toml` on a clean clone of bada91b then ended SIGNOFF OPEN (exit 0, 10 min 33
-s, every failed row pending; doc/design-notes.md, item 63). `.ci/run` was not run again. The rows of signoff/vsine.toml are marked
-**extracted**: the core (vsine_core) is simulated from the netlist that Magic extracts from its
-drawn GDS, with wiring capacitance, and the other cells from their schematics; the model rows are **model** (models/vsine.va, its
-parameters from block simulations at the corner). The block rows of signoff/vsine_blocks.toml
-are **schematic**, and the core's own rows of signoff/vsine_core.toml **extracted**. The
-verdicts: SIGNOFF PASS for vsine_core, SIGNOFF OPEN for vsine (every failed row in
-signoff/pending), SIGNOFF FAIL for vsine_blocks, and `.ci/run` exited 2.
+The amplitude loop was re-centred on rppd in this revision (doc/design-notes.md, items 64 to 68).
+`.ci/run` on a clean clone of f4d4116 with an empty HOME ended red in 73 minutes (exit 2), and on
+a clean clone of afa802d red again: runs that stopped with a time step too small as the AGC's
+hold ended (on KLU; the configuration now runs on Sparse 1.3, item 68), and, on f4d4116, a slow
+creep at slow code 0 that the sequence run 1 and the headroom bench now have room for.
+`.ci/run` was not run on the last commit. The figures below are from the run on f4d4116 where it
+gave them (the osc, buf_stb, model_range and ready rows, the sequence runs 2 and 4), and
+otherwise from `signoff sim signoff/vsine.toml BENCH --corner C` of the same cells (agc_stb at
+every corner and code; the sequence runs 1 and 3), one bench at one corner. Rows of
+signoff/vsine.toml are marked **extracted**: the core (vsine_core) is simulated from the netlist
+that Magic extracts from its drawn GDS, with wiring capacitance, and the other cells from their
+schematics; the model rows are **model** (models/vsine.va, its parameters from block simulations
+at the corner). The block rows of signoff/vsine_blocks.toml are **schematic**: on afa802d that
+configuration ended SIGNOFF OPEN, and vsine_core SIGNOFF PASS.
 
 | Row (figure) | tt, code 0 | tt, code 15 | slow, codes 0 / 15 | fast, codes 0 / 15 | Limit | View |
 |---|---|---|---|---|---|---|
 | function (osc_ok) | 1 | 1 | 1 / 1 | 1 / 1 | 1 | extracted |
-| frequency (f_mhz) | 0.987 MHz | 3.489 MHz | 0.791 / 2.842 | 1.209 / 4.088 | code 0 <= 1.4, code 15 >= 2.8 | extracted |
-| THD of i3, 32 cycles (thd_pct) | 0.73% | 0.48% | 1.07 / 0.48% | 0.86 / 0.50% | 2% (0.5% stretch at tt) | extracted |
-| coil amplitude (coil_mv) | 200.1 mV | 200.3 mV | 182.2 / 181.1 | 219.4 / 220.0 | 150 to 250 mV | extracted |
-| start-up, OSC_EN to 90..110% (t90_us) | 21.0 us | 26.3 us | 21.1 / 35.0 | 12.6 / 22.4 | 40 us | extracted |
-| supply current (idd_ma) | 1.06 mA | 0.80 mA | | | 2.5 mA at tt code 15 | extracted |
-| amplitude loop phase margin (agc_stb pm_deg) | 51.4 deg | 46.0 deg | **no figure** (operating point) / **33.2** | **44.96** / no figure | 45 deg | extracted |
-| buffer phase margin, coil / open / shorted | 72.2 / 81.4 / 86.9 deg | | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
-| release kick (i3_kick_ratio) | 0.69 | 0.23 | 0.64 / 0.23 | 1.22 / 0.34 | 1.5 | extracted |
-| IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.58% | 0.005% | 0.90 / 0.004% | 0.36 / 0.005% | 1% | extracted |
-| first power-up, BIAS_EN to 90..110% (sequence power_t90_us) | 37.6 us | 42.4 us | 46.6 / 60.4 | 22.5 / 32.3 | 100 us | extracted |
-| coil short 20 us, recovery (short_t90_us, code 0) | 14.1 us | | 21.7 | 9.4 | 100 us | extracted |
-| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 57.2 / 12.7 us | | 35.4 / 16.0 | 71.0 / 11.7 | 100 us | extracted |
-| integrator at its maximum-IB4 end (intg_t90_us, code 15) | | 28.4 us | 34.3 | 23.9 | 100 us | extracted |
-| release with C1 0.5 V off VCM (release_t90_us, code 15) | | 35.9 us | 54.2 | 22.8 us | 100 us | extracted |
-| over 8 mismatch samples at tt (osc) | 0.948 to 1.032 MHz, THD 0.63 to 2.00%, 184.0 to 213.9 mV | 3.361 to 3.643 MHz, THD 0.25 to 0.76%, 183.3 to 217.7 mV | | | as above | extracted |
-| ready after a power-up in standby, 8 samples (ready t_rdy_us) | | 16.1 to 18.2 us | | | 60 us | extracted |
-| model against the transistors, 16 codes (model freq_err_pct) | **no figure**: code 3's run found no operating point | | **no figure**: code 2's run found no operating point | **5.65%** | 5% | model and extracted |
-| model's code range (model_range f_code0 / f_code15) | 1.027 MHz | 3.481 MHz | 0.796 / 2.827 | 1.268 / 4.077 | as the frequency | model |
-| model's start-up over 8 phases / THD over 256 cycles | 16.9 us / 0.24% | | **46.2 us** / 0.32% | 14.3 us / 0.16% | 40 us / 2% | model |
+| frequency (f_mhz) | 1.013 MHz | 3.491 MHz | 0.837 / 2.844 | 1.222 / 4.083 | code 0 <= 1.4, code 15 >= 2.8 | extracted |
+| THD of i3, 32 cycles (thd_pct) | 0.50% | 0.48% | 1.71 / 0.47 | 0.90 / 0.50 | 2% (0.5% stretch at tt) | extracted |
+| coil amplitude (coil_mv) | 199.4 mV | 199.6 mV | 181.0 / 180.4 | 217.7 / 219.1 | 150 to 250 mV | extracted |
+| start-up, OSC_EN to 90..110% (t90_us) | 35.0 us | 34.1 us | 29.2 / 36.4 | 34.0 / 35.5 | 40 us | extracted |
+| supply current (idd_ma) |  | 0.777 mA |  |  | 2.5 mA at tt code 15 | extracted |
+| amplitude loop phase margin (agc_stb pm_deg; `signoff sim`, see above) | 57.2 deg | 51.3 deg | 47.2 / 50.6 | 61.6 / 62.8 | 45 deg | extracted |
+| buffer phase margin, coil / open / shorted | 72.2 / 81.4 / 86.9 deg |  | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
+| release kick (i3_kick_ratio) | 0.91 | 0.26 | 1.11 / 0.30 | 1.16 / 0.29 | 1.5 | extracted |
+| IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.628% | 0.0054% | 0.878 / 0.00605 | 0.303 / 0.00535 | 1% | extracted |
+| first power-up, BIAS_EN to 90..110% (sequence power_t90_us) | 54.7 us | | 53.4 / 60.4 | 50.6 / 52.1 | 100 us | extracted |
+| coil short 20 us, recovery (short_t90_us, code 0) | 18.1 us |  | 18.7 | 16.0 | 100 us | extracted |
+| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 60.0 / no figure (stopped) us |  | 9.3 / 28.5 | 86.0 / 25.5 | 100 us | extracted |
+| integrator at its maximum-IB4 end (intg_t90_us, code 15) |  | 36.7 us | 36.2 | 37.4 | 100 us | extracted |
+| release with C1 0.5 V off VCM (release_t90_us, code 15) |  | no figure (stopped) | 37.4 | 43.7 | 100 us | extracted |
+| over 8 mismatch samples at tt (osc) | 0.966 to 1.067 MHz | sample 4 stopped, no figure |  |  | as above | extracted |
+| ready after a power-up in standby, 8 samples (ready t_rdy_us) |  | 16.1 to 20.8 us |  |  | 60 us | extracted |
+| model against the transistors, 16 codes (model freq_err_pct) | **no figure** (code 6 stopped) |  | **no figure** (not steady) | **no figure** (not steady) | 5% | model and extracted |
+| model's code range (model_range f_code0 / f_code15) | 1.027 MHz | 3.481 MHz | 0.797 / 2.827 | 1.268 / 4.077 | as the frequency | model |
+| model's start-up over 8 phases / THD over 256 cycles | 23.8 us / 0.24% |  | 28.5 us / 0.29% | 23.5 us / 0.16% | 40 us / 2% | model |
 | core loop at code 15 (core_loop f360_mhz) | | 3.53 MHz | 2.87 | 4.14 | 2.8 MHz | extracted |
 
-Open (signoff/pending): three runs of the whole oscillator that found no standby operating point
-with the new ready and AGC cells (agc_stb at slow code 0, the model bench's transistor runs at tt
-code 3 and slow code 2); the AGC's setpoint of one mismatch sample in the agc_set bench (164.3
-mV); the amplitude loop's margin (33.2 degrees at slow code 15, 44.96 at fast code 0); the
-model's frequency at codes 0 to 3 (5.65% at fast) and its start-up at slow code 15; the block
-rows on RX, the sections' inner pole and Z match, and the saturation margin of CCCII4's xmn5 at
-fast code 15 (18.5 mV, 20 mV needed); a release during an excursion of COIL, run in scratch runs
-only; and the CI time.
+Open (signoff/pending): the model's agreement (no figure: the 20 us transistor runs are not
+steady at slow and fast, and one stopped at tt); the block rows on RX, the sections' inner pole
+and Z match, and the saturation margin of CCCII4's xmn5 at fast code 15 (17.9 mV, 20 mV needed);
+the start-up at the f_lowest crossing (48.9 us) and the start-up overshoot at fast (the zn4
+limit during the hold); a long coil short and a release during an excursion of COIL, not run;
+and the CI time.
 
 The drawn core (doc/vsine_core_layout.png, 262 x 601 um): DRC clean (the kit's KLayout deck), LVS
 match, extraction with capacitance only, and the own rule script (layout/rules.py): no LU.b or
@@ -138,13 +138,13 @@ through six transistor-level level shifters, so the check's logic items do not a
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 49881ef with an empty HOME took 70 min 32 s on 8 cores (make
-check 4232 s) and exited 2 (vsine_blocks FAIL, above); signoff/pending lists the time as ci-time.
-The three configurations run side by side (`make signoff`); vsine's spec check took 4126 s. At
-the peak some 40 simulations shared the 8 cores, and the osc bench's runs took 22 to 30 minutes
-each, so vsine and vsine_blocks allow 60 minutes a run (patience = 2; doc/design-notes.md,
+`.ci/run` on a clean clone of f4d4116 with an empty HOME took 73 minutes on 8 cores and exited 2
+(above); the run on afa802d took longer, because the whole-oscillator decks then ran with at most
+5 ns a step (17% more time, doc/design-notes.md, item 68). signoff/pending lists the time as
+ci-time. The three configurations run side by side (`make signoff`), and at the peak some 40
+simulations shared the 8 cores, so vsine and vsine_blocks allow 60 minutes a run (patience = 2;
 item 62). The work: the osc bench's 22 locked runs (3 corners x 2 codes and 8 mismatch samples x
-2 codes at tt, 110 us at code 0 and 85 us at code 15), the sequence bench's 12 runs (170 to 215
+2 codes at tt, 110 us at code 0 and 85 us at code 15), the sequence bench's 12 runs (170 to 270
 us), the model bench's 48 shortened runs of 20 us with its loop decks, agc_stb's 6 runs, the
 headroom bench's 6 and the ready bench's 9. The run on 3a27a6f took 38 min 47 s with 279
 core-minutes; on 8 cores that alone sets a floor of 35 minutes, so the time has to come from the

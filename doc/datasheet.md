@@ -87,14 +87,14 @@ THD rows it repeats agree within 0.1%).
 | THD of i3, 32 cycles | corners, both codes | 0.48% | 0.73% (code 0) | 1.07% | at most 2% | osc, extracted |
 | THD of i3, 32 cycles | mismatch | 0.25% | | 2.00% (code 0, one sample) | at most 2% | osc, extracted |
 | THD of i3, 256 cycles | corners, end codes | 0.16% | 0.24% | 0.32% | at most 2% | model_range, model |
-| Start-up, OSC_EN to 90..110% | corners, both codes | 12.6 us | 21.0 us (code 0) | 35.0 us | at most 40 us | osc, extracted |
-| Start-up over 8 start phases | corners, end codes | 14.3 us | 16.9 us | **46.2 us** (slow) | at most 40 us | model_range, model |
+| Start-up, OSC_EN to 90..110% | corners, both codes | 29.2 us | 35.0 us (code 0) | 36.4 us | at most 40 us | osc, extracted (check run on f4d4116) |
+| Start-up over 8 start phases | corners, end codes | 23.5 us | 23.8 us | 28.5 us (slow) | at most 40 us | model_range, model (check run on f4d4116) |
 | First power-up, BIAS_EN to 90..110% | corners, both codes | 22.5 us | 37.6 us (code 0) | 60.4 us | at most 100 us | sequence, extracted |
 | Supply current, running | tt, code 15 | | 0.80 mA | | at most 2.5 mA | osc, extracted |
-| Amplitude loop phase margin | corners, both codes | **33.2 deg** (slow, code 15; no figure at slow code 0 and fast code 15) | 51.4 deg (code 0) | 51.4 deg | at least 45 deg | agc_stb, extracted |
+| Amplitude loop phase margin | corners, both codes | 47.2 deg (slow, code 0) | 57.2 / 51.3 deg (codes 0 / 15) | 62.8 deg (fast, code 15) | at least 45 deg | agc_stb, extracted (`signoff sim`, each corner, cells of f4d4116) |
 | Buffer phase margin, with the coil | corners | 64.5 deg | 72.2 deg | 78.3 deg | at least 45 deg | buf_stb, schematic buffer |
-| IB4 ripple at 2 f0 | corners, both codes | 0.004% | 0.58% (code 0) | 0.90% | at most 1% | osc, extracted |
-| Release kick of i3 | corners, both codes | 0.23 | 0.69 (code 0) | 1.22 | at most 1.5 | osc, extracted |
+| IB4 ripple at 2 f0 | corners, both codes | 0.005% | 0.63% (code 0) | 0.88% | at most 1% | osc, extracted (check run on f4d4116) |
+| Release kick of i3 | corners, both codes | 0.26 | 0.91 (code 0) | 1.16 | at most 1.5 | osc, extracted (check run on f4d4116) |
 | Model frequency error | corners, 16 codes | | **no figure** (tt: code 3's run found no operating point) | **5.65%** (fast; no figure at slow) | at most 5% | model, model and extracted |
 
 ## Code table
@@ -141,7 +141,7 @@ time from the OSC_EN edge until every coil cycle stays within 90 to 110% of its 
 
 ![start-up envelope](startup.png)
 
-Recovery from large events (sequence bench, extracted; t90 from the event into 90..110% for good):
+Recovery from large events (sequence bench, extracted; t90 from the event into 90..110% for good; CI run on 49881ef, with the amplitude loop before its move to rppd; the present loop's figures are in the README's results):
 
 | Event | tt | slow | fast |
 |---|---|---|---|
@@ -160,10 +160,12 @@ loop holds its preset until COIL has been still for 3 us, and then starts.
 
 ![loop gains](loops.png)
 
-The amplitude loop's gain is measured on the transistors by injecting five tones (25 to 400
-kHz) in series with the steering gate while the oscillator runs (agc_stb, extracted); its
-crossover lies near 100 kHz and its phase margin is 51.4 and 45.9 degrees at tt codes 0 and 15,
-45.1 and 54.0 at fast, 44.8 and 33.1 at slow (open). The coil buffer's loop gain is an AC run of
+The amplitude loop's gain is measured on the transistors by injecting seven tones of 1 mV at the
+odd multiples of 25 kHz (25 to 325 kHz) in series with the steering gate while the oscillator
+runs (agc_stb, extracted, `signoff sim` at each corner on the cells of f4d4116); its crossover
+lies between 42 and 97 kHz and its phase margin is 57.2 and 51.3 degrees at tt codes 0 and 15,
+47.2 and 50.6 at slow, 61.6 and 62.8 at fast. The plot below is from the earlier loop and
+injection (CI run on 49881ef) until it is redrawn from a green run. The coil buffer's loop gain is an AC run of
 the buffer with the coil, with the coil open and with it shorted (buf_stb, schematic buffer):
 64.5 degrees or more in every case.
 
@@ -172,8 +174,9 @@ the buffer with the coil, with the coil open and with it shorted (buf_stb, schem
 ![i3 spectrum](spectrum.png)
 
 The spectrum of i3 (the third section's output current, the oscillator's own sine) over 32
-cycles at tt (osc, extracted): HD2 and HD3 are the largest; THD 0.73% at code 0 and 0.48% at
-code 15. The stretch goal of 0.5% at tt is met at code 15 only.
+cycles at tt (osc, extracted): HD2 and HD3 are the largest; THD 0.50% at code 0 and 0.48% at
+code 15 in the check run on f4d4116 (the plot is from the run on 49881ef, 0.73% at code 0). The
+stretch goal of 0.5% at tt is met at code 15 and missed by 0.004% at code 0.
 
 ## Layout
 
@@ -187,12 +190,11 @@ wide-metal spacing rules in the project's own script (largest N+ to tie distance
 
 ## What is not met
 
-Listed in signoff/pending with causes and attempts in doc/design-notes.md: THD of one mismatch
-the AGC's setpoint of one mismatch sample (164.3 mV, agc_set, schematic); the amplitude loop's
-phase margin (33.2 degrees at slow code 15, 44.96 at fast code 0, and no figure where the
-standby operating point did not converge); the
-model's frequency at codes 0 to 3 (up to 5.65% high at fast; no figure at tt and slow, where a
-shortened transistor run found no operating point) and its start-up at slow code 15 (46.2 us); the block rows on
-RX, the sections' inner pole, Z match and one saturation margin (18.5 mV at fast code 15). A
-release while COIL still settles from a large excursion restarted in scratch runs (tt and slow)
-but is not a sign-off run.
+Listed in signoff/pending with causes and attempts in doc/design-notes.md: the model's frequency
+against the transistors (no figure with the present loop: its shortened transistor runs are not
+steady at slow and fast); the block rows on RX, the sections' inner pole, Z match and one
+saturation margin (17.9 mV at fast code 15); the start-up at the crossing of slow process with
+125 C and 3.0 V at code 15 (48.9 us); the start-up overshoot at fast, where COIL reaches the gain
+stage's limit during the hold (5 to 7 times the setpoint); and two cases not run: a coil short of
+100 us, and a release while COIL still settles from a large excursion. The last check run of the
+whole project was red (README, Results).
