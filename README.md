@@ -46,9 +46,11 @@ a clean clone of afa802d red again: runs that stopped with a time step too small
 hold ended (on KLU; the configuration now runs on Sparse 1.3, item 68), and, on f4d4116, a slow
 creep at slow code 0 that the sequence run 1 and the headroom bench now have room for.
 `.ci/run` was not run on the last commit. The figures below are from the run on f4d4116 where it
-gave them (the osc, buf_stb, model_range and ready rows, the sequence runs 2 and 4), and
-otherwise from `signoff sim signoff/vsine.toml BENCH --corner C` of the same cells (agc_stb at
-every corner and code; the sequence runs 1 and 3), one bench at one corner. Rows of
+gave them (the osc, buf_stb, model_range and ready rows, the sequence's step_up and intg rows).
+The amplitude loop's margins and the other sequence figures are from `signoff sim
+signoff/vsine.toml BENCH --corner C`, one bench at one corner, on the same cells; the sequence
+runs 2 to 4 at slow and fast had a PMOS in place of the NMOS at the AGC's logic node ni5, which
+sets no figure. Rows of
 signoff/vsine.toml are marked **extracted**: the core (vsine_core) is simulated from the netlist
 that Magic extracts from its drawn GDS, with wiring capacitance, and the other cells from their
 schematics; the model rows are **model** (models/vsine.va, its parameters from block simulations
