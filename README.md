@@ -45,7 +45,10 @@ The amplitude loop was re-centred on rppd in this revision (doc/design-notes.md,
 a clean clone of afa802d red again: runs that stopped with a time step too small as the AGC's
 hold ended (on KLU; the configuration now runs on Sparse 1.3, item 68), and, on f4d4116, a slow
 creep at slow code 0 that the sequence run 1 and the headroom bench now have room for.
-`.ci/run` was not run on the last commit. The figures below are from the run on f4d4116 where it
+On afa802d (81 minutes) vsine failed only on the mismatch rows, where sample 7 at tt code 0
+stopped as the hold ended, and on model_agreement (pending); every sequence row was met there
+(power-up 50.6 to 60.5 us, coil short 15.6 to 18.5 us, release 42.8 to 44.8 us, code steps 8.5
+to 80.2 us). `.ci/run` was not run on the last commit. The figures below are from the run on f4d4116 where it
 gave them (the osc, buf_stb, model_range and ready rows, the sequence's step_up and intg rows).
 The amplitude loop's margins and the other sequence figures are from `signoff sim
 signoff/vsine.toml BENCH --corner C`, one bench at one corner, on the same cells; the sequence
@@ -65,7 +68,7 @@ configuration ended SIGNOFF OPEN, and vsine_core SIGNOFF PASS.
 | coil amplitude (coil_mv) | 199.4 mV | 199.6 mV | 181.0 / 180.4 | 217.7 / 219.1 | 150 to 250 mV | extracted |
 | start-up, OSC_EN to 90..110% (t90_us) | 35.0 us | 34.1 us | 29.2 / 36.4 | 34.0 / 35.5 | 40 us | extracted |
 | supply current (idd_ma) |  | 0.777 mA |  |  | 2.5 mA at tt code 15 | extracted |
-| amplitude loop phase margin (agc_stb pm_deg; `signoff sim`, see above) | 57.2 deg | 51.3 deg | 47.2 / 50.6 | 61.6 / 62.8 | 45 deg | extracted |
+| amplitude loop phase margin (agc_stb pm_deg; CI run on afa802d) | 57.1 deg | 52.3 deg | 46.8 / 50.1 | 61.3 / 64.4 | 45 deg | extracted |
 | buffer phase margin, coil / open / shorted | 72.2 / 81.4 / 86.9 deg |  | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
 | release kick (i3_kick_ratio) | 0.91 | 0.26 | 1.11 / 0.30 | 1.16 / 0.29 | 1.5 | extracted |
 | IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.628% | 0.0054% | 0.878 / 0.00605 | 0.303 / 0.00535 | 1% | extracted |
