@@ -44,7 +44,8 @@ XMT7 ot    pq    avdd avdd sg13_hv_pmos w=9.35u l=10u ng=1 $ OTA PMOS tail: 0.46
 XMT8 ont   qd    avss avss sg13_hv_nmos w=4.675u l=10u ng=1 $ OTA NMOS tail: 0.4675 of qd (W/L 0.4675)
 
 * setpoint taps, a rppd chain from avdd through vcm to avss (the two halves carry equal
-* currents, so vcm takes none): vrp/vrm = vcm +- 44.1 mV at 3.3 V, ratiometric to AVDD. A replica pair with +-v on its gates has the mean of a detector pair whose
+* currents, so vcm takes none): vrp/vrm = vcm +- 44.1 mV at 3.3 V, ratiometric to AVDD.
+* A replica pair with +-v on its gates has the mean of a detector pair whose
 * gate carries a sine of peak v / 0.34 (0.354 at small and 0.318 at large signals, so the
 * amplitude moves under 2% from -40 to 125 C), and the attenuator passes two thirds of COIL.
 XMSW1 dtop enb avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1      $ off with en low
@@ -122,9 +123,9 @@ XMO10 o1  o6  avdd avdd sg13_hv_pmos w=1u l=8u ng=1
 XRZ vint nci avss rppd w=0.5u l=480.8u b=0                     $ 250 kohm
 XCI nci avss cap_cmim w=146u l=146u                           $ 32 pF
 XCI2 nci2 avss cap_cmim w=103.3u l=103.3u                     $ 16 pF, codes 0 to 7
-XMK1 nci b3b nci2 avss sg13_hv_nmos w=2u l=0.5u ng=1
+XMK1 nci b3b nci2 avss sg13_hv_nmos w=2u l=0.5u ng=1         $ some 10 kohm, small against Rz
 XMK2 nci b3  nci2 avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XMK3 nci2 b3  vbp avss sg13_hv_nmos w=1u l=0.5u ng=1
+XMK3 nci2 b3  vbp avss sg13_hv_nmos w=1u l=0.5u ng=1          $ holds the idle capacitor at the preset
 XMK4 nci2 b3b vbp avdd sg13_hv_pmos w=2u l=0.5u ng=1
 XCP vint avss cap_cmim w=25.8u l=25.8u                        $ 1 pF: keeps the IB4 ripple under 1%
 
@@ -163,8 +164,8 @@ Cwhold hold avss 2f
 * steering. i4tail is split by equal PMOS units (2u/4u, gates at vcas) into fixed fractions:
 * 4 of 20 straight into ib4 (the floor and standby level, 0.54 of the critical IB4), 8 into the
 * steering pair and 8 into the OTA's bias (qd). The pair moves its 8 between ib4 and avss:
-* vint at vb (the preset) gives 0.40 i4tail (1.08 critical), vint low at most 0.60 (1.6
-* critical). Every level is a fraction of i4tail, which follows the critical IB4 over the codes.
+* vint at vb gives 0.40 i4tail, at the preset vbp (50 mV under vb) about 0.52, over the critical
+* IB4 at every corner, and vint low at most 0.60. Every level is a fraction of i4tail, which follows the critical IB4 over the codes.
 * In standby the pair's ib4 side is opened, so IB4 is the floor alone.
 * st is fed from i4tail through 100 kohm: with BIAS_EN low every device here carries no
 * current, and the operating point does not converge without this resistor (0.22 V at 2.2 uA)
@@ -185,7 +186,7 @@ Cwvg vg avss 20f
 XMS1 sd1  vg s2 avdd sg13_hv_pmos w=20u l=1u ng=2
 XMS2 avss vbr s2 avdd sg13_hv_pmos w=20u l=1u ng=2
 * soft release: the pair's reference vbr sits at vbl (150 mV under vb, the pair's whole 8 units
-* to avss) in standby and rises to vb in about 1.5 us after the release, so IB4 moves from the
+* to avss) in standby and rises to vb with 1.25 us after the release, so IB4 moves from the
 * floor to the preset over a few cycles. A step of IB4 would move CCCII4's X offset at once, and
 * over its RX (7 kohm at code 0) kick i3 to several times its running amplitude.
 XRR vb vbr avss rppd w=0.5u l=961.5u b=0                      $ 0.5 Mohm
