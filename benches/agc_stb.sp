@@ -59,9 +59,7 @@ set wr_singlescale
 set wr_vecnames
 alter r.xip.xagc.rwvg resistance=1e15
 save v(xip.xagc.vint) v(xip.xagc.vg) v(lc)
-* at most 5 ns a time step: with the solver's own choice some runs stopped with a time step
-* too small as the hold ended or at the start-up's peak (design notes, item 68)
-tran 10n 110u 0 5n
+tran 10n 110u
 let vint = v(xip.xagc.vint)
 let vg = v(xip.xagc.vg)
 wrdata agc.dat vint vg

@@ -52,9 +52,7 @@ Ccoil lc 0 5p
 set wr_singlescale
 set wr_vecnames
 save v(coil) v(lc) v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xrdy.tm) v(xip.xrdy.tf) v(xip.vcm) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(oe)
-* at most 5 ns a time step: with the solver's own choice some runs stopped with a time step
-* too small as the hold ended or at the start-up's peak (design notes, item 68)
-tran 10n $&trun 0 5n
+tran 10n $&trun
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)
 let iavdd = -i(vavdd)

@@ -102,9 +102,7 @@ Vmark mark 0 pwl(0 0 0.2u 0 0.202u {r1 + r2} 5u {r1 + r2} 5.002u {r1 + r2 + 5*r3
 set wr_singlescale
 set wr_vecnames
 save v(coil) v(lc) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(mark) v(sh) v(f1) v(f2)
-* at most 5 ns a time step: with the solver's own choice some runs stopped with a time step
-* too small as the hold ended or at the start-up's peak (design notes, item 68)
-tran 10n $&tend 0 5n
+tran 10n $&tend
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)
 let iavdd = -i(vavdd)

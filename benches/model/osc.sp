@@ -37,9 +37,7 @@ Ikick 0 xip.y1 pwl(0 0 1u 0 1.002u 0.2u 1.2u 0.2u 1.202u 0)
 set wr_singlescale
 set wr_vecnames
 save i(v.xip.vi3) v(lc)
-* at most 5 ns a time step: with the solver's own choice some runs stopped with a time step
-* too small as the hold ended or at the start-up's peak (design notes, item 68)
-tran 10n 20u 0 5n
+tran 10n 20u
 let i3 = i(v.xip.vi3)
 let vcoil = v(lc)
 wrdata fosc.dat i3 vcoil
