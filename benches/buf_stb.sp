@@ -81,6 +81,9 @@ ildl 0 outl 2.5m
 .control
 set wr_singlescale
 set wr_vecnames
+* ngspice's own gmin (1e-12 S): with the configuration's 1e-11 the operating point at tt
+* finds a singular matrix at XMON's internal source node (design notes, item 69)
+option gmin=1e-12
 
 * quiescent current after the enable edge
 tran 5n 20u

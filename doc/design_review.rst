@@ -284,8 +284,9 @@ the extracted layout (marked extracted); block benches are schematic.
        f_lowest crossing starts in 48.9 us.
      - serious
      - Open: a preset that tracks the critical IB4 (a DC replica of CCCII4 against a copy of R1),
-       or a preset offset that falls with temperature, and an amplitude-sensing end of the hold;
-       the trade taken is recorded in the design notes, item 65.
+       or a preset offset that falls with temperature; the trade taken is recorded in the design
+       notes, item 65. An amplitude-sensing end of the hold was tried and not kept: the overshoot
+       is made after the hold, while the PI takes IB4 from the preset (item 69).
      - ``osc`` at fast codes 0 and 15 and the f_lowest crossing (doc/crossings.md); listed in
        signoff/pending (crossing-f_lowest-startup).
    * - B3

@@ -846,6 +846,42 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     comes from the slow corner's loop gain at code 0, about half that at tt (|T| 1.53 against
     3.25 at 25 kHz, agc_stb, extracted), with the PI's zero at 12 us.
 
+69. *Time steps too small, gmin, and the step cap.* `.ci/run` on a clean clone of 858e06a
+    (Sparse 1.3, at most 5 ns a step) ended red after 110 minutes. Three runs of the sequence
+    bench at tt were stopped by the 60-minute time-out, not by the solver: alone on an idle
+    machine run 1 takes 41.5 minutes and run 2 29.4 minutes on Sparse 1.3, 25.0 on KLU. The
+    model bench's transistor run at tt code 11 stopped with a time step too small (ngspice then
+    prints "incomplete or empty netlist"). The osc deck at tt code 0 spends 75% of its time in the
+    device loads (744 MOS and 50 resistors, 11 ms an iteration, 2.9 iterations a time point), and
+    the cap doubled its time points: 6171 against 3186 over the first 30 us, 262 s against 135 s.
+    Six decks that had stopped in CI runs, rebuilt by hand, stop again at the same instant: the
+    osc bench at tt code 15 sample 4 (16.43 us, KLU, no cap), agc_stb at tt code 0 (14.78 us),
+    the sequence bench's run 3 at tt (25.30 us), the osc bench at tt code 0 sample 7 (10.87 us,
+    KLU, 5 ns cap) and the model bench's transistor runs at tt codes 6 and 8 (4.95 and 4.94 us,
+    KLU, no cap). Every one runs through with gmin 1e-11 S in place of ngspice's 1e-12, on KLU
+    and with the solver's own step. A plain current source in place of the bench's B source, or
+    50 pF at IREF, also let the sample 7 deck through, so a stop follows from small changes of
+    the Newton path; gmin is the one change that let every known case through. The stops all
+    come during the start-up's excursion: in sample 7 at 10.87 us COIL swings 1.2 V about VCM,
+    zp4 stands 0.18 V under AVDD and the buffer's first stage slews (the start-up overshoot,
+    open). gmin adds 10 pA a junction at 1 V, under 1e-4 of the smallest bias current (130 nA).
+    Over the six osc cases at the corners the figures moved at most 0.1% in f, 0.011 points of
+    THD, 0.04 mV and 0.06 us against the runs with the cap (osc, nominal, every corner,
+    extracted), in about half the time at code 0. Both configurations of the whole oscillator
+    and the blocks now run KLU with gmin 1e-11, and the osc, agc_stb, sequence and model decks
+    have no cap on the step.
+
+    An amplitude-sensing end of the hold (review B2) was tried in a scratch copy: a comparator of
+    the detector's N half against its setpoint replica set the run latch as soon as the
+    amplitude passed the setpoint (with stl), and sac was released with OSC_EN rather than at the
+    hold's end. At fast code 15 it ended the hold at 9.06 us, 0.7 us before the timer, but COIL
+    still reached 1017 mV; at tt code 15 the level and the timer came together (9.79 us) and COIL
+    peaked at 826 mV 1.7 us later; at slow code 15 the timer ended the hold while COIL was 7 mV,
+    and the overshoot to 491 mV came after it as the integrator wound up (osc, extracted). The
+    overshoot is made after the hold, in the 2 to 4 us that the PI needs to take IB4 from the
+    preset to under the critical value (the OTA's 130 nA over Rz is only 33 mV at code 15), so
+    the change was not kept. A preset near the critical IB4 remains the step to take.
+
 ## Open (listed in signoff/pending)
 
 - **A release during an excursion of COIL** (items 53 and 61): a release while COIL still
