@@ -40,25 +40,21 @@ R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shi
 
 ## Results
 
-The amplitude loop was re-centred on rppd in this revision (doc/design-notes.md, items 64 to 68).
-`.ci/run` on a clean clone of f4d4116 with an empty HOME ended red in 73 minutes (exit 2), and on
-a clean clone of afa802d red again: runs that stopped with a time step too small as the AGC's
-hold ended (on KLU; the configuration now runs on Sparse 1.3, item 68), and, on f4d4116, a slow
-creep at slow code 0 that the sequence run 1 and the headroom bench now have room for.
-On afa802d (81 minutes) vsine failed only on the mismatch rows, where sample 7 at tt code 0
-stopped as the hold ended, and on model_agreement (pending); every sequence row was met there
-(power-up 50.6 to 60.5 us, coil short 15.6 to 18.5 us, release 42.8 to 44.8 us, code steps 8.5
-to 80.2 us). `.ci/run` was not run on the last commit. The figures below are from the run on f4d4116 where it
-gave them (the osc, buf_stb, model_range and ready rows, the sequence's step_up and intg rows).
-The amplitude loop's margins and the other sequence figures are from `signoff sim
-signoff/vsine.toml BENCH --corner C`, one bench at one corner, on the same cells; the sequence
-runs 2 to 4 at slow and fast had a PMOS in place of the NMOS at the AGC's logic node ni5, which
-sets no figure. Rows of
+The amplitude loop was re-centred on rppd in this revision (doc/design-notes.md, items 64 to 69).
+The figures below are from `.ci/run` on a clean clone of 1882f93 with an empty HOME (98 minutes,
+exit 2), where every run of the whole oscillator and of the model bench ran to its end on KLU
+with gmin 1e-11 and the solver's own time step (item 69). That run failed on three things: the
+buffer bench's operating point at tt (a singular matrix with gmin 1e-11; the bench now runs on
+ngspice's own 1e-12, and gives 72.2 / 78.3 / 64.5 degrees at tt / slow / fast again, `signoff sim
+signoff/vsine.toml buf_stb --corner tt,slow,fast`, schematic buffer), the headroom bench at slow
+code 15, which the 60-minute time-out stopped (now 90 minutes), and thd_mismatch, 2.05% at tt
+code 0 sample 6 (pending). model_agreement gave no figure (pending). `.ci/run` on 4307f67, with
+both mends, was started but its result is not recorded here. Rows of
 signoff/vsine.toml are marked **extracted**: the core (vsine_core) is simulated from the netlist
 that Magic extracts from its drawn GDS, with wiring capacitance, and the other cells from their
 schematics; the model rows are **model** (models/vsine.va, its parameters from block simulations
-at the corner). The block rows of signoff/vsine_blocks.toml are **schematic**: on afa802d that
-configuration ended SIGNOFF OPEN, and vsine_core SIGNOFF PASS.
+at the corner). The block rows of signoff/vsine_blocks.toml are **schematic**. vsine_core ended
+SIGNOFF PASS.
 
 | Row (figure) | tt, code 0 | tt, code 15 | slow, codes 0 / 15 | fast, codes 0 / 15 | Limit | View |
 |---|---|---|---|---|---|---|
@@ -68,28 +64,29 @@ configuration ended SIGNOFF OPEN, and vsine_core SIGNOFF PASS.
 | coil amplitude (coil_mv) | 199.4 mV | 199.6 mV | 181.0 / 180.4 | 217.7 / 219.1 | 150 to 250 mV | extracted |
 | start-up, OSC_EN to 90..110% (t90_us) | 35.0 us | 34.1 us | 29.2 / 36.4 | 34.0 / 35.5 | 40 us | extracted |
 | supply current (idd_ma) |  | 0.777 mA |  |  | 2.5 mA at tt code 15 | extracted |
-| amplitude loop phase margin (agc_stb pm_deg; CI run on afa802d) | 57.1 deg | 52.3 deg | 46.8 / 50.1 | 61.3 / 64.4 | 45 deg | extracted |
-| buffer phase margin, coil / open / shorted | 72.2 / 81.4 / 86.9 deg |  | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
+| amplitude loop phase margin (agc_stb pm_deg) | 57.2 deg | 51.4 deg | 47.2 / 50.7 | 61.6 / 62.8 | 45 deg | extracted |
+| buffer phase margin, coil / open / shorted (buf_stb, `signoff sim` on 4307f67) | 72.2 / 81.4 / 86.9 deg |  | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
 | release kick (i3_kick_ratio) | 0.91 | 0.26 | 1.11 / 0.30 | 1.16 / 0.29 | 1.5 | extracted |
 | IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.628% | 0.0054% | 0.878 / 0.00605 | 0.303 / 0.00535 | 1% | extracted |
-| first power-up, BIAS_EN to 90..110% (sequence power_t90_us) | 54.7 us | | 53.4 / 60.4 | 50.6 / 52.1 | 100 us | extracted |
-| coil short 20 us, recovery (short_t90_us, code 0) | 18.1 us |  | 18.7 | 16.0 | 100 us | extracted |
-| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 60.0 / no figure (stopped) us |  | 9.3 / 28.5 | 86.0 / 25.5 | 100 us | extracted |
-| integrator at its maximum-IB4 end (intg_t90_us, code 15) |  | 36.7 us | 36.2 | 37.4 | 100 us | extracted |
-| release with C1 0.5 V off VCM (release_t90_us, code 15) |  | no figure (stopped) | 37.4 | 43.7 | 100 us | extracted |
-| over 8 mismatch samples at tt (osc) | 0.966 to 1.067 MHz | sample 4 stopped, no figure |  |  | as above | extracted |
-| ready after a power-up in standby, 8 samples (ready t_rdy_us) |  | 16.1 to 20.8 us |  |  | 60 us | extracted |
-| model against the transistors, 16 codes (model freq_err_pct) | **no figure** (code 6 stopped) |  | **no figure** (not steady) | **no figure** (not steady) | 5% | model and extracted |
+| first power-up, BIAS_EN to 90..110% (sequence power_t90_us) | 54.7 us | 53.8 us | 53.4 / 60.4 | 50.5 / 51.9 | 100 us | extracted |
+| coil short 20 us, recovery (short_t90_us, code 0) | 18.1 us |  | 18.7 | 15.5 | 100 us | extracted |
+| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 60.1 / 25.2 us |  | 9.3 / 28.4 | 86.0 / 25.5 | 100 us | extracted |
+| integrator at its maximum-IB4 end (intg_t90_us, code 15) |  | 36.7 us | 36.1 | 37.5 | 100 us | extracted |
+| release with C1 0.5 V off VCM (release_t90_us, code 15) |  | 42.8 us | 37.4 | 43.7 | 100 us | extracted |
+| over 8 mismatch samples at tt (osc): f, THD, coil, t90 | 0.966 to 1.067 MHz, 0.45 to **2.05%**, 184.7 to 219.9 mV, 34.3 to 40.2 us | 3.369 to 3.653 MHz, 0.25 to 0.72%, 180.8 to 223.9 mV, 32.0 to 41.0 us |  |  | as above (t90 judged at the corners) | extracted |
+| ready after a power-up in standby, 8 samples (ready t_rdy_us) |  | 16.1 to 20.7 us |  |  | 60 us | extracted |
+| model against the transistors, 16 codes (model freq_err_pct) | **no figure** (not steady at codes 0 to 4) |  | **no figure** (not steady) | **no figure** (not steady) | 5% | model and extracted |
 | model's code range (model_range f_code0 / f_code15) | 1.027 MHz | 3.481 MHz | 0.797 / 2.827 | 1.268 / 4.077 | as the frequency | model |
 | model's start-up over 8 phases / THD over 256 cycles | 23.8 us / 0.24% |  | 28.5 us / 0.29% | 23.5 us / 0.16% | 40 us / 2% | model |
 | core loop at code 15 (core_loop f360_mhz) | | 3.53 MHz | 2.87 | 4.14 | 2.8 MHz | extracted |
 
 Open (signoff/pending): the model's agreement (no figure: the 20 us transistor runs are not
-steady at slow and fast, and one stopped at tt); the block rows on RX, the sections' inner pole
-and Z match, and the saturation margin of CCCII4's xmn5 at fast code 15 (17.9 mV, 20 mV needed);
-the start-up at the f_lowest crossing (48.9 us) and the start-up overshoot at fast (the zn4
-limit during the hold); a long coil short and a release during an excursion of COIL, not run;
-and the CI time.
+steady at codes 0 to 4 at every corner); THD over mismatch (2.05% at tt code 0 sample 6); the
+block rows on RX, the sections' inner pole and Z match, and the saturation margin of CCCII4's
+xmn5 at fast code 15 (17.9 mV, 20 mV needed); the start-up at the f_lowest crossing (48.9 us),
+the start-up overshoot (the zn4 limit during and after the hold) and the start-up over mismatch
+(41.0 us at tt code 15 sample 7); a long coil short and a release during an excursion of COIL,
+not run; and the CI time.
 
 The drawn core (doc/vsine_core_layout.png, 262 x 601 um): DRC clean (the kit's KLayout deck), LVS
 match, extraction with capacitance only, and the own rule script (layout/rules.py): no LU.b or
@@ -143,17 +140,20 @@ through six transistor-level level shifters, so the check's logic items do not a
 
 ## CI time
 
-`.ci/run` on a clean clone of f4d4116 with an empty HOME took 73 minutes on 8 cores and exited 2
-(above); the run on afa802d took longer, because the whole-oscillator decks then ran with at most
-5 ns a step (17% more time, doc/design-notes.md, item 68). signoff/pending lists the time as
-ci-time. The three configurations run side by side (`make signoff`), and at the peak some 40
-simulations shared the 8 cores, so vsine and vsine_blocks allow 60 minutes a run (patience = 2;
-item 62). The work: the osc bench's 22 locked runs (3 corners x 2 codes and 8 mismatch samples x
-2 codes at tt, 110 us at code 0 and 85 us at code 15), the sequence bench's 12 runs (170 to 270
-us), the model bench's 48 shortened runs of 20 us with its loop decks, agc_stb's 6 runs, the
-headroom bench's 6 and the ready bench's 9. The run on 3a27a6f took 38 min 47 s with 279
-core-minutes; on 8 cores that alone sets a floor of 35 minutes, so the time has to come from the
-work itself (items 52 and 59).
+`.ci/run` on a clean clone of 1882f93 with an empty HOME took 98 minutes on 8 cores (exit 2,
+above); on 858e06a it took 110 minutes, where three sequence runs on Sparse 1.3 with at most 5
+ns a step met the 60-minute time-out (doc/design-notes.md, item 69). signoff/pending lists the
+time as ci-time: the aim is 30 minutes on 8 cores and 200 core-minutes. The three configurations
+run side by side (`make signoff`), and at the peak some 50 simulations share the 8 cores (the
+model bench runs 8 at a time at each corner), so every run is slow: the sequence and headroom
+benches allow 90 minutes a run, the others 60 (patience = 2; items 62 and 69). The work: the osc
+bench's 22 locked runs (3 corners x 2 codes and 8 mismatch samples x 2 codes at tt, 110 us at
+code 0 and 85 us at code 15), the sequence bench's 12 runs (170 to 270 us), the model bench's 48
+shortened runs of 20 us with its loop decks, agc_stb's 6 runs of 110 us, the headroom bench's 6
+(up to 250 us) and the ready bench's 9. A run of the whole oscillator costs about 4.5 core-seconds
+a simulated microsecond at code 0 (the osc deck at tt code 0: 744 MOS, 75% of the time in the
+device loads), so the osc and sequence benches alone hold some 4600 us; the time has to come
+from shorter records that start nearer their running state (items 52, 59 and 69).
 
 ## Documents
 

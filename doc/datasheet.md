@@ -78,24 +78,24 @@ THD rows it repeats agree within 0.1%).
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Run, view |
 |---|---|---|---|---|---|---|
-| Frequency, code 0 | corners | 0.791 MHz | 0.987 MHz | 1.209 MHz | at most 1.4 MHz | osc, extracted |
-| Frequency, code 0 | mismatch | 0.952 MHz | | 1.040 MHz | at most 1.4 MHz | osc, extracted |
-| Frequency, code 15 | corners | 2.842 MHz | 3.489 MHz | 4.088 MHz | at least 2.8 MHz | osc, extracted |
-| Frequency, code 15 | mismatch | 3.358 MHz | | 3.645 MHz | at least 2.8 MHz | osc, extracted |
-| Coil amplitude (peak) | corners, both codes | 181.1 mV | 200.0 mV | 220.0 mV | 150 to 250 mV | osc, extracted |
-| Coil amplitude (peak) | mismatch, both codes | 183.3 mV | | 217.7 mV | 150 to 250 mV | osc, extracted |
-| THD of i3, 32 cycles | corners, both codes | 0.48% | 0.73% (code 0) | 1.07% | at most 2% | osc, extracted |
-| THD of i3, 32 cycles | mismatch | 0.25% | | 2.00% (code 0, one sample) | at most 2% | osc, extracted |
+| Frequency, code 0 | corners | 0.837 MHz | 1.013 MHz | 1.222 MHz | at most 1.4 MHz | osc, extracted (check run on 1882f93) |
+| Frequency, code 0 | mismatch | 0.966 MHz | | 1.067 MHz | at most 1.4 MHz | osc, extracted (check run on 1882f93) |
+| Frequency, code 15 | corners | 2.844 MHz | 3.491 MHz | 4.083 MHz | at least 2.8 MHz | osc, extracted (check run on 1882f93) |
+| Frequency, code 15 | mismatch | 3.369 MHz | | 3.653 MHz | at least 2.8 MHz | osc, extracted (check run on 1882f93) |
+| Coil amplitude (peak) | corners, both codes | 180.4 mV | 199.5 mV | 219.1 mV | 150 to 250 mV | osc, extracted (check run on 1882f93) |
+| Coil amplitude (peak) | mismatch, both codes | 180.8 mV | | 223.9 mV | 150 to 250 mV | osc, extracted (check run on 1882f93) |
+| THD of i3, 32 cycles | corners, both codes | 0.47% | 0.50% (code 0) | 1.71% | at most 2% | osc, extracted (check run on 1882f93) |
+| THD of i3, 32 cycles | mismatch | 0.25% | | **2.05%** (code 0, one sample; open) | at most 2% | osc, extracted (check run on 1882f93) |
 | THD of i3, 256 cycles | corners, end codes | 0.16% | 0.24% | 0.32% | at most 2% | model_range, model |
-| Start-up, OSC_EN to 90..110% | corners, both codes | 29.2 us | 35.0 us (code 0) | 36.4 us | at most 40 us | osc, extracted (check run on f4d4116) |
-| Start-up over 8 start phases | corners, end codes | 23.5 us | 23.8 us | 28.5 us (slow) | at most 40 us | model_range, model (check run on f4d4116) |
-| First power-up, BIAS_EN to 90..110% | corners, both codes | 22.5 us | 37.6 us (code 0) | 60.4 us | at most 100 us | sequence, extracted |
-| Supply current, running | tt, code 15 | | 0.80 mA | | at most 2.5 mA | osc, extracted |
-| Amplitude loop phase margin | corners, both codes | 47.2 deg (slow, code 0) | 57.2 / 51.3 deg (codes 0 / 15) | 62.8 deg (fast, code 15) | at least 45 deg | agc_stb, extracted (`signoff sim`, each corner, cells of f4d4116) |
-| Buffer phase margin, with the coil | corners | 64.5 deg | 72.2 deg | 78.3 deg | at least 45 deg | buf_stb, schematic buffer |
-| IB4 ripple at 2 f0 | corners, both codes | 0.005% | 0.63% (code 0) | 0.88% | at most 1% | osc, extracted (check run on f4d4116) |
-| Release kick of i3 | corners, both codes | 0.26 | 0.91 (code 0) | 1.16 | at most 1.5 | osc, extracted (check run on f4d4116) |
-| Model frequency error | corners, 16 codes | | **no figure** (tt: code 3's run found no operating point) | **5.65%** (fast; no figure at slow) | at most 5% | model, model and extracted |
+| Start-up, OSC_EN to 90..110% | corners, both codes | 29.2 us | 35.0 us (code 0) | 36.4 us | at most 40 us | osc, extracted (check run on 1882f93) |
+| Start-up over 8 start phases | corners, end codes | 23.5 us | 23.8 us | 28.5 us (slow) | at most 40 us | model_range, model (check run on 1882f93) |
+| First power-up, BIAS_EN to 90..110% | corners, both codes | 50.5 us | 54.7 us (code 0) | 60.4 us | at most 100 us | sequence, extracted (check run on 1882f93) |
+| Supply current, running | tt, code 15 | | 0.78 mA | | at most 2.5 mA | osc, extracted (check run on 1882f93) |
+| Amplitude loop phase margin | corners, both codes | 47.2 deg (slow, code 0) | 57.2 / 51.4 deg (codes 0 / 15) | 62.8 deg (fast, code 15) | at least 45 deg | agc_stb, extracted (check run on 1882f93) |
+| Buffer phase margin, with the coil | corners | 64.5 deg | 72.2 deg | 78.3 deg | at least 45 deg | buf_stb, schematic buffer (`signoff sim` on 4307f67) |
+| IB4 ripple at 2 f0 | corners, both codes | 0.005% | 0.63% (code 0) | 0.88% | at most 1% | osc, extracted (check run on 1882f93) |
+| Release kick of i3 | corners, both codes | 0.27 | 0.91 (code 0) | 1.16 | at most 1.5 | osc, extracted (check run on 1882f93) |
+| Model frequency error | corners, 16 codes | | **no figure** (transistor runs not steady at codes 0 to 4) | **no figure** (every corner) | at most 5% | model, model and extracted (check run on 1882f93) |
 
 ## Code table
 
@@ -162,9 +162,9 @@ loop holds its preset until COIL has been still for 3 us, and then starts.
 
 The amplitude loop's gain is measured on the transistors by injecting seven tones of 1 mV at the
 odd multiples of 25 kHz (25 to 325 kHz) in series with the steering gate while the oscillator
-runs (agc_stb, extracted, `signoff sim` at each corner on the cells of f4d4116); its crossover
-lies between 42 and 97 kHz and its phase margin is 57.2 and 51.3 degrees at tt codes 0 and 15,
-47.2 and 50.6 at slow, 61.6 and 62.8 at fast. The plot below is from the earlier loop and
+runs (agc_stb, extracted, check run on 1882f93); its crossover lies between 42 and 97 kHz
+(`signoff sim` runs on the same cells) and its phase margin is 57.2 and 51.4 degrees at tt codes
+0 and 15, 47.2 and 50.7 at slow, 61.6 and 62.8 at fast. The plot below is from the earlier loop and
 injection (CI run on 49881ef) until it is redrawn from a green run. The coil buffer's loop gain is an AC run of
 the buffer with the coil, with the coil open and with it shorted (buf_stb, schematic buffer):
 64.5 degrees or more in every case.
@@ -175,8 +175,8 @@ the buffer with the coil, with the coil open and with it shorted (buf_stb, schem
 
 The spectrum of i3 (the third section's output current, the oscillator's own sine) over 32
 cycles at tt (osc, extracted): HD2 and HD3 are the largest; THD 0.50% at code 0 and 0.48% at
-code 15 in the check run on f4d4116 (the plot is from the run on 49881ef, 0.73% at code 0). The
-stretch goal of 0.5% at tt is met at code 15 and missed by 0.004% at code 0.
+code 15 in the check run on 1882f93 (the plot is from the run on 49881ef, 0.73% at code 0). The
+stretch goal of 0.5% at tt is met at code 15 and missed by 0.003% at code 0.
 
 ## Layout
 

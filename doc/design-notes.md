@@ -871,6 +871,18 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     and the blocks now run KLU with gmin 1e-11, and the osc, agc_stb, sequence and model decks
     have no cap on the step.
 
+    `.ci/run` on a clean clone of 1882f93 (these options, empty HOME) took 98 minutes and ended
+    red (exit 2). Every run of the whole oscillator, of the sequence bench and of the model
+    bench ran to its end, and every sequence row was met (power-up 50.5 to 60.4 us, coil short
+    15.5 to 18.7 us, code steps 9.3 to 86.0 us, release 37.4 to 43.7 us). Three failures: the
+    buffer bench's operating point at tt found a singular matrix at XMON's internal source node
+    with gmin 1e-11 (dynamic and true gmin stepping and source stepping all failed), and the
+    bench runs on ngspice's 1e-12 again (72.2, 78.3 and 64.5 degrees at tt, slow and fast,
+    `signoff sim signoff/vsine.toml buf_stb`, schematic buffer); the headroom bench at slow code
+    15 (250 us) was stopped by the 60-minute time-out with some 50 runs sharing the cores, and now
+    has 90 minutes; and thd_mismatch, 2.05% at tt code 0 sample 6 (pending). The model bench gave
+    no figure: its transistor runs are not steady at codes 0 to 4 at every corner.
+
     An amplitude-sensing end of the hold (review B2) was tried in a scratch copy: a comparator of
     the detector's N half against its setpoint replica set the run latch as soon as the
     amplitude passed the setpoint (with stl), and sac was released with OSC_EN rather than at the
@@ -890,8 +902,8 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
   OSC_EN rises restarted (t90 38.4 us at tt and 54.1 us at slow from C1's release, extracted,
   with the cells of item 61); the case is not a CI run and was not rerun on the loop of item 65.
 - **The model** (items 54 and 60): its frequency is up to 5.6% above the transistors' at codes 0
-  to 3 (tt and fast), and the 20 us transistor runs are still settling at some codes, so those
-  corners print no figure. Its start-up over 8 phases now meets its row (28.5 us at slow,
+  to 3 (tt and fast), and the 20 us transistor runs are still settling at codes 0 to 4 at every
+  corner (CI run on 1882f93), so no corner prints a figure. Its start-up over 8 phases now meets its row (28.5 us at slow,
   model_range).
 - **Start-up at the f_lowest crossing** (ss, wcs, 125 C, 3.0 V, code 15): t90 48.9 us on the
   loop of item 65. The preset stands 1.35 to 1.77 times over the running IB4 at the hot corners
@@ -904,5 +916,8 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
   (20 mV needed); the other runs' smallest margins are 26 mV or more (headroom, schematic).
 - The own budget rows on the CCCII's inner pole (50 x f0) and Z match are not met; the design
   carries the excess phase and is centred on it (loop bench, core_loop).
-- **CI time** (items 52 and 59): see the README for the last CI run; some 40 simulations share
-  the 8 cores at the peak, so the runs themselves have to shrink.
+- **CI time** (items 52, 59 and 69): 98 minutes on 1882f93; some 50 simulations share the 8
+  cores at the peak, so the runs themselves have to shrink.
+- **THD over mismatch** (item 55): 2.05% at tt code 0 sample 6 (2% allowed), nearly all HD2.
+- **Start-up over mismatch**: t90 up to 41.0 us over the 8 samples at tt (not a row of the
+  check, which judges the corners); it follows the start-up overshoot.
