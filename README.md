@@ -48,8 +48,10 @@ buffer bench's operating point at tt (a singular matrix with gmin 1e-11; the ben
 ngspice's own 1e-12, and gives 72.2 / 78.3 / 64.5 degrees at tt / slow / fast again, `signoff sim
 signoff/vsine.toml buf_stb --corner tt,slow,fast`, schematic buffer), the headroom bench at slow
 code 15, which the 60-minute time-out stopped (now 90 minutes), and thd_mismatch, 2.05% at tt
-code 0 sample 6 (pending). model_agreement gave no figure (pending). `.ci/run` on 4307f67, with
-both mends, was started but its result is not recorded here. Rows of
+code 0 sample 6 (pending). model_agreement gave no figure (pending). `.ci/run` on a clean clone of 4307f67, with
+both mends and an empty HOME, was green (exit 0) in 87 min 42 s: vsine and vsine_blocks SIGNOFF
+OPEN (every failure in signoff/pending), vsine_core SIGNOFF PASS; the buffer and headroom rows
+ran, with the same cells and figures as above. Rows of
 signoff/vsine.toml are marked **extracted**: the core (vsine_core) is simulated from the netlist
 that Magic extracts from its drawn GDS, with wiring capacitance, and the other cells from their
 schematics; the model rows are **model** (models/vsine.va, its parameters from block simulations
@@ -140,8 +142,8 @@ through six transistor-level level shifters, so the check's logic items do not a
 
 ## CI time
 
-`.ci/run` on a clean clone of 1882f93 with an empty HOME took 98 minutes on 8 cores (exit 2,
-above); on 858e06a it took 110 minutes, where three sequence runs on Sparse 1.3 with at most 5
+`.ci/run` on a clean clone of 4307f67 with an empty HOME took 87 min 42 s on 8 cores (green), and
+on 1882f93 98 minutes (exit 2, above); on 858e06a it took 110 minutes, where three sequence runs on Sparse 1.3 with at most 5
 ns a step met the 60-minute time-out (doc/design-notes.md, item 69). signoff/pending lists the
 time as ci-time: the aim is 30 minutes on 8 cores and 200 core-minutes. The three configurations
 run side by side (`make signoff`), and at the peak some 50 simulations share the 8 cores (the
