@@ -32,11 +32,11 @@ XRCF cf0 cf avss rppd w=0.5u l=2308u b=0                        $ 1.2 Mohm
 XCCF cf vcm cap_cmim w=25.8u l=25.8u                            $ 1 pF
 XRCS cf0 cs avss rppd w=0.5u l=4615u b=0                        $ 2.4 Mohm
 XCCS cs vcm cap_cmim w=25.8u l=25.8u                            $ 1 pF
-XRT7 cf cft avss rhigh w=0.5u l=36.75u b=0                      $ 0.12 Mohm: with the gates alone the operating point did not converge (slow, COIL held at 2.97 V)
+XRT7 cf cft avss rhigh w=0.5u l=36.75u b=0                      $ 0.12 Mohm, small against XRCS: no time constant rests on it (design notes, item 61)
 XMT7 cft out cs avss sg13_hv_nmos w=1u l=0.5u ng=1              $ cs tied to cf outside the window
 XMT8 cft inw cs avdd sg13_hv_pmos w=2u l=0.5u ng=1
 XMW7 wtop beb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
-XRW wtop wb avss rhigh w=0.5u l=735u b=0                        $ 1.1 uA at 3.3 V
+XRW wtop wb avss rhigh w=0.5u l=735u b=0                        $ 1.1 uA at 3.3 V: the tails set only the comparators' speed, the thresholds are the taps and 4:1 widths
 XMW8 wb wb avss avss sg13_hv_nmos w=2u l=2u ng=1
 XMW9 wb beb avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1           $ tails off with BIAS_EN low
 
