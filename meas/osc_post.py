@@ -19,6 +19,7 @@ the THD's resampling error under 2e-4 % (see vsine_meas.osc).  Prints `name = nu
     coil_mv        mean per-cycle amplitude (half peak-to-peak) of vcoil in the window (mV)
     t90_us         OSC_EN edge to the coil envelope's entry, for good, into 90..110% (us);
                    left out, with the reason on stderr, if it never stays in the band
+    reach90_us     OSC_EN edge to the coil envelope's first reach of 90% (us)
     idd_ma         mean of iavdd + idvdd over the window (mA)
     i3_kick_ratio  largest |i3 - mean| over two periods from the OSC_EN edge, over the
                    running amplitude of i3

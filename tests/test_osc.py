@@ -321,6 +321,44 @@ def test_settle_time_ignores_cycles_before_the_edge():
                                 rel=1e-9)
 
 
+def test_reach_time_exponential_envelope():
+    tau, t_en = 2e-6, 1e-6
+    mid = t_en + (np.arange(200) + 0.5) * T0
+    amp = exp_env(mid, t_en, tau)
+    got = osc.reach_time(mid, amp, t_en, 0.2)
+    assert got == pytest.approx(tau * LN10, abs=0.05 * T0)
+
+
+def test_reach_time_is_the_first_reach_not_the_entry_for_good():
+    t_en = 1e-6
+    fn = lambda t: underdamped(t, zeta=0.3)
+    mid = t_en + (np.arange(150) + 0.5) * T0
+    amp = fn(mid)
+    got = osc.reach_time(mid, amp, t_en, 0.2)
+    tt = np.linspace(t_en, t_en + 8e-6, 800_001)
+    want = tt[np.nonzero(fn(tt) >= 0.18)[0][0]] - t_en
+    assert got == pytest.approx(want, abs=0.1 * T0)
+    assert osc.settle_time(mid, amp, t_en, 0.2) - got > 1e-6
+
+
+def test_reach_time_known_interpolation_and_edge():
+    mid = (np.arange(100) + 0.5) * T0
+    amp = np.full(100, 0.2)
+    amp[:20] = np.linspace(0.0, 0.19, 20)          # 0.18 between cycles 18 (0.18) and 19
+    amp[10] = 0.3                                  # before the edge at 10.6 T0: not counted
+    assert osc.reach_time(mid, amp, 10.6 * T0, 0.2) == pytest.approx(
+        (18.5 - 10.6) * T0, rel=1e-9)
+    assert osc.reach_time(mid, amp, 10.4 * T0, 0.2) == pytest.approx(0.1 * T0, rel=1e-9)
+
+
+def test_reach_time_never_reached_fails():
+    mid = (np.arange(100) + 0.5) * T0
+    with pytest.raises(MeasError, match="never reaches"):
+        osc.reach_time(mid, np.full(100, 0.17), 0.0, 0.2)
+    with pytest.raises(MeasError, match="no coil cycle"):
+        osc.reach_time(mid, np.full(100, 0.2), 1.0, 0.2)
+
+
 # ---------------------------------------------------------------- whole measurement
 
 def test_measure_osc_known_figures():
@@ -331,6 +369,7 @@ def test_measure_osc_known_figures():
     assert r.thd_pct == pytest.approx(1.00, abs=0.005)
     assert r.coil_mv == pytest.approx(200.0, abs=0.05)
     assert r.t90_us == pytest.approx(2.0 * LN10, abs=0.05 * T0 * 1e6)
+    assert r.reach90_us == pytest.approx(2.0 * LN10, abs=0.05 * T0 * 1e6)
     assert r.idd_ma == pytest.approx(0.805, abs=1e-4)
     assert abs(r.amp_drift_pct) < 0.01
     assert r.n_cycles in (148, 149)      # 150 from t_en; the first needs a low before it
@@ -446,6 +485,7 @@ def assert_known_answer(figs):
     assert figs["thd_pct"] == pytest.approx(1.0, abs=0.005)
     assert figs["coil_mv"] == pytest.approx(200.0, abs=0.05)
     assert figs["t90_us"] == pytest.approx(2 * LN10, abs=0.03)
+    assert figs["reach90_us"] == pytest.approx(2 * LN10, abs=0.03)
     assert figs["idd_ma"] == pytest.approx(0.805, abs=1e-4)
     assert figs["osc_ok"] == 1
 
@@ -453,8 +493,8 @@ def assert_known_answer(figs):
 def test_post_from_signoff_dir(good_dat):
     rc, figs, err = run_post(env_dir=good_dat)
     assert rc == 0, err
-    assert list(figs) == ["f_mhz", "thd_pct", "coil_mv", "t90_us", "idd_ma", "i3_kick_ratio",
-                          "amp_drift_pct", "period_dev_pct", "amp_ratio", "n_cycles", "osc_ok"]
+    assert list(figs) == ["f_mhz", "thd_pct", "coil_mv", "t90_us", "reach90_us", "idd_ma",
+                          "i3_kick_ratio", "amp_drift_pct", "period_dev_pct", "amp_ratio", "n_cycles", "osc_ok"]
     assert_known_answer(figs)
 
 

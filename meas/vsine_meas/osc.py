@@ -268,6 +268,31 @@ def settle_time(t_mid, amp, t_edge, final, band=(0.9, 1.1)):
     return float(tx - t_edge)
 
 
+def reach_time(t_mid, amp, t_edge, final, frac=0.9):
+    """Time from t_edge to the envelope's first reach of frac*final.
+
+    Only cycles whose middle lies after t_edge count.  The reach is interpolated
+    linearly between the last cycle under the level and the first at or over it.
+    Raises MeasError if no cycle reaches the level.
+    """
+    t_mid = np.asarray(t_mid, dtype=float)
+    amp = np.asarray(amp, dtype=float)
+    keep = t_mid >= t_edge
+    t_mid, amp = t_mid[keep], amp[keep]
+    if t_mid.size == 0:
+        raise MeasError("no coil cycle after the enable edge")
+    lev = frac * final
+    over = np.nonzero(amp >= lev)[0]
+    if over.size == 0:
+        raise MeasError(f"the coil amplitude never reaches {frac * 100:.0f}% of "
+                        f"{final * 1e3:.4g} mV")
+    j = over[0]
+    if j == 0:
+        return float(t_mid[0] - t_edge)
+    tx = t_mid[j - 1] + (lev - amp[j - 1]) * (t_mid[j] - t_mid[j - 1]) / (amp[j] - amp[j - 1])
+    return float(tx - t_edge)
+
+
 @dataclass
 class OscResult:
     """Figures of one osc run.  oscillating=False leaves every figure None but osc_ok."""
@@ -284,6 +309,7 @@ class OscResult:
     idd_ma: float = None
     t90_us: float = None
     t90_reason: str = ""
+    reach90_us: float = None
     amp_ratio: float = None
     kick_ratio: float = None
     ripple_mv: float = None
@@ -302,6 +328,8 @@ class OscResult:
             out += [("f_mhz", self.f_mhz), ("thd_pct", self.thd_pct), ("coil_mv", self.coil_mv)]
             if self.t90_us is not None:
                 out.append(("t90_us", self.t90_us))
+            if self.reach90_us is not None:
+                out.append(("reach90_us", self.reach90_us))
             out.append(("idd_ma", self.idd_ma))
             if self.kick_ratio is not None:
                 out.append(("i3_kick_ratio", self.kick_ratio))
@@ -388,6 +416,7 @@ def measure_osc(t, i3, vcoil, iavdd, idvdd, ven, vib4=None, temp_c=27.0):
         r.t90_us = settle_time(cmid, camp, t_edge, final) * 1e6
     except MeasError as e:
         r.t90_reason = str(e)
+    r.reach90_us = reach_time(cmid, camp, t_edge, final) * 1e6
     r.kick_ratio = kick_ratio(t, i3, t_edge, t0, t1)
     if vib4 is not None:
         ripple = ripple_2f(t, arrs[4], t0, t1)
