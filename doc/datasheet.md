@@ -65,8 +65,8 @@ has settled, so that its detector does not read COIL's move as amplitude.
 
 COIL drives a 100 nF C_DC in series with the coil: 22 uH with 18.43 ohm and 5 pF across it; the
 pin sees 5 pF. These are the benches' loads (benches/osc.sp), and every figure below is taken
-with them. Tie IREF to a 10 uA PTAT source (the benches use 10 uA x T/300.15 K with 10 Mohm and
-5 pF at the pin).
+with them. Tie IREF to a source that delivers 10 uA x T/300.15 K into the pin; the benches use
+one with 10 Mohm and 5 pF at the pin.
 
 ## Electrical characteristics
 
@@ -194,7 +194,8 @@ Listed in signoff/pending with causes and attempts in doc/design-notes.md: the m
 against the transistors (no figure with the present loop: its shortened transistor runs are not
 steady at slow and fast); the block rows on RX, the sections' inner pole, Z match and one
 saturation margin (17.9 mV at fast code 15); the start-up at the crossing of slow process with
-125 C and 3.0 V at code 15 (48.9 us); the start-up overshoot at fast, where COIL reaches the gain
+125 C and 3.0 V at code 15 (48.9 us), and it also misses at code 0 there, and with slow
+transistors at 3.6 V and -40 C at code 0; the start-up overshoot at fast, where COIL reaches the gain
 stage's limit during the hold (5 to 7 times the setpoint); and two cases not run: a coil short of
 100 us, and a release while COIL still settles from a large excursion. The last check run of the
 whole project was red (README, Results).
