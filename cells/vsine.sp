@@ -3,12 +3,12 @@
 * C1..C3, R1 and R_L, outside the drawn core. The loop bench takes the same
 * subcircuit, so the loop it opens is the one that runs here.
 .subckt vsine_tank y1 y2 y3 y4 zp4 vcm avss
-* C1..C3: 4.49 pF each, 54.7 um square cap_cmim; top plate (PLUS) on the y node, bottom plate
+* C1..C3: 4.37 pF each, 54.0 um square cap_cmim; top plate (PLUS) on the y node, bottom plate
 * on vcm. Sized on the extracted core so that the osc bench clears 2.8 MHz at slow code 15 and
 * keeps clear of 1.4 MHz at fast code 0
-XC1 y1 vcm cap_cmim w=54.7u l=54.7u
-XC2 y2 vcm cap_cmim w=54.7u l=54.7u
-XC3 y3 vcm cap_cmim w=54.7u l=54.7u
+XC1 y1 vcm cap_cmim w=54.0u l=54.0u
+XC2 y2 vcm cap_cmim w=54.0u l=54.0u
+XC3 y3 vcm cap_cmim w=54.0u l=54.0u
 * R1: 56 kohm rppd (110 um at 0.5 um). With the 210 to 230 fF at y4 it makes a pole near 13 MHz;
 * a lower R1 speeds that pole but raises the critical IB4 faster than in proportion, because
 * CCCII4 leaves weak inversion
