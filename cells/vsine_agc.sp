@@ -40,8 +40,8 @@ XMT1 ds    ibias avss avss sg13_hv_nmos w=3u l=10u ng=1   $ detector, N half: 3 
 XMT2 rs    ibias avss avss sg13_hv_nmos w=3u l=10u ng=1   $ setpoint replica, N half
 XMT4 dps   pa    avdd avdd sg13_hv_pmos w=24u l=4u ng=2    $ detector, P half: 3 uA
 XMT5 rps   pa    avdd avdd sg13_hv_pmos w=24u l=4u ng=2    $ setpoint replica, P half
-XMT7 ot    pq    avdd avdd sg13_hv_pmos w=9.35u l=10u ng=1 $ OTA PMOS tail: 0.4675 of qd (W/L 0.935 against 2)
-XMT8 ont   qd    avss avss sg13_hv_nmos w=4.675u l=10u ng=1 $ OTA NMOS tail: 0.4675 of qd (W/L 0.4675)
+XMT7 ot    pq    avdd avdd sg13_hv_pmos w=9.35u l=10u ng=1 $ OTA PMOS tail: 0.935 of qd (W/L 0.935 against 1)
+XMT8 ont   qd    avss avss sg13_hv_nmos w=4.9u l=10u ng=1  $ OTA NMOS tail: 0.935 of qd; 5% over W/L 0.4675 for the narrow diode
 
 * setpoint taps, a rppd chain from avdd through vcm to avss (the two halves carry equal
 * currents, so vcm takes none): vrp/vrm = vcm +- 44.1 mV at 3.3 V, ratiometric to AVDD.
@@ -55,14 +55,14 @@ XRB2 vcm  vrm  avss rppd w=2u l=41.75u b=0
 XRA2 vrm  dbot avss rppd w=0.5u l=379.9u b=0
 XMSW3 dbot en avss avss sg13_hv_nmos w=2u l=0.5u ng=1
 
-* steering references, avdd to avss: vcas 0.40 AVDD, vb 0.30 AVDD, the preset vbp 50 mV and vbl
-* 150 mV under vb
+* steering references, avdd to avss: vcas 0.40 AVDD, vb 0.30 AVDD, the preset vbp 23 mV and vbl
+* 200 mV under vb
 XMSW2 btop enb avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1
 XRVA btop vcas avss rppd w=0.5u l=380.8u b=0                  $ 198 kohm
 XRVB vcas vb   avss rppd w=0.5u l=63.5u b=0                   $ 33 kohm
-XRVC1 vb  vbp  avss rppd w=0.5u l=9.62u b=0                   $ 5 kohm: vbp = vb - 50 mV
-XRVC3 vbp vbl  avss rppd w=0.5u l=19.23u b=0                  $ 10 kohm: vbl = vb - 150 mV
-XRVC2 vbl avss avss rppd w=0.5u l=161.55u b=0                 $ 84 kohm
+XRVC1 vb  vbp  avss rppd w=0.5u l=4.5u b=0                    $ 2.34 kohm: vbp = vb - 23 mV
+XRVC3 vbp vbl  avss rppd w=0.5u l=33.96u b=0                  $ 17.66 kohm: vbl = vb - 200 mV
+XRVC2 vbl avss avss rppd w=0.5u l=151.9u b=0                  $ 79 kohm
 
 * attenuator: COIL - VCM to two thirds at sac, so that 1 mV of offset in the detector and OTA
 * moves the amplitude 2.8%. Rh to vcm sets the DC (3 us, so that a step of COIL at the
@@ -98,7 +98,7 @@ XCF2 dpf avss cap_cmim w=34.1u l=34.1u
 
 * OTA: the PMOS pair compares the N halves, the NMOS pair the P halves; the NMOS pair's
 * currents are turned by PMOS mirrors so that both act on vint with one sign (into vint when
-* the detector is above the setpoint). The tails are 0.4675 (0.4 I4TAIL - 0.62 uA), 430 nA at
+* the detector is above the setpoint). The tails are 0.935 (0.2 I4TAIL - 0.31 uA), 430 nA at
 * code 0 and 130 nA at code 15 at tt: the envelope's gain to IB4 grows with f0, and a tail that
 * falls with the code keeps the crossover below the ripple poles. Pairs of 80 um2 and mirrors of
 * 1u/8u hold the offset; longer mirrors put their poles near f0, and the f0 of the two halves no
@@ -162,30 +162,38 @@ Cwrunb runb avss 2f
 Cwhold hold avss 2f
 
 * steering. i4tail is split by equal PMOS units (2u/4u, gates at vcas) into fixed fractions:
-* 4 of 20 straight into ib4 (the floor and standby level, 0.54 of the critical IB4), 8 into the
-* steering pair and 8 into the OTA's bias (qd). The pair moves its 8 between ib4 and avss:
-* vint at vb gives 0.40 i4tail, at the preset vbp (50 mV under vb) about 0.52, over the critical
-* IB4 at every corner, and vint low at most 0.60. Every level is a fraction of i4tail, which follows the critical IB4 over the codes.
+* 4 of 20 straight into ib4 (the floor and standby level), 12 into the steering pair and 4 into
+* the OTA's bias (qd). The pair moves its 12 between ib4 and avss: vint at vb gives 0.50 i4tail,
+* at the preset vbp about 0.55 and vint low at most 0.80. i4tail is PTAT while the critical IB4
+* follows 1/R1 and CCCII4's inversion, so their ratio spreads from 1.67 (ss, bcs rppd, 3.0 V,
+* -40 C) to 3.3 (ff, wcs rppd, 125 C). The top then clears the critical IB4 by 1.33 times or
+* more, and the floor stays under the running IB4 at the other end. The preset, a compromise
+* between both ends, is 0.93 to 1.8 times the critical IB4. Every level is a fraction of i4tail,
+* which follows the critical IB4 over the codes.
 * In standby the pair's ib4 side is opened, so IB4 is the floor alone.
 * st is fed from i4tail through 100 kohm: with BIAS_EN low every device here carries no
 * current, and the operating point does not converge without this resistor (0.22 V at 2.2 uA)
 XRT i4tail st avss rppd w=0.5u l=192u b=0
 XMU1 ib4  vcas st avdd sg13_hv_pmos w=8u l=4u ng=4
-XMU2 s2   vcas st avdd sg13_hv_pmos w=16u l=4u ng=8
-XMU3 qd   vcas st avdd sg13_hv_pmos w=16u l=4u ng=8
-* the 8 units that bypass ib4 bias the OTA: 0.4 I4TAIL less a fixed PTAT share into qd, turned
+XMU2 s2   vcas st avdd sg13_hv_pmos w=24u l=4u ng=12
+XMU3 qd   vcas st avdd sg13_hv_pmos w=8u l=4u ng=4
+* the 4 units that bypass ib4 bias the OTA: 0.2 I4TAIL less a fixed PTAT share into qd, turned
 * once for the PMOS tail
-XMF1 qd   ibias avss avss sg13_hv_nmos w=1u l=14.5u ng=1   $ 0.62 uA of it to avss: the tails fall 3.3:1 over the codes
-XMQ1 qd   qd   avss avss sg13_hv_nmos w=2u l=2u ng=1     $ diode, W/L 1 at 1 uA (code 0)
-XMQ2 pq   qd   avss avss sg13_hv_nmos w=2u l=2u ng=1     $ its copy into the PMOS diode
-XMQ3 pq   pq   avdd avdd sg13_hv_pmos w=4u l=2u ng=1     $ PMOS diode, W/L 2
+XMF1 qd   ibias avss avss sg13_hv_nmos w=1u l=29u ng=1     $ 0.31 uA of it to avss: the tails fall 3.3:1 over the codes
+XMQ1 qd   qd   avss avss sg13_hv_nmos w=1u l=2u ng=1     $ diode, W/L 0.5 at 0.5 uA (code 0)
+XMQ2 pq   qd   avss avss sg13_hv_nmos w=1u l=2u ng=1     $ its copy into the PMOS diode
+XMQ3 pq   pq   avdd avdd sg13_hv_pmos w=2u l=2u ng=1     $ PMOS diode, W/L 1
 * vint reaches the steering gate over a route (its metal resistance and load modelled; the
 * agc_stb bench opens it to inject in series)
 Rwvg vint vg 20
 Cwvg vg avss 20f
-XMS1 sd1  vg s2 avdd sg13_hv_pmos w=20u l=1u ng=2
-XMS2 avss vbr s2 avdd sg13_hv_pmos w=20u l=1u ng=2
-* soft release: the pair's reference vbr sits at vbl (150 mV under vb, the pair's whole 8 units
+* 12 kohm in each source: the pair of 12 units would have 1.5 times the gain of the former 8 near
+* balance, where the cold corners run, and the IB4 ripple at slow code 0 would pass 1%
+XRD1 s2 s1 avss rppd w=0.5u l=23.08u b=0                      $ 12 kohm
+XRD2 s2 s3 avss rppd w=0.5u l=23.08u b=0
+XMS1 sd1  vg s1 avdd sg13_hv_pmos w=20u l=1u ng=2
+XMS2 avss vbr s3 avdd sg13_hv_pmos w=20u l=1u ng=2
+* soft release: the pair's reference vbr sits at vbl (200 mV under vb, the pair's whole 12 units
 * to avss) in standby and rises to vb with 1.25 us after the release, so IB4 moves from the
 * floor to the preset over a few cycles. A step of IB4 would move CCCII4's X offset at once, and
 * over its RX (7 kohm at code 0) kick i3 to several times its running amplitude.
