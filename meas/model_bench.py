@@ -262,7 +262,7 @@ def block_decks(ex, header, netlist, work, codes):
     agc_body = (read_text(f"{BDIR}/agc.sp").replace("@PASSIVES@", ptext)
                 .replace("@PASSIVE_PRINTS@", pprint))
     agc_needs = ("vr_v", "vbl_v", "vpre_v", "ifl_a", "nutn_v", "nutp_v", "ipre_a", "iota_a",
-                 "nst_v", "imax_a") + tuple(n for n, _, _ in PASSIVES)
+                 "imax_a") + tuple(n for n, _, _ in PASSIVES)
     tasks = {}
     for c in codes:
         tasks[("loop", c)] = ex.submit(
@@ -300,7 +300,6 @@ def parameters(c, ibc, i4c, loop, agc, ut):
     p["kst"] = (af["imax_a"] - af["ifl_a"]) / p["i4t"]
     p["att"] = af["cc"] / (af["cc"] + af["cg"])
     p["nut"] = 0.5 * (af["nutn_v"] + af["nutp_v"])
-    p["nst"] = af["nst_v"]
     p["vr"] = abs(af["vr_v"])
     p["tf"] = af["rf"] * af["cf"]
     p["iota"] = af["iota_a"]
@@ -310,6 +309,7 @@ def parameters(c, ibc, i4c, loop, agc, ut):
     p["thold"] = af["rht"] * af["cht"] * math.log(2.0)
     p["vbl"] = abs(af["vbl_v"])
     p["vpre"] = abs(af["vpre_v"])
+    p["nst"] = mdl.steering_scale(af["ipre_a"], af["ifl_a"], af["imax_a"], p["vpre"])
     p["tr"] = af["rr"] * af["cr"]
     p["tb4"] = af["cb4"] / lf["gm4_s"]
     p["f360"] = f360

@@ -57,7 +57,7 @@ module vsine_model(y1, y2, y3, y4, coil, i3, ib4);
     parameter real kst = 0.4 from [0:1];          // steered share of I4TAIL
     parameter real att = 0.667 from (0:1];        // attenuator COIL -> detector
     parameter real nut = 0.035 from (0:inf);      // detector pairs' n UT, V
-    parameter real nst = 0.035 from (0:inf);      // steering pair's n UT, V
+    parameter real nst = 0.05 from (0:inf);       // steering law scale through the preset, V
     parameter real vr = 0.044 from (0:inf);       // setpoint replica tap, V
     parameter real tf = 0.26e-6 from [0:inf);     // detector filter, s
     parameter real iota = 0.3e-6 from (0:inf);    // OTA output current, both halves, A

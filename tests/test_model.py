@@ -140,3 +140,26 @@ def test_frequency_of_a_trend_fails_either_way(trend):
     # a 0.2% trend is steady enough
     assert mdl.frequency(t, _fm(t, 3.4e6, 0.0, 0.34e6, trend / 10), 4e-6) == \
         pytest.approx(3.4e6 * (1 + trend / 10 * 0.58), rel=1e-3)
+
+
+def test_steering_scale_known_answer():
+    nst, vpre, i4t = 0.035, 0.023, 3e-6
+    share = 1 / (1 + math.exp(-vpre / nst))
+    ifl, itop = 0.2 * i4t, 0.8 * i4t
+    ipre = ifl + share * (itop - ifl)
+    assert mdl.steering_scale(ipre, ifl, itop, vpre) == pytest.approx(nst, rel=1e-9)
+    # twice the scale: the share at the preset lies nearer one half
+    share2 = 1 / (1 + math.exp(-vpre / (2 * nst)))
+    ipre2 = ifl + share2 * (itop - ifl)
+    assert mdl.steering_scale(ipre2, ifl, itop, vpre) == pytest.approx(2 * nst, rel=1e-9)
+
+
+def test_steering_scale_bad_inputs_fail():
+    with pytest.raises(MeasError, match="outside 0.5..1"):
+        mdl.steering_scale(0.4e-6, 0.2e-6, 0.8e-6, 0.023)      # preset under half: a swapped sign
+    with pytest.raises(MeasError, match="top must lie over"):
+        mdl.steering_scale(0.6e-6, 0.8e-6, 0.2e-6, 0.023)      # floor and top swapped
+    with pytest.raises(MeasError, match="top must lie over"):
+        mdl.steering_scale(0.6e-6, 0.2e-6, 0.8e-6, -0.023)
+    with pytest.raises(MeasError, match="not a number"):
+        mdl.steering_scale(float("nan"), 0.2e-6, 0.8e-6, 0.023)

@@ -48,10 +48,8 @@ let ipre = i(vib4)
 let it7 = abs(@n.xagc.xmt7.nsg13_hv_pmos[ids])
 let it8 = abs(@n.xagc.xmt8.nsg13_hv_nmos[ids])
 let iota = it7+it8
-let nst = abs(@n.xagc.xms1.nsg13_hv_pmos[ids]/@n.xagc.xms1.nsg13_hv_pmos[gm])
 echo "ipre_a = $&ipre"
 echo "iota_a = $&iota"
-echo "nst_v = $&nst"
 alter vfv dc = 0
 op
 let imax = i(vib4)

@@ -12,6 +12,10 @@ Definitions:
                  frequency.
     gain pole    tg, the lag on the gain stage's X current, such that the model's h1 = v1/v4
                  (the gain stage into section 1 with its loss) has the measured phase there.
+    steering     nst, the scale of the logistic law IB4 = i4t (kfl + kst / (1 + e^(v / nst)))
+                 through its floor, its top and its preset: the steered share at v = -vpre is
+                 (IB4_pre - IB4_floor) / (IB4_top - IB4_floor). The pair's source resistors
+                 flatten the law, so a chord through the preset stands in for n U_T.
     frequency    of a record: rising crossings of x about its mean over the part after t0,
                  (number of cycles) / (span between the first and the last crossing); the
                  record must be steady there, so that no frequency is given for a start-up
@@ -74,6 +78,20 @@ def fit_xlaw(v, ix, ib, ut):
         else:
             hi = mid
     return rx, rxr, 0.5 * (lo + hi)
+
+
+def steering_scale(i_pre, i_floor, i_top, v_pre):
+    """nst of the logistic steering law through the preset (v_pre under the pair's balance)."""
+    vals = (i_pre, i_floor, i_top, v_pre)
+    if not all(math.isfinite(x) for x in vals):
+        raise MeasError("steering: a current or the preset is not a number")
+    if not (i_top > i_floor and v_pre > 0):
+        raise MeasError("steering: the top must lie over the floor and the preset under the "
+                        "pair's balance")
+    share = (i_pre - i_floor) / (i_top - i_floor)
+    if not 0.5 < share < 1.0:
+        raise MeasError(f"steering: the preset's steered share {share:.4g} lies outside 0.5..1")
+    return v_pre / math.log(share / (1.0 - share))
 
 
 def _phase_deg(z):
