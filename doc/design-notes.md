@@ -894,6 +894,45 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     preset to under the critical value (the OTA's 130 nA over Rz is only 33 mV at code 15), so
     the change was not kept. A preset near the critical IB4 remains the step to take.
 
+70. *The benches fed IREF 2 to 3% high.* Every bench fed IREF from a 10 uA PTAT source with
+    its 10 Mohm between AVDD and IREF, so the pin took (AVDD - V_IREF)/10 Mohm more: about 2.4%
+    at tt and 2.8% at slow. The benches now return the 10 Mohm to ground and raise the source
+    by its current at the pin's voltage, so the pin takes exactly 10 uA x T/300.15 K. With that
+    reference the osc bench at slow gave 2.7987 MHz at code 15 (2.8 MHz needed; 2.844 MHz
+    before) and a THD of 2.10% at code 0 (2% allowed; 1.71% before), nearly all HD2 from the
+    sections' DC error (osc, slow, extracted). C1..C3 went from 54.7 to 54.0 um (4.49 to 4.37
+    pF): slow code 15 then runs at 2.8458 MHz, fast code 0 at 1.2265 MHz, and the THD at slow
+    code 0 fell to 1.81% (osc, slow and fast, extracted, with the amplitude loop of item 65).
+    The THD is steep in the operating point at slow code 0, so the row holds by 0.2 to 0.35
+    points, and the sections' DC error itself is item 72.
+
+71. *No steady oscillation where slow cold transistors meet fast passives.* At ss MOS with bcs
+    passives, 3.0 V and -40 C (signoff/vsine_crossed.toml, corner slow_bcs_cold) the envelope
+    of the whole oscillator never settled at code 0: it held at 55 to 90 mV while the
+    integrator wound IB4 up to its top, then took off and was cut back, a limit cycle of about
+    150 us. Code 15 was still settling at the end of its run (drift -11% over the window; osc,
+    extracted). I4TAIL is PTAT, while the critical IB4 follows 1/R1 and CCCII4's moderate
+    inversion, so their ratio ran from 1.67 (code 0) and 1.82 (code 15) at this crossing to
+    3.27 and 3.29 at ff with wcs passives, 3.6 V and 125 C (core_loop, extracted). The
+    steering's top (0.60 I4TAIL) met the critical IB4 at code 0, and the preset (0.52) lay under
+    it. Fix, in vsine_agc alone: the steering pair takes 12 of the 20 tail units and the OTA's
+    bias 4 (8 and 8 before), so IB4 spans 0.2 to 0.8 I4TAIL, 1.33 and 1.45 times the critical
+    IB4 at the crossing. The qd chain is rescaled, so the OTA's tails stay within 1 to 5% of
+    their values. 12 kohm of rppd in each source of the pair holds its gain near balance, where
+    the cold corners run, and the preset moved to 23 mV under vb (about 0.55 I4TAIL). At the
+    crossing both codes now settle: reach90 6.5 and 10.8 us, 181 mV, t90 38.0 and 25.3 us, but
+    the THD at code 0 is 2.36% (HD2, item 72) and the IB4 ripple 1.03% there (osc, slow_bcs_cold,
+    extracted, with C1..C3 of item 70). At slow code 0 with both changes: THD 1.65%, ripple
+    0.96%, t90 32.1 us. With C1..C3 still at 54.7 um: tt code 0 t90 37.3 us (35.0 before) and THD
+    0.62%, fast code 0 / 15 t90 35.2 / 36.6 us (osc, extracted). The amplitude loop's margin at tt, 3.0 V, -40 C, code 0 read 43.1 degrees
+    before (50.2 kHz) and 48.4 after (57.6 kHz); slow codes 0 and 15 read 48.7 and 48.3 degrees
+    (agc_stb, extracted). At the other end, ff with wcs passives, 3.6 V and 125 C, the preset
+    stands about 1.8 times over the critical IB4, and the start-up misses its 40 us there before
+    and after the change: t90 49.5 / 49.4 us at codes 0 / 15 before, 52.3 us at code 15 after,
+    and code 0 not settled within 1% at 110 us (drift -1.006%; osc, crossings, extracted). The
+    model's steering law now takes its scale through the preset point (nst), because the pair's
+    source resistors flatten the law that ids/gm described.
+
 ## Open (listed in signoff/pending)
 
 - **A release during an excursion of COIL** (items 53 and 61): a release while COIL still
