@@ -13,7 +13,7 @@ vzn zn 0 {0.5*vdd}
 * the gain stage's sizes of vsine_core; its zn cascodes here take their gates at x (in the core
 * they are its current limit, biased from 3 IB4), so the DC errors are those of the stage itself
 xc y x zp zn ib x x nbc pbc avdd avss vsine_cccii wtn=6u ltn=1u ngtn=1 wtp=24u ltp=1u ngtp=2
-+ wmn=4u lmn=1u wmp=8u lmp=1u wbn=24u lbn=6u wbp=24u lbp=6u wcn=0.5u lcn=2u wcp=1u lcp=2u
++ wmn=4u lmn=1u wmp=8u lmp=1u wbn=32u lbn=2u wbp=24u lbp=6u wcn=0.5u lcn=2u wcp=1u lcp=2u
 .control
 dc vd -0.002 0.002 0.0005
 let ix = i(vx)

@@ -8,7 +8,8 @@ on the amplitude loop's hold after the release (N6 to N10, design notes, item 57
 out again, once on the ready test on whether COIL has settled with the hold on it (N11 to
 N15, design notes, item 61), and once on the corners, the drawn core and the model (A1 to A5 on
 the amplitude loop; its model cases follow with the model's work), and once on the amplitude
-loop as A1 to A5 changed it (B1 to B5, design notes, items 65 to 68). Each
+loop as A1 to A5 changed it (B1 to B5, design notes, items 65 to 68). C1 and C2 are faults
+that later runs of the corners found. Each
 finding below gives its failing case, its severity, the fix or the reason for none, and the run that
 covers it. Results name their run: ``signoff sim signoff/vsine.toml BENCH --corner C`` or the
 sign-off run ``signoff run signoff/vsine.toml`` made by ``.ci/run`` on commit 3a27a6f or 49881ef, whose core is
@@ -311,3 +312,13 @@ the extracted layout (marked extracted); block benches are schematic.
        100 us row.
      - ``sequence`` run 4 at every corner (60.0 / 9.3 / 86.0 us at tt / slow / fast in the check
        run on f4d4116, extracted).
+   * - C1
+     - Slow cold transistors at 3.0 V with bcs passives: a limit cycle at code 0.
+     - serious
+     - Steering range 0.2 to 0.8 I4TAIL, degenerated pair (item 71).
+     - signoff/vsine_crossed.toml: steady at both codes; THD 2.36% open.
+   * - C2
+     - Benches fed IREF 2.8% high; with 10 uA, slow code 0 THD 2.10%, code 15 2.7987 MHz.
+     - moderate
+     - C1..C3 54.0 um; trims of the DC error not kept (items 70, 72).
+     - ``osc`` at slow: 1.65%, 2.8458 MHz.

@@ -127,13 +127,14 @@ command and its result.
 
 ## Sign-off
 
-The project needs `signoff`, its sign-off tool. Three configurations:
+The project needs `signoff`, its sign-off tool. Four configurations:
 
 | Configuration | Kind | What it holds |
 |---|---|---|
 | signoff/vsine.toml | models | the whole oscillator on the extracted core, with the locked limits (signoff/vsine.limits.toml, an exact copy of the locked file) and the own rows |
 | signoff/vsine_core.toml | analog | the drawn core: DRC, LVS, extraction, its loop row and two planted faults |
 | signoff/vsine_blocks.toml | models | the block benches and their own rows, on the schematic cells |
+| signoff/vsine_crossed.toml | models | the whole oscillator on the extracted core where slow cold transistors at 3.0 V meet fast passives (ss, bcs, -40 C): steady oscillation, THD, coil amplitude and the first reach of 90% within 40 us |
 
 `signoff run CONFIG` simulates every bench at the corners and holds each figure to its row. Its
 last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything

@@ -16,6 +16,9 @@ corner unless the table says otherwise.
 | slow_bcs | ss | 3.3 | 1.2 | 27 | bcs |
 | f_lowest | ss | 3.0 | 1.08 | 125 | wcs |
 | f_highest | ff | 3.6 | 1.32 | -40 | bcs |
+| slow_bcs_cold | ss | 3.0 | 1.08 | -40 | bcs |
+| fast_wcs_hot_low | ff | 3.0 | 1.08 | 125 | wcs |
+| fast_wcs_hot | ff | 3.6 | 1.32 | 125 | wcs |
 
 The crossings were run once, outside CI, with `signoff sim` on crossings/vsine_crossings.toml,
 one bench at one corner per command and without mismatch samples. The block benches cccii,
@@ -44,6 +47,37 @@ its running value the amplitude relaxes at the oscillator's own slow envelope ra
 The loop of items 47 to 49 (rhigh, Cint 14.3 pF, preset at vb) gave t90 33.2 us at f_lowest and a
 THD of 2.19 % at f_highest; item 43's gave t90 43.4 us and 1.70 %, and the one before it a THD of
 2.13 % at f_highest.
+
+## Passives against transistors at the ends of supply and temperature
+
+The last three corners put the passives against the transistors where the ratio of I4TAIL to the
+critical IB4 is lowest (slow_bcs_cold: R1 low, CCCII4 deepest in moderate inversion) and highest
+(fast_wcs_hot and fast_wcs_hot_low). The whole oscillator at slow_bcs_cold is judged in CI by
+signoff/vsine_crossed.toml (function, THD, coil amplitude and the first reach of 90% within 40
+us, codes 0 and 15); its figures are in the README's results.
+
+| Corner | tail_ratio, code 0 | tail_ratio, code 15 |
+|---|---|---|
+| slow_bcs_cold | 1.67 | 1.82 |
+| fast_wcs | 2.88 | 2.95 |
+| fast_wcs_hot_low | 2.98 | 3.05 |
+| fast_wcs_hot | 3.27 | 3.29 |
+
+These are core_loop runs (extracted core, C1..C3 at 54.7 um) with the benches delivering 10 uA x
+T/300.15 K into IREF. With the steering range of 0.2 to 0.6 I4TAIL the top met the critical IB4
+at slow_bcs_cold code 0 and the amplitude ran a limit cycle; with 0.2 to 0.8 (design notes, item
+71) it settles there. At fast_wcs_hot the preset stands about 1.8 times over the critical IB4,
+and the start-up misses its 40 us before and after that change:
+
+| Corner | Code | Amplitude loop | f_mhz | thd_pct | coil_mv | t90_us | reach90_us | osc_ok | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| fast_wcs_hot | 0 | range 0.2 to 0.6 | 1.0423 | 0.614 | 217.9 | 49.47 | 1.01 | 1 | missed (t90_us) |
+| fast_wcs_hot | 15 | range 0.2 to 0.6 | 3.4761 | 0.446 | 220.4 | 49.43 | 5.67 | 1 | missed (t90_us) |
+| fast_wcs_hot | 0 | range 0.2 to 0.8 | | | | | | 0 | missed (drift -1.006%) |
+| fast_wcs_hot | 15 | range 0.2 to 0.8 | 3.4761 | 0.448 | 221.5 | 52.26 | 5.39 | 1 | missed (t90_us) |
+
+Both pairs of runs are osc on the extracted core with C1..C3 at 54.0 um. fast_wcs_hot_low was
+run with core_loop only.
 
 ## Core loop (core_loop, extracted core)
 
@@ -269,6 +303,13 @@ signoff sim crossings/vsine_crossings.toml core_loop --corner slow_hot,fast_cold
 signoff sim crossings/vsine_crossings.toml osc --corner f_lowest --samples 0 --at code=15 -j 1 --out build/signoff/cross2_osc_f_lowest
 signoff sim crossings/vsine_crossings.toml osc --corner f_highest --samples 0 --at code=0 -j 1 --out build/signoff/cross2_osc_f_highest
 
+# the ends of passives against transistors: core_loop at each corner at codes 0 and 15, and osc
+signoff sim crossings/vsine_crossings.toml core_loop --corner slow_bcs_cold --samples 0 --at code=0,15 -j 2 --out build/signoff/cross4_core_loop_slow_bcs_cold
+signoff sim crossings/vsine_crossings.toml core_loop --corner fast_wcs --samples 0 --at code=0,15 -j 2 --out build/signoff/cross4_core_loop_fast_wcs
+signoff sim crossings/vsine_crossings.toml core_loop --corner fast_wcs_hot_low --samples 0 --at code=0,15 -j 2 --out build/signoff/cross4_core_loop_fast_wcs_hot_low
+signoff sim crossings/vsine_crossings.toml core_loop --corner fast_wcs_hot --samples 0 --at code=0,15 -j 2 --out build/signoff/cross4_core_loop_fast_wcs_hot
+signoff sim crossings/vsine_crossings.toml osc --corner fast_wcs_hot --samples 0 --at code=0,15 -j 2 --out build/signoff/cross4_osc_fast_wcs_hot
+
 # osc again on the amplitude loop of items 47 to 49 (the figures of the table above)
 signoff sim crossings/vsine_crossings.toml osc --corner f_lowest --samples 0 --at code=15 -j 1 --out build/signoff/cross3_osc_f_lowest
 signoff sim crossings/vsine_crossings.toml osc --corner f_highest --samples 0 --at code=0 -j 1 --out build/signoff/cross3_osc_f_highest
@@ -279,7 +320,12 @@ signoff sim crossings/vsine_crossings.toml osc --corner f_highest --samples 0 --
 | Bench | Corner | Figure | Limit |
 |---|---|---|---|
 | osc (extracted) | f_highest, code 0 | thd_pct = 2.1945 | at most 2 |
-| core_loop (extracted) | fast_wcs, code 15 | tail_ratio = 3.0441 | 2.0 to 3.0 |
+| core_loop (extracted) | fast_wcs, code 15 | tail_ratio = 3.0441 (2.95 with 10 uA into IREF) | 2.0 to 3.0 |
+| core_loop (extracted) | slow_bcs_cold, code 0 | tail_ratio = 1.67 | 2.0 to 3.0 |
+| core_loop (extracted) | slow_bcs_cold, code 15 | tail_ratio = 1.82 | 2.0 to 3.0 |
+| core_loop (extracted) | fast_wcs_hot_low, code 15 | tail_ratio = 3.05 | 2.0 to 3.0 |
+| core_loop (extracted) | fast_wcs_hot, codes 0 and 15 | tail_ratio = 3.27 and 3.29 | 2.0 to 3.0 |
+| osc (extracted) | fast_wcs_hot, codes 0 and 15 | code 0 not settled, t90_us = 52.26 at code 15 | steady, at most 40 |
 | cccii (schematic) | slow_hot, code 15 | zmis_pct = 1.0661 | at most 1 |
 | cccii (schematic) | fast_cold, code 0 | zmis_pct = 1.0707 | at most 1 |
 | cccii (schematic) | fast_cold, code 15 | zmis_pct = 1.2309 | at most 1 |
@@ -296,5 +342,5 @@ printed `ngspice: ERROR: fatal error in ngspice, exit(1)` and no figure, and eac
 `Undefined parameter [code]`. The crossings configuration has no rows, so no code is set for these
 benches unless the command gives one. Their figures above come from the runs with `--at`.
 
-The misses are listed in signoff/pending: the start-up at f_lowest and the tail ratio at fast_wcs
-under crossings, and the Z match under the cccii_z_match row.
+The misses are listed in signoff/pending: the start-up at f_lowest and at fast_wcs_hot and the
+tail ratio under crossings, and the Z match under the cccii_z_match row.

@@ -933,6 +933,36 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     model's steering law now takes its scale through the preset point (nst), because the pair's
     source resistors flatten the law that ids/gm described.
 
+72. *The sections' DC error at cold.* A DC operating point of the schematic core with the loop
+    closed and IB4 forced to 1.5 uA (slow, code 0, a scratch deck) gives -66 nA in i3, against
+    -64 nA of DC under a 102 nA sine in the transient. i3 follows (E + ezn4 - A dib4)/(1 + A)
+    with A = R1/RX4, about 5. CCCII4's IB sink XMB1 (32u/2u) sits at 0.15 V of V_DS under M2
+    (V_DSsat 0.09 V) and carries 1394 nA against XMB4's 1513 nA, because of channel-length
+    modulation against its diode at 0.68 V, so dib4 is +120 nA into y4, 7 to 8% of IB4 at every
+    corner. CCCII4's xmn5 at 0.195 V under the limit cascode runs 12.5% under its diode (ezn4
+    +174 nA), and the three sections' own XMB1 add 8.3 nA each (E +24 nA). The sections' X
+    currents carry -82, -74 and -66 nA. HD2 does not follow the DC alone: by the HD2 phasors of
+    the runs it is least near -16 nA of i3 at slow, with about 1.1% left, and near -33 nA at
+    tt. The cccii4 bench had carried 24u/6u IB sources since the core took 32u/2u, so its
+    balance row read 51 nA; on the core's sizes it reads 63.7 to 162.2 nA at every corner and
+    code (60 allowed, cccii4, schematic). Four attempts, each a width parameter wsn for XMB1
+    (sections at 2u), osc on the extracted core:
+    1. wsn 34u in CCCII4: slow code 0 1.72%, but tt code 0 0.99% (0.51% before) and slow code
+       15 2.7942 MHz (C1..C3 at 54.7 um, the loop of item 65).
+    2. wsn 34.4u, CCCII4's XMP7 7.4u and the sections' XMB1 2.06u: slow code 0 1.61%, but t90
+       57.6 us and amp_ratio 0.933 there.
+    3. wsn 33.1u in CCCII4 alone (about -20 nA in i3): THD 1.16 / 0.47 / 0.52% at slow / tt /
+       fast code 0 and 0.49 / 0.50 / 0.51% at code 15, DRC, LVS, extraction and the own rules
+       clean; but over mismatch at tt code 0, sample 1 never started on the loop of item 65 (the
+       integrator still ramping at 110 us; it starts on the unchanged circuit).
+    4. attempt 3 with the loop of item 71 and C1..C3 of item 70: slow code 0 1.08% with the
+       IB4 ripple at 0.996%, sample 1 now starts (mismatch at tt code 0: THD 0.38% nominal,
+       @MISMATCH@), but at slow_bcs_cold code 0 the envelope rings longer and still drifts
+       2.95% over the window at 110 us (osc_ok 0, the row of item 71 lost).
+    None is kept: the crossing's steady oscillation outweighs the THD, and the THD rows hold
+    without the trim at the corners (slow code 0 1.65%, item 71). The next step is CCCII4's two
+    errors together at a trim that keeps the amplitude loop's damping at the crossing.
+
 ## Open (listed in signoff/pending)
 
 - **A release during an excursion of COIL** (items 53 and 61): a release while COIL still
@@ -957,6 +987,11 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
   carries the excess phase and is centred on it (loop bench, core_loop).
 - **CI time** (items 52, 59 and 69): 98 minutes on 1882f93; some 50 simulations share the 8
   cores at the peak, so the runs themselves have to shrink.
-- **THD over mismatch** (item 55): 2.05% at tt code 0 sample 6 (2% allowed), nearly all HD2.
+- **THD over mismatch** (item 55): 2.05% at tt code 0 sample 6 (2% allowed), nearly all HD2,
+  with the benches' former reference. Its cause is the sections' DC error, most of it from
+  CCCII4's IB sink (item 72), which also sets the THD of 2.36% at ss, bcs, 3.0 V, -40 C, code 0
+  (signoff/vsine_crossed.toml) and the cccii4 balance row.
+- **Start-up where fast hot transistors meet slow passives** (item 71): t90 52.3 us at ff, wcs,
+  3.6 V, 125 C, code 15, with the preset about 1.8 times the critical IB4, as at f_lowest.
 - **Start-up over mismatch**: t90 up to 41.0 us over the 8 samples at tt (not a row of the
   check, which judges the corners); it follows the start-up overshoot.
