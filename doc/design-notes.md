@@ -956,9 +956,10 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
        clean; but over mismatch at tt code 0, sample 1 never started on the loop of item 65 (the
        integrator still ramping at 110 us; it starts on the unchanged circuit).
     4. attempt 3 with the loop of item 71 and C1..C3 of item 70: slow code 0 1.08% with the
-       IB4 ripple at 0.996%, sample 1 now starts (mismatch at tt code 0: THD 0.38% nominal,
-       @MISMATCH@), but at slow_bcs_cold code 0 the envelope rings longer and still drifts
-       2.95% over the window at 110 us (osc_ok 0, the row of item 71 lost).
+       IB4 ripple at 0.996%, sample 1 now starts (tt code 0: THD 0.38% nominal and 0.45 to
+       1.76% over the 8 samples, t90 31.4 to 39.8 us), but at slow_bcs_cold code 0 the envelope
+       rings longer and still drifts 2.95% over the window at 110 us (osc_ok 0, the row of item
+       71 lost). At 32.5u it still drifts 1.87% there (0.90% without the trim).
     None is kept: the crossing's steady oscillation outweighs the THD, and the THD rows hold
     without the trim at the corners (slow code 0 1.65%, item 71). The next step is CCCII4's two
     errors together at a trim that keeps the amplitude loop's damping at the crossing.
