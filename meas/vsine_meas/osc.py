@@ -239,6 +239,17 @@ def enable_edge(t, ven, min_swing=0.5):
     return float(t[i] + (mid - ven[i]) * (t[i + 1] - t[i]) / (ven[i + 1] - ven[i]))
 
 
+def _cycles_after(t_mid, amp, t_edge):
+    """The envelope's cycles whose middle lies after t_edge; none is a MeasError."""
+    t_mid = np.asarray(t_mid, dtype=float)
+    amp = np.asarray(amp, dtype=float)
+    keep = t_mid >= t_edge
+    t_mid, amp = t_mid[keep], amp[keep]
+    if t_mid.size == 0:
+        raise MeasError("no coil cycle after the enable edge")
+    return t_mid, amp
+
+
 def settle_time(t_mid, amp, t_edge, final, band=(0.9, 1.1)):
     """Time from t_edge to the envelope's entry, for good, into band*final.
 
@@ -246,12 +257,7 @@ def settle_time(t_mid, amp, t_edge, final, band=(0.9, 1.1)):
     linearly between the last cycle outside the band and the next one.  Raises
     MeasError if the last cycle is outside the band (never settles).
     """
-    t_mid = np.asarray(t_mid, dtype=float)
-    amp = np.asarray(amp, dtype=float)
-    keep = t_mid >= t_edge
-    t_mid, amp = t_mid[keep], amp[keep]
-    if t_mid.size == 0:
-        raise MeasError("no coil cycle after the enable edge")
+    t_mid, amp = _cycles_after(t_mid, amp, t_edge)
     lo, hi = band[0] * final, band[1] * final
     inside = (amp >= lo) & (amp <= hi)
     if not inside[-1]:
@@ -275,12 +281,7 @@ def reach_time(t_mid, amp, t_edge, final, frac=0.9):
     linearly between the last cycle under the level and the first at or over it.
     Raises MeasError if no cycle reaches the level.
     """
-    t_mid = np.asarray(t_mid, dtype=float)
-    amp = np.asarray(amp, dtype=float)
-    keep = t_mid >= t_edge
-    t_mid, amp = t_mid[keep], amp[keep]
-    if t_mid.size == 0:
-        raise MeasError("no coil cycle after the enable edge")
+    t_mid, amp = _cycles_after(t_mid, amp, t_edge)
     lev = frac * final
     over = np.nonzero(amp >= lev)[0]
     if over.size == 0:
