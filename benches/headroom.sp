@@ -18,10 +18,10 @@
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 * the bench reference for IREF: 10 uA PTAT into the pin, from a source of 10 Mohm, with 5 pF
-* of pad, ESD and trace at the pin. The 10 Mohm returns to ground and the source is raised by
-* its current at the pin's voltage, so the pin takes exactly 10 uA x T/300.15 K.
-Biref avdd iref i=10u*(temper+273.15)/300.15+v(iref)/10Meg
-Rirefp iref 0 10Meg
+* of pad, ESD and trace at the pin. The source is lowered by the 10 Mohm's current, so the pin
+* takes exactly 10 uA x T/300.15 K.
+Biref avdd iref i=10u*(temper+273.15)/300.15-(v(avdd)-v(iref))/10Meg
+Rirefp avdd iref 10Meg
 Cirefp iref 0 5p
 * controls at DVDD levels through 1 kohm: BIAS_EN high, OSC_EN with a 2 ns edge; the code static
 Vb0 c0s 0 {dvdd*(code-2*floor(code/2))}

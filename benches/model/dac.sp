@@ -3,10 +3,10 @@
 * before this text. The loads are those of benches/dac.sp.
 vdd avdd 0 {vdd}
 * the bench reference for IREF: 10 uA PTAT into the pin, from a source of 10 Mohm, with 5 pF
-* of pad, ESD and trace at the pin. The 10 Mohm returns to ground and the source is raised by
-* its current at the pin's voltage, so the pin takes exactly 10 uA x T/300.15 K.
-Biref avdd iref i=10u*(temper+273.15)/300.15+v(iref)/10Meg
-Rirefp iref 0 10Meg
+* of pad, ESD and trace at the pin. The source is lowered by the 10 Mohm's current, so the pin
+* takes exactly 10 uA x T/300.15 K.
+Biref avdd iref i=10u*(temper+273.15)/300.15-(v(avdd)-v(iref))/10Meg
+Rirefp avdd iref 10Meg
 Cirefp iref 0 5p
 vcode code 0 dc 0
 Bb0 sb0 0 V={vdd}*(floor(v(code)+0.5)-2*floor(floor(v(code)+0.5)/2))
