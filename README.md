@@ -40,55 +40,51 @@ R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shi
 
 ## Results
 
-The amplitude loop was re-centred on rppd in this revision (doc/design-notes.md, items 64 to 69).
-The figures below are from `.ci/run` on a clean clone of 1882f93 with an empty HOME (98 minutes,
-exit 2), where every run of the whole oscillator and of the model bench ran to its end on KLU
-with gmin 1e-11 and the solver's own time step (item 69). That run failed on three things: the
-buffer bench's operating point at tt (a singular matrix with gmin 1e-11; the bench now runs on
-ngspice's own 1e-12, and gives 72.2 / 78.3 / 64.5 degrees at tt / slow / fast again, `signoff sim
-signoff/vsine.toml buf_stb --corner tt,slow,fast`, schematic buffer), the headroom bench at slow
-code 15, which the 60-minute time-out stopped (now 90 minutes), and thd_mismatch, 2.05% at tt
-code 0 sample 6 (pending). model_agreement gave no figure (pending). `.ci/run` on a clean clone of 4307f67, with
-both mends and an empty HOME, was green (exit 0) in 87 min 42 s: vsine and vsine_blocks SIGNOFF
-OPEN (every failure in signoff/pending), vsine_core SIGNOFF PASS; the buffer and headroom rows
-ran, with the same cells and figures as above. Rows of
-signoff/vsine.toml are marked **extracted**: the core (vsine_core) is simulated from the netlist
-that Magic extracts from its drawn GDS, with wiring capacitance, and the other cells from their
-schematics; the model rows are **model** (models/vsine.va, its parameters from block simulations
-at the corner). The block rows of signoff/vsine_blocks.toml are **schematic**. vsine_core ended
-SIGNOFF PASS.
+The figures below are from `.ci/run` on a clean clone of b523f5b with an empty HOME. The benches
+deliver exactly 10 uA x T/300.15 K into IREF, C1..C3 are 54.0 um, and the amplitude loop steers
+IB4 over 0.2 to 0.8 I4TAIL (doc/design-notes.md, items 70 to 72). That run was red: the osc run at
+tt code 0, mismatch sample 7, stopped with a time step too small at 10.95 us, so the three
+mismatch rows of code 0 had no figure there. Its bench reference then had the 10 Mohm to ground
+and the source raised by its current. The benches now keep the 10 Mohm on AVDD and lower the
+source by its current, which delivers the same current into the pin. The same deck in that form
+runs to its end (f 0.984 MHz, THD 1.27%, 203.2 mV, t90 42.9 us; ngspice on the deck that signoff
+wrote, extracted). vsine_core, vsine_blocks and vsine_crossed ended SIGNOFF PASS, OPEN and OPEN.
+Rows of signoff/vsine.toml and signoff/vsine_crossed.toml are marked **extracted**: the core
+(vsine_core) is simulated from the netlist that Magic extracts from its drawn GDS, with wiring
+capacitance, and the other cells from their schematics. The model rows are **model**
+(models/vsine.va, its parameters from block simulations at the corner). The block rows of
+signoff/vsine_blocks.toml are **schematic**. A blank cell was not run in that check run.
 
 | Row (figure) | tt, code 0 | tt, code 15 | slow, codes 0 / 15 | fast, codes 0 / 15 | Limit | View |
 |---|---|---|---|---|---|---|
 | function (osc_ok) | 1 | 1 | 1 / 1 | 1 / 1 | 1 | extracted |
-| frequency (f_mhz) | 1.013 MHz | 3.491 MHz | 0.837 / 2.844 | 1.222 / 4.083 | code 0 <= 1.4, code 15 >= 2.8 | extracted |
-| THD of i3, 32 cycles (thd_pct) | 0.50% | 0.48% | 1.71 / 0.47 | 0.90 / 0.50 | 2% (0.5% stretch at tt) | extracted |
-| coil amplitude (coil_mv) | 199.4 mV | 199.6 mV | 181.0 / 180.4 | 217.7 / 219.1 | 150 to 250 mV | extracted |
-| start-up, OSC_EN to 90..110% (t90_us) | 35.0 us | 34.1 us | 29.2 / 36.4 | 34.0 / 35.5 | 40 us | extracted |
-| supply current (idd_ma) |  | 0.777 mA |  |  | 2.5 mA at tt code 15 | extracted |
-| amplitude loop phase margin (agc_stb pm_deg) | 57.2 deg | 51.4 deg | 47.2 / 50.7 | 61.6 / 62.8 | 45 deg | extracted |
-| buffer phase margin, coil / open / shorted (buf_stb, `signoff sim` on 4307f67) | 72.2 / 81.4 / 86.9 deg |  | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
-| release kick (i3_kick_ratio) | 0.91 | 0.26 | 1.11 / 0.30 | 1.16 / 0.29 | 1.5 | extracted |
-| IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.628% | 0.0054% | 0.878 / 0.00605 | 0.303 / 0.00535 | 1% | extracted |
-| first power-up, BIAS_EN to 90..110% (sequence power_t90_us) | 54.7 us | 53.8 us | 53.4 / 60.4 | 50.5 / 51.9 | 100 us | extracted |
-| coil short 20 us, recovery (short_t90_us, code 0) | 18.1 us |  | 18.7 | 15.5 | 100 us | extracted |
-| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 60.1 / 25.2 us |  | 9.3 / 28.4 | 86.0 / 25.5 | 100 us | extracted |
-| integrator at its maximum-IB4 end (intg_t90_us, code 15) |  | 36.7 us | 36.1 | 37.5 | 100 us | extracted |
-| release with C1 0.5 V off VCM (release_t90_us, code 15) |  | 42.8 us | 37.4 | 43.7 | 100 us | extracted |
-| over 8 mismatch samples at tt (osc): f, THD, coil, t90 | 0.966 to 1.067 MHz, 0.45 to **2.05%**, 184.7 to 219.9 mV, 34.3 to 40.2 us | 3.369 to 3.653 MHz, 0.25 to 0.72%, 180.8 to 223.9 mV, 32.0 to 41.0 us |  |  | as above (t90 judged at the corners) | extracted |
+| frequency (f_mhz) | 1.014 MHz | 3.499 MHz | 0.828 / 2.847 | 1.230 / 4.100 | code 0 <= 1.4, code 15 >= 2.8 | extracted |
+| THD of i3, 32 cycles (thd_pct) | 0.69% | 0.49% | 1.65 / 0.47 | 0.98 / 0.52 | 2% (0.5% stretch at tt) | extracted |
+| coil amplitude (coil_mv) | 199.5 mV | 199.9 mV | 181.4 / 180.7 | 218.1 / 219.5 | 150 to 250 mV | extracted |
+| start-up, OSC_EN to 90..110% (t90_us) | 37.2 us | 35.4 us | 32.1 / 34.5 | 35.6 / 37.3 | 40 us | extracted |
+| supply current (idd_ma) |  | 0.763 mA |  |  | 2.5 mA at tt code 15 | extracted |
+| amplitude loop phase margin (agc_stb pm_deg) | 57.2 deg | @PMT15@ | 49.4 / 47.5 | 61.1 / 63.3 | 45 deg | extracted |
+| buffer phase margin, coil / open / shorted (buf_stb) | 72.2 / 81.4 / 86.9 deg |  | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
+| release kick (i3_kick_ratio) | 0.83 | 0.21 | 0.98 / 0.25 | 1.11 / 0.25 | 1.5 | extracted |
+| IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.559% | 0.0055% | 0.960 / 0.0068 | 0.277 / 0.0055 | 1% | extracted |
+| first power-up, BIAS_EN to 90..110% (sequence power_t90_us) | 56.8 us |  | 56.2 / 58.5 |  | 100 us | extracted |
+| coil short 20 us, recovery (short_t90_us, code 0) | 17.9 us |  | 18.8 |  | 100 us | extracted |
+| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 72.0 us / |  | 17.0 / 19.7 | 91.8 / | 100 us | extracted |
+| integrator at its maximum-IB4 end (intg_t90_us, code 15) |  |  | 41.8 |  | 100 us | extracted |
+| release with C1 0.5 V off VCM (release_t90_us, code 15) |  |  | 41.8 |  | 100 us | extracted |
+| over 8 mismatch samples at tt (osc): f, THD, coil, t90 | 0.974 to 1.069 MHz, 0.40 to 1.99%, 184.9 to 220.2 mV, 35.0 to 42.8 us (7 samples; sample 7 stopped) | 3.375 to 3.663 MHz, 0.23 to 0.75%, 181.0 to 224.5 mV, 30.6 to 42.6 us |  |  | as above (t90 judged at the corners) | extracted |
 | ready after a power-up in standby, 8 samples (ready t_rdy_us) |  | 16.1 to 20.7 us |  |  | 60 us | extracted |
-| model against the transistors, 16 codes (model freq_err_pct) | **no figure** (not steady at codes 0 to 4) |  | **no figure** (not steady) | **no figure** (not steady) | 5% | model and extracted |
-| model's code range (model_range f_code0 / f_code15) | 1.027 MHz | 3.481 MHz | 0.797 / 2.827 | 1.268 / 4.077 | as the frequency | model |
-| model's start-up over 8 phases / THD over 256 cycles | 23.8 us / 0.24% |  | 28.5 us / 0.29% | 23.5 us / 0.16% | 40 us / 2% | model |
-| core loop at code 15 (core_loop f360_mhz) | | 3.53 MHz | 2.87 | 4.14 | 2.8 MHz | extracted |
+| model's code range (model_range f_code0 / f_code15) | 1.027 MHz | 3.487 MHz | 0.796 / 2.828 | 1.272 / 4.092 | as the frequency | model |
+| model's start-up over 8 phases / THD over 256 cycles | 24.2 us / 0.26% |  | 25.2 us / 0.32% | 23.4 us / 0.17% | 40 us / 2% | model |
+| core loop at code 15 (core_loop f360_mhz) | | 3.54 MHz | 2.87 | 4.15 | 2.8 MHz | extracted |
+| the crossed corner, ss, bcs, 3.0 V, -40 C (vsine_crossed osc): function, THD, coil, reach90 | 1, **2.36%**, 181.1 mV, 6.5 us | 1, 0.54%, 181.2 mV, 10.8 us |  |  | 1, 2%, 150 to 250 mV, 40 us | extracted |
 
-Open (signoff/pending): the model's agreement (no figure: the 20 us transistor runs are not
-steady at codes 0 to 4 at every corner); THD over mismatch (2.05% at tt code 0 sample 6); the
-block rows on RX, the sections' inner pole and Z match, and the saturation margin of CCCII4's
-xmn5 at fast code 15 (17.9 mV, 20 mV needed); the start-up at the f_lowest crossing (48.9 us),
-the start-up overshoot (the zn4 limit during and after the hold) and the start-up over mismatch
-(41.0 us at tt code 15 sample 7); a long coil short and a release during an excursion of COIL,
-not run; and the CI time.
+Open (signoff/pending): THD at the crossed corner's code 0 (2.36%, the sections' DC error); the
+model's agreement; the block rows on RX, the sections' inner pole and Z match, CCCII4's IB balance
+(up to 162 nA, 60 allowed) and the saturation margin of CCCII4's xmn5 at fast code 15 (16.3 mV,
+20 mV needed); the start-up where hot fast transistors meet slow passives (f_lowest and
+fast_wcs_hot), the start-up overshoot and the start-up over mismatch; a long coil short and a
+release during an excursion of COIL, not run; and the CI time.
 
 The drawn core (doc/vsine_core_layout.png, 262 x 601 um): DRC clean (the kit's KLayout deck), LVS
 match, extraction with capacitance only, and the own rule script (layout/rules.py): no LU.b or

@@ -71,31 +71,33 @@ one with 10 Mohm and 5 pF at the pin.
 ## Electrical characteristics
 
 Over the three corners (tt, slow, fast) and, where named, the 8 mismatch samples at tt; min, typ
-(tt) and max, extracted core unless the view says otherwise. The rows of frequency, THD at the
-corners, the buffer and the model's own figures are from `signoff run` on 3a27a6f; the others
-from the run on 49881ef, which changed the ready circuit and the AGC's hold (the frequency and
-THD rows it repeats agree within 0.1%).
+(tt) and max, extracted core unless the view says otherwise. The figures are from the check run
+on b523f5b (README, Results), with 10 uA x T/300.15 K into IREF. In that run the osc deck of
+mismatch sample 7 at tt code 0 stopped with a time step too small, and the mismatch rows of code
+0 cover the other 7 samples; the same deck with the benches' present reference gives 0.984 MHz,
+1.27%, 203.2 mV and 42.9 us.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Run, view |
 |---|---|---|---|---|---|---|
-| Frequency, code 0 | corners | 0.837 MHz | 1.013 MHz | 1.222 MHz | at most 1.4 MHz | osc, extracted (check run on 1882f93) |
-| Frequency, code 0 | mismatch | 0.966 MHz | | 1.067 MHz | at most 1.4 MHz | osc, extracted (check run on 1882f93) |
-| Frequency, code 15 | corners | 2.844 MHz | 3.491 MHz | 4.083 MHz | at least 2.8 MHz | osc, extracted (check run on 1882f93) |
-| Frequency, code 15 | mismatch | 3.369 MHz | | 3.653 MHz | at least 2.8 MHz | osc, extracted (check run on 1882f93) |
-| Coil amplitude (peak) | corners, both codes | 180.4 mV | 199.5 mV | 219.1 mV | 150 to 250 mV | osc, extracted (check run on 1882f93) |
-| Coil amplitude (peak) | mismatch, both codes | 180.8 mV | | 223.9 mV | 150 to 250 mV | osc, extracted (check run on 1882f93) |
-| THD of i3, 32 cycles | corners, both codes | 0.47% | 0.50% (code 0) | 1.71% | at most 2% | osc, extracted (check run on 1882f93) |
-| THD of i3, 32 cycles | mismatch | 0.25% | | **2.05%** (code 0, one sample; open) | at most 2% | osc, extracted (check run on 1882f93) |
-| THD of i3, 256 cycles | corners, end codes | 0.16% | 0.24% | 0.32% | at most 2% | model_range, model |
-| Start-up, OSC_EN to 90..110% | corners, both codes | 29.2 us | 35.0 us (code 0) | 36.4 us | at most 40 us | osc, extracted (check run on 1882f93) |
-| Start-up over 8 start phases | corners, end codes | 23.5 us | 23.8 us | 28.5 us (slow) | at most 40 us | model_range, model (check run on 1882f93) |
-| First power-up, BIAS_EN to 90..110% | corners, both codes | 50.5 us | 54.7 us (code 0) | 60.4 us | at most 100 us | sequence, extracted (check run on 1882f93) |
-| Supply current, running | tt, code 15 | | 0.78 mA | | at most 2.5 mA | osc, extracted (check run on 1882f93) |
-| Amplitude loop phase margin | corners, both codes | 47.2 deg (slow, code 0) | 57.2 / 51.4 deg (codes 0 / 15) | 62.8 deg (fast, code 15) | at least 45 deg | agc_stb, extracted (check run on 1882f93) |
-| Buffer phase margin, with the coil | corners | 64.5 deg | 72.2 deg | 78.3 deg | at least 45 deg | buf_stb, schematic buffer (`signoff sim` on 4307f67) |
-| IB4 ripple at 2 f0 | corners, both codes | 0.005% | 0.63% (code 0) | 0.88% | at most 1% | osc, extracted (check run on 1882f93) |
-| Release kick of i3 | corners, both codes | 0.27 | 0.91 (code 0) | 1.16 | at most 1.5 | osc, extracted (check run on 1882f93) |
-| Model frequency error | corners, 16 codes | | **no figure** (transistor runs not steady at codes 0 to 4) | **no figure** (every corner) | at most 5% | model, model and extracted (check run on 1882f93) |
+| Frequency, code 0 | corners | 0.828 MHz | 1.014 MHz | 1.230 MHz | at most 1.4 MHz | osc, extracted |
+| Frequency, code 0 | mismatch | 0.974 MHz | | 1.069 MHz | at most 1.4 MHz | osc, extracted |
+| Frequency, code 15 | corners | 2.847 MHz | 3.499 MHz | 4.100 MHz | at least 2.8 MHz | osc, extracted |
+| Frequency, code 15 | mismatch | 3.375 MHz | | 3.663 MHz | at least 2.8 MHz | osc, extracted |
+| Coil amplitude (peak) | corners, both codes | 180.7 mV | 199.5 mV | 219.5 mV | 150 to 250 mV | osc, extracted |
+| Coil amplitude (peak) | mismatch, both codes | 181.0 mV | | 224.5 mV | 150 to 250 mV | osc, extracted |
+| THD of i3, 32 cycles | corners, both codes | 0.47% | 0.69% (code 0) | 1.65% (slow, code 0) | at most 2% | osc, extracted |
+| THD of i3, 32 cycles | mismatch | 0.23% | | 1.99% (code 0, sample 6) | at most 2% | osc, extracted |
+| THD of i3, 32 cycles | ss, bcs passives, 3.0 V, -40 C | 0.54% (code 15) | | **2.36%** (code 0; open) | at most 2% | osc of signoff/vsine_crossed.toml, extracted |
+| Start-up, OSC_EN to 90..110% | corners, both codes | 32.1 us | 37.2 us (code 0) | 37.3 us | at most 40 us | osc, extracted |
+| First power-up, BIAS_EN to 90..110% | tt, code 0 | | 56.8 us | | at most 100 us | sequence, extracted |
+| Supply current, running | tt, code 15 | | 0.76 mA | | at most 2.5 mA | osc, extracted |
+| Amplitude loop phase margin | corners, both codes | 47.5 deg (slow, code 15) | 57.2 deg (code 0) | 63.3 deg (fast, code 15) | at least 45 deg | agc_stb, extracted |
+| Buffer phase margin, with the coil | corners | 64.5 deg | 72.2 deg | 78.3 deg | at least 45 deg | buf_stb, schematic buffer |
+| IB4 ripple at 2 f0 | corners, both codes | 0.0055% | 0.56% (code 0) | 0.96% | at most 1% | osc, extracted |
+| Release kick of i3 | corners, both codes | 0.21 | 0.83 (code 0) | 1.11 | at most 1.5 | osc, extracted |
+| Frequency at code 0 / code 15 | corners | 0.796 / 2.828 MHz | 1.027 / 3.487 MHz | 1.272 / 4.092 MHz | as the frequency | model_range, model |
+| Start-up over 8 start phases | corners, end codes | 23.4 us | 24.2 us | 25.2 us (slow) | at most 40 us | model_range, model |
+| THD of i3, 256 cycles | corners, end codes | 0.17% | 0.26% | 0.32% | at most 2% | model_range, model |
 
 ## Code table
 
@@ -195,7 +197,9 @@ against the transistors (no figure with the present loop: its shortened transist
 steady at slow and fast); the block rows on RX, the sections' inner pole, Z match and one
 saturation margin (17.9 mV at fast code 15); the start-up at the crossing of slow process with
 125 C and 3.0 V at code 15 (48.9 us), and it also misses at code 0 there, and with slow
-transistors at 3.6 V and -40 C at code 0; the start-up overshoot at fast, where COIL reaches the gain
-stage's limit during the hold (5 to 7 times the setpoint); and two cases not run: a coil short of
-100 us, and a release while COIL still settles from a large excursion. The last check run of the
-whole project was red (README, Results).
+transistors at 3.6 V and -40 C at code 0; the start-up where fast hot transistors meet slow passives (ff, wcs, 3.6 V, 125 C:
+52.3 us at code 15); the THD of 2.36% at code 0 where slow cold transistors at 3.0 V meet fast
+passives, and the gain stage's IB balance, both from the sections' DC error; the start-up
+overshoot at fast, where COIL reaches the gain stage's limit during the hold (5 to 7 times the
+setpoint); and two cases not run: a coil short of 100 us, and a release while COIL still settles
+from a large excursion. The last check run of the whole project was red (README, Results).
