@@ -42,9 +42,10 @@ R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shi
 
 The figures below are from `.ci/run` on a clean clone of b523f5b with an empty HOME. The benches
 deliver exactly 10 uA x T/300.15 K into IREF, C1..C3 are 54.0 um, and the amplitude loop steers
-IB4 over 0.2 to 0.8 I4TAIL (doc/design-notes.md, items 70 to 72). That run was red: the osc run at
-tt code 0, mismatch sample 7, stopped with a time step too small at 10.95 us, so the three
-mismatch rows of code 0 had no figure there. Its bench reference then had the 10 Mohm to ground
+IB4 over 0.2 to 0.8 I4TAIL (doc/design-notes.md, items 70 to 72). That run was red (104
+minutes, exit 2) on two things. The osc run at tt code 0, mismatch sample 7, stopped with a time
+step too small at 10.95 us, so the three mismatch rows of code 0 had no figure there, and agc_stb
+at tt code 15 had not finished after 60 minutes. Its bench reference then had the 10 Mohm to ground
 and the source raised by its current. The benches now keep the 10 Mohm on AVDD and lower the
 source by its current, which delivers the same current into the pin. The same deck in that form
 runs to its end (f 0.984 MHz, THD 1.27%, 203.2 mV, t90 42.9 us; ngspice on the deck that signoff
@@ -139,20 +140,14 @@ through six transistor-level level shifters, so the check's logic items do not a
 
 ## CI time
 
-`.ci/run` on a clean clone of 4307f67 with an empty HOME took 87 min 42 s on 8 cores (green), and
-on 1882f93 98 minutes (exit 2, above); on 858e06a it took 110 minutes, where three sequence runs on Sparse 1.3 with at most 5
-ns a step met the 60-minute time-out (doc/design-notes.md, item 69). signoff/pending lists the
-time as ci-time: the aim is 30 minutes on 8 cores and 200 core-minutes. The three configurations
-run side by side (`make signoff`), and at the peak some 50 simulations share the 8 cores (the
-model bench runs 8 at a time at each corner), so every run is slow: the sequence and headroom
-benches allow 90 minutes a run, the others 60 (patience = 2; items 62 and 69). The work: the osc
-bench's 22 locked runs (3 corners x 2 codes and 8 mismatch samples x 2 codes at tt, 110 us at
-code 0 and 85 us at code 15), the sequence bench's 12 runs (170 to 270 us), the model bench's 48
-shortened runs of 20 us with its loop decks, agc_stb's 6 runs of 110 us, the headroom bench's 6
-(up to 250 us) and the ready bench's 9. A run of the whole oscillator costs about 4.5 core-seconds
-a simulated microsecond at code 0 (the osc deck at tt code 0: 744 MOS, 75% of the time in the
-device loads), so the osc and sequence benches alone hold some 4600 us; the time has to come
-from shorter records that start nearer their running state (items 52, 59 and 69).
+`.ci/run` on a clean clone of b523f5b with an empty HOME took 104 minutes on 8 cores (734 core-
+minutes of user time), against 87 min 42 s on 4307f67. signoff/pending lists the time as ci-time:
+the aim is 30 minutes on 8 cores and 200 core-minutes. The four configurations run side by side
+(`make signoff`), and at the peak some 50 simulations share the 8 cores (the model bench runs 8
+at a time at each corner), so every run is slow. In that run agc_stb at tt code 15 had not
+finished after 60 minutes, and the bench now has 90 (`minutes = 45`, doubled by the
+configuration's patience); the sequence and headroom benches have 90 minutes a run, and the
+crossed corner's two runs 90.
 
 ## Documents
 

@@ -905,6 +905,12 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     code 0 fell to 1.81% (osc, slow and fast, extracted, with the amplitude loop of item 65).
     The THD is steep in the operating point at slow code 0, so the row holds by 0.2 to 0.35
     points, and the sections' DC error itself is item 72.
+    In the check run on b523f5b the osc deck of tt code 0, mismatch sample 7, stopped with a
+    time step too small at 10.95 us ("trouble with node iref", which is only the first unknown of
+    the node list, item 64), the case of item 69 again. The same deck, run by hand, stops at
+    10.9469 us. With the 10 Mohm back on AVDD and the source lowered by its current it runs to its
+    end (0.984 MHz, THD 1.27%, 203.2 mV, t90 42.9 us), and every bench now takes that form. Both
+    forms deliver exactly 10 uA x T/300.15 K into the pin.
 
 71. *No steady oscillation where slow cold transistors meet fast passives.* At ss MOS with bcs
     passives, 3.0 V and -40 C (signoff/vsine_crossed.toml, corner slow_bcs_cold) the envelope
@@ -988,8 +994,9 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
   carries the excess phase and is centred on it (loop bench, core_loop).
 - **CI time** (items 52, 59 and 69): 98 minutes on 1882f93; some 50 simulations share the 8
   cores at the peak, so the runs themselves have to shrink.
-- **THD over mismatch** (item 55): 2.05% at tt code 0 sample 6 (2% allowed), nearly all HD2,
-  with the benches' former reference. Its cause is the sections' DC error, most of it from
+- **THD over mismatch** (item 55): 2.05% at tt code 0 sample 6 with the benches' former
+  reference; 1.99% there in the check run on b523f5b, and 1.27% at sample 7 (its deck alone),
+  so the row is met by 0.01 points. Its cause is the sections' DC error, most of it from
   CCCII4's IB sink (item 72), which also sets the THD of 2.36% at ss, bcs, 3.0 V, -40 C, code 0
   (signoff/vsine_crossed.toml) and the cccii4 balance row.
 - **Start-up where fast hot transistors meet slow passives** (item 71): t90 52.3 us at ff, wcs,
