@@ -910,7 +910,9 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     the node list, item 64), the case of item 69 again. The same deck, run by hand, stops at
     10.9469 us. With the 10 Mohm back on AVDD and the source lowered by its current it runs to its
     end (0.984 MHz, THD 1.27%, 203.2 mV, t90 42.9 us), and every bench now takes that form. Both
-    forms deliver exactly 10 uA x T/300.15 K into the pin.
+    forms deliver exactly 10 uA x T/300.15 K into the pin. Three of the model bench's transistor
+    runs at tt (codes 2, 13 and 14) stopped the same way in that run, and agc_stb at tt code 15
+    had not finished after 60 minutes, with some 50 runs sharing the cores; it now has 90.
 
 71. *No steady oscillation where slow cold transistors meet fast passives.* At ss MOS with bcs
     passives, 3.0 V and -40 C (signoff/vsine_crossed.toml, corner slow_bcs_cold) the envelope
