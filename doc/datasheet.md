@@ -49,7 +49,7 @@ the amplitude loop. PTAT bias keeps RX = U_T/(2 IB), and so the frequency, flat 
 |---|---|---|---|---|
 | off | low | any | nothing but the level shifters' leakage; IREF still draws its 10 uA | 11.6 uA, 10 uA of it the reference (sequence, tt, run 1, its operating point, extracted) |
 | standby | high | low | bias, VCM, buffer (COIL at VCM), sections at their operating point, IB4 at its floor | 0.69 mA at code 0, 0.73 mA at code 15 (osc, tt, before the release, extracted) |
-| running | high | high | everything | 1.05 mA at code 0, 0.78 mA at code 15 (osc, tt, last 20 us, extracted; the spec's row: 0.785 mA at tt code 15, 2.5 mA allowed) |
+| running | high | high | everything | 1.05 mA at code 0, 0.78 mA at code 15 (osc, tt, last 20 us, extracted; the spec's row: 0.763 mA at tt code 15 in the check run on b523f5b, 2.5 mA allowed) |
 
 Standby holds the sections at their own operating point, the amplitude loop at its floor and COIL
 at VCM (plus the core's offset through R_L, up to 253 mV over the 8 samples at tt code 15, ready, extracted), so the release starts
@@ -143,16 +143,16 @@ time from the OSC_EN edge until every coil cycle stays within 90 to 110% of its 
 
 ![start-up envelope](startup.png)
 
-Recovery from large events (sequence bench, extracted; t90 from the event into 90..110% for good; CI run on 49881ef, with the amplitude loop before its move to rppd; the present loop's figures are in the README's results):
+Recovery from large events (sequence bench, extracted; t90 from the event into 90..110% for good; check run on b523f5b):
 
 | Event | tt | slow | fast |
 |---|---|---|---|
-| first power-up, code 0 / code 15 (from BIAS_EN, C_DC empty) | 37.6 / 42.4 us | 46.6 / 60.4 us | 22.5 / 32.3 us |
-| a 20 us short of the coil, code 0 (from the end of the short) | 14.1 us | 21.7 us | 9.4 us |
-| code step 0 -> 15 | 57.2 us | 35.4 us | 71.0 us |
-| code step 15 -> 0 | 12.7 us | 16.0 us | 11.7 us |
-| integrator forced to its maximum-IB4 end, code 15 | 28.4 us | 34.3 us | 23.9 us |
-| release from standby with C1 0.5 V off VCM, code 15 | 35.9 us | 54.2 us | 22.8 us |
+| first power-up, code 0 / code 15 (from BIAS_EN, C_DC empty) | 56.8 / 55.1 us | 56.2 / 58.5 us | 52.1 / 53.7 us |
+| a 20 us short of the coil, code 0 (from the end of the short) | 17.9 us | 18.8 us | 15.9 us |
+| code step 0 -> 15 | 72.0 us | 17.0 us | 91.8 us |
+| code step 15 -> 0 | 29.6 us | 19.7 us | 27.5 us |
+| integrator forced to its maximum-IB4 end, code 15 | 40.7 us | 41.8 us | 41.8 us |
+| release from standby with C1 0.5 V off VCM, code 15 | 43.8 us | 41.8 us | 45.6 us |
 
 In the last case COIL falls 1.4 V at the release and settles over about 13 us (sequence, slow,
 run 3, extracted); the amplitude
@@ -164,9 +164,10 @@ loop holds its preset until COIL has been still for 3 us, and then starts.
 
 The amplitude loop's gain is measured on the transistors by injecting seven tones of 1 mV at the
 odd multiples of 25 kHz (25 to 325 kHz) in series with the steering gate while the oscillator
-runs (agc_stb, extracted, check run on 1882f93); its crossover lies between 42 and 97 kHz
-(`signoff sim` runs on the same cells) and its phase margin is 57.2 and 51.4 degrees at tt codes
-0 and 15, 47.2 and 50.7 at slow, 61.6 and 62.8 at fast. The plot below is from the earlier loop and
+runs (agc_stb, extracted, check run on b523f5b); its crossover lies between 49 and 95 kHz
+and its phase margin is 57.2 degrees at tt code 0, @PM15@, 49.4 and 47.5 at slow codes 0 and
+15, and 61.1 and 63.3 at fast. At tt with 3.0 V and -40 C, code 0, it is 48.4 degrees at 57.6
+kHz (`signoff sim` with --at vdd=3.0 and temp=-40, C1..C3 then at 54.7 um). The plot below is from an earlier loop and
 injection (CI run on 49881ef) until it is redrawn from a green run. The coil buffer's loop gain is an AC run of
 the buffer with the coil, with the coil open and with it shorted (buf_stb, schematic buffer):
 64.5 degrees or more in every case.
@@ -176,9 +177,9 @@ the buffer with the coil, with the coil open and with it shorted (buf_stb, schem
 ![i3 spectrum](spectrum.png)
 
 The spectrum of i3 (the third section's output current, the oscillator's own sine) over 32
-cycles at tt (osc, extracted): HD2 and HD3 are the largest; THD 0.50% at code 0 and 0.48% at
-code 15 in the check run on 1882f93 (the plot is from the run on 49881ef, 0.73% at code 0). The
-stretch goal of 0.5% at tt is met at code 15 and missed by 0.003% at code 0.
+cycles at tt (osc, extracted): HD2 and HD3 are the largest; THD 0.69% at code 0 and 0.49% at
+code 15 in the check run on b523f5b (the plot is from the run on 49881ef, 0.73% at code 0). The
+stretch goal of 0.5% at tt is met at code 15 and missed at code 0.
 
 ## Layout
 
