@@ -64,7 +64,7 @@ signoff/vsine_blocks.toml are **schematic**. A blank cell was not run in that ch
 | coil amplitude (coil_mv) | 199.5 mV | 199.9 mV | 181.4 / 180.7 | 218.1 / 219.5 | 150 to 250 mV | extracted |
 | start-up, OSC_EN to 90..110% (t90_us) | 37.2 us | 35.4 us | 32.1 / 34.5 | 35.6 / 37.3 | 40 us | extracted |
 | supply current (idd_ma) |  | 0.763 mA |  |  | 2.5 mA at tt code 15 | extracted |
-| amplitude loop phase margin (agc_stb pm_deg) | 57.2 deg | @PMT15@ | 49.4 / 47.5 | 61.1 / 63.3 | 45 deg | extracted |
+| amplitude loop phase margin (agc_stb pm_deg) | 57.2 deg | 50.7 deg (`signoff sim`) | 49.4 / 47.5 | 61.1 / 63.3 | 45 deg | extracted |
 | buffer phase margin, coil / open / shorted (buf_stb) | 72.2 / 81.4 / 86.9 deg |  | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
 | release kick (i3_kick_ratio) | 0.83 | 0.21 | 0.98 / 0.25 | 1.11 / 0.25 | 1.5 | extracted |
 | IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.559% | 0.0055% | 0.960 / 0.0068 | 0.277 / 0.0055 | 1% | extracted |

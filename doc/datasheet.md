@@ -165,7 +165,7 @@ loop holds its preset until COIL has been still for 3 us, and then starts.
 The amplitude loop's gain is measured on the transistors by injecting seven tones of 1 mV at the
 odd multiples of 25 kHz (25 to 325 kHz) in series with the steering gate while the oscillator
 runs (agc_stb, extracted, check run on b523f5b); its crossover lies between 49 and 95 kHz
-and its phase margin is 57.2 degrees at tt code 0, @PM15@, 49.4 and 47.5 at slow codes 0 and
+and its phase margin is 57.2 degrees at tt code 0, 50.7 at tt code 15 (`signoff sim`, the same cells), 49.4 and 47.5 at slow codes 0 and
 15, and 61.1 and 63.3 at fast. At tt with 3.0 V and -40 C, code 0, it is 48.4 degrees at 57.6
 kHz (`signoff sim` with --at vdd=3.0 and temp=-40, C1..C3 then at 54.7 um). The plot below is from an earlier loop and
 injection (CI run on 49881ef) until it is redrawn from a green run. The coil buffer's loop gain is an AC run of
