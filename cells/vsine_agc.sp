@@ -187,10 +187,10 @@ XMQ3 pq   pq   avdd avdd sg13_hv_pmos w=2u l=2u ng=1     $ PMOS diode, W/L 1
 * agc_stb bench opens it to inject in series)
 Rwvg vint vg 20
 Cwvg vg avss 20f
-* 12 kohm in each source: the pair of 12 units would have 1.5 times the gain of the former 8 near
-* balance, where the cold corners run, and the IB4 ripple at slow code 0 would pass 1%
+* 12 kohm in each source flattens the pair near balance, where the cold corners run, so the loop
+* gain there and the IB4 ripple at slow code 0 (under 1%) stay as with a narrower range
 XRD1 s2 s1 avss rppd w=0.5u l=23.08u b=0                      $ 12 kohm
-XRD2 s2 s3 avss rppd w=0.5u l=23.08u b=0
+XRD2 s2 s3 avss rppd w=0.5u l=23.08u b=0                      $ as XRD1
 XMS1 sd1  vg s1 avdd sg13_hv_pmos w=20u l=1u ng=2
 XMS2 avss vbr s3 avdd sg13_hv_pmos w=20u l=1u ng=2
 * soft release: the pair's reference vbr sits at vbl (200 mV under vb, the pair's whole 12 units

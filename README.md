@@ -54,7 +54,7 @@ Rows of signoff/vsine.toml and signoff/vsine_crossed.toml are marked **extracted
 (vsine_core) is simulated from the netlist that Magic extracts from its drawn GDS, with wiring
 capacitance, and the other cells from their schematics. The model rows are **model**
 (models/vsine.va, its parameters from block simulations at the corner). The block rows of
-signoff/vsine_blocks.toml are **schematic**. A blank cell was not run in that check run.
+signoff/vsine_blocks.toml are **schematic**. A blank cell is a case that the row does not judge.
 
 | Row (figure) | tt, code 0 | tt, code 15 | slow, codes 0 / 15 | fast, codes 0 / 15 | Limit | View |
 |---|---|---|---|---|---|---|
@@ -68,11 +68,11 @@ signoff/vsine_blocks.toml are **schematic**. A blank cell was not run in that ch
 | buffer phase margin, coil / open / shorted (buf_stb) | 72.2 / 81.4 / 86.9 deg |  | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
 | release kick (i3_kick_ratio) | 0.83 | 0.21 | 0.98 / 0.25 | 1.11 / 0.25 | 1.5 | extracted |
 | IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.559% | 0.0055% | 0.960 / 0.0068 | 0.277 / 0.0055 | 1% | extracted |
-| first power-up, BIAS_EN to 90..110% (sequence power_t90_us) | 56.8 us |  | 56.2 / 58.5 |  | 100 us | extracted |
-| coil short 20 us, recovery (short_t90_us, code 0) | 17.9 us |  | 18.8 |  | 100 us | extracted |
-| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 72.0 us / |  | 17.0 / 19.7 | 91.8 / | 100 us | extracted |
-| integrator at its maximum-IB4 end (intg_t90_us, code 15) |  |  | 41.8 |  | 100 us | extracted |
-| release with C1 0.5 V off VCM (release_t90_us, code 15) |  |  | 41.8 |  | 100 us | extracted |
+| first power-up, BIAS_EN to 90..110% (sequence power_t90_us) | 56.8 us | 55.1 us | 56.2 / 58.5 | 52.1 / 53.7 | 100 us | extracted |
+| coil short 20 us, recovery (short_t90_us, code 0) | 17.9 us |  | 18.8 | 15.9 | 100 us | extracted |
+| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 72.0 / 29.6 us |  | 17.0 / 19.7 | 91.8 / 27.5 | 100 us | extracted |
+| integrator at its maximum-IB4 end (intg_t90_us, code 15) |  | 40.7 us | 41.8 | 41.8 | 100 us | extracted |
+| release with C1 0.5 V off VCM (release_t90_us, code 15) |  | 43.8 us | 41.8 | 45.6 | 100 us | extracted |
 | over 8 mismatch samples at tt (osc): f, THD, coil, t90 | 0.974 to 1.069 MHz, 0.40 to 1.99%, 184.9 to 220.2 mV, 35.0 to 42.8 us (7 samples; sample 7 stopped) | 3.375 to 3.663 MHz, 0.23 to 0.75%, 181.0 to 224.5 mV, 30.6 to 42.6 us |  |  | as above (t90 judged at the corners) | extracted |
 | ready after a power-up in standby, 8 samples (ready t_rdy_us) |  | 16.1 to 20.7 us |  |  | 60 us | extracted |
 | model's code range (model_range f_code0 / f_code15) | 1.027 MHz | 3.487 MHz | 0.796 / 2.828 | 1.272 / 4.092 | as the frequency | model |
