@@ -42,14 +42,16 @@ R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shi
 
 The figures below are from `.ci/run` on a clean clone of b523f5b with an empty HOME. The benches
 deliver exactly 10 uA x T/300.15 K into IREF, C1..C3 are 54.0 um, and the amplitude loop steers
-IB4 over 0.2 to 0.8 I4TAIL (doc/design-notes.md, items 70 to 72). That run was red (104
-minutes, exit 2) on two things. The osc run at tt code 0, mismatch sample 7, stopped with a time
-step too small at 10.95 us, so the three mismatch rows of code 0 had no figure there, and agc_stb
-at tt code 15 had not finished after 60 minutes. Its bench reference then had the 10 Mohm to ground
-and the source raised by its current. The benches now keep the 10 Mohm on AVDD and lower the
-source by its current, which delivers the same current into the pin. The same deck in that form
-runs to its end (f 0.984 MHz, THD 1.27%, 203.2 mV, t90 42.9 us; ngspice on the deck that signoff
-wrote, extracted). vsine_core, vsine_blocks and vsine_crossed ended SIGNOFF PASS, OPEN and OPEN.
+IB4 over 0.2 to 0.8 I4TAIL (doc/design-notes.md, items 70 to 72). That run and the next, on
+ce6de18 (97 minutes), were red, each on one osc deck of the mismatch samples at tt that stopped
+with a time step too small during the start-up's excursion: code 0 sample 7 on b523f5b and code
+15 sample 6 on ce6de18. The osc bench now runs on ngspice's own gmin of 1e-12 S (item 73). On that
+bench `signoff sim signoff/vsine.toml osc --samples 8` ran all 22 decks to their end, and no
+figure of the table moved by more than 0.05 us, 0.03 mV or 0.002 points of THD against the runs
+on 1e-11 (extracted). In the run on b523f5b agc_stb at tt code 15 had not finished after 60
+minutes; in the run on ce6de18 it read 50.7 degrees. vsine_core, vsine_blocks and vsine_crossed
+ended SIGNOFF PASS, OPEN and OPEN on b523f5b, as vsine_core and vsine_crossed did on ce6de18
+(vsine_blocks OPEN there in a `signoff run` on a clean clone).
 Rows of signoff/vsine.toml and signoff/vsine_crossed.toml are marked **extracted**: the core
 (vsine_core) is simulated from the netlist that Magic extracts from its drawn GDS, with wiring
 capacitance, and the other cells from their schematics. The model rows are **model**
@@ -64,7 +66,7 @@ signoff/vsine_blocks.toml are **schematic**. A blank cell is a case that the row
 | coil amplitude (coil_mv) | 199.5 mV | 199.9 mV | 181.4 / 180.7 | 218.1 / 219.5 | 150 to 250 mV | extracted |
 | start-up, OSC_EN to 90..110% (t90_us) | 37.2 us | 35.4 us | 32.1 / 34.5 | 35.6 / 37.3 | 40 us | extracted |
 | supply current (idd_ma) |  | 0.763 mA |  |  | 2.5 mA at tt code 15 | extracted |
-| amplitude loop phase margin (agc_stb pm_deg) | 57.2 deg | 50.7 deg (`signoff sim`) | 49.4 / 47.5 | 61.1 / 63.3 | 45 deg | extracted |
+| amplitude loop phase margin (agc_stb pm_deg) | 57.2 deg | 50.7 deg (run on ce6de18) | 49.4 / 47.5 | 61.1 / 63.3 | 45 deg | extracted |
 | buffer phase margin, coil / open / shorted (buf_stb) | 72.2 / 81.4 / 86.9 deg |  | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
 | release kick (i3_kick_ratio) | 0.83 | 0.21 | 0.98 / 0.25 | 1.11 / 0.25 | 1.5 | extracted |
 | IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.559% | 0.0055% | 0.960 / 0.0068 | 0.277 / 0.0055 | 1% | extracted |
@@ -73,7 +75,7 @@ signoff/vsine_blocks.toml are **schematic**. A blank cell is a case that the row
 | code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 72.0 / 29.6 us |  | 17.0 / 19.7 | 91.8 / 27.5 | 100 us | extracted |
 | integrator at its maximum-IB4 end (intg_t90_us, code 15) |  | 40.7 us | 41.8 | 41.8 | 100 us | extracted |
 | release with C1 0.5 V off VCM (release_t90_us, code 15) |  | 43.8 us | 41.8 | 45.6 | 100 us | extracted |
-| over 8 mismatch samples at tt (osc): f, THD, coil, t90 | 0.974 to 1.069 MHz, 0.40 to 1.99%, 184.9 to 220.2 mV, 35.0 to 42.8 us (7 samples; sample 7 stopped) | 3.375 to 3.663 MHz, 0.23 to 0.75%, 181.0 to 224.5 mV, 30.6 to 42.6 us |  |  | as above (t90 judged at the corners) | extracted |
+| over 8 mismatch samples at tt (osc): f, THD, coil, t90 | 0.967 to 1.069 MHz, 0.40 to 1.99%, 184.9 to 220.2 mV, 35.0 to 42.8 us (`signoff sim`, gmin 1e-12) | 3.375 to 3.663 MHz, 0.23 to 0.75%, 181.0 to 224.5 mV, 30.6 to 42.6 us |  |  | as above (t90 judged at the corners) | extracted |
 | ready after a power-up in standby, 8 samples (ready t_rdy_us) |  | 16.1 to 20.7 us |  |  | 60 us | extracted |
 | model's code range (model_range f_code0 / f_code15) | 1.027 MHz | 3.487 MHz | 0.796 / 2.828 | 1.272 / 4.092 | as the frequency | model |
 | model's start-up over 8 phases / THD over 256 cycles | 24.2 us / 0.26% |  | 25.2 us / 0.32% | 23.4 us / 0.17% | 40 us / 2% | model |
@@ -140,12 +142,12 @@ through six transistor-level level shifters, so the check's logic items do not a
 
 ## CI time
 
-`.ci/run` on a clean clone of b523f5b with an empty HOME took 104 minutes on 8 cores (734 core-
-minutes of user time), against 87 min 42 s on 4307f67. signoff/pending lists the time as ci-time:
+`.ci/run` on a clean clone of ce6de18 took 97 minutes on 8 cores, and on b523f5b with an empty
+HOME 104 minutes (734 core-minutes of user time), against 87 min 42 s on 4307f67. signoff/pending lists the time as ci-time:
 the aim is 30 minutes on 8 cores and 200 core-minutes. The four configurations run side by side
 (`make signoff`), and at the peak some 50 simulations share the 8 cores (the model bench runs 8
-at a time at each corner), so every run is slow. In that run agc_stb at tt code 15 had not
-finished after 60 minutes, and the bench now has 90 (`minutes = 45`, doubled by the
+at a time at each corner), so every run is slow. In the run on b523f5b agc_stb at tt code 15 had
+not finished after 60 minutes, and the bench now has 90 (`minutes = 45`, doubled by the
 configuration's patience); the sequence and headroom benches have 90 minutes a run, and the
 crossed corner's two runs 90.
 

@@ -72,15 +72,15 @@ one with 10 Mohm and 5 pF at the pin.
 
 Over the three corners (tt, slow, fast) and, where named, the 8 mismatch samples at tt; min, typ
 (tt) and max, extracted core unless the view says otherwise. The figures are from the check run
-on b523f5b (README, Results), with 10 uA x T/300.15 K into IREF. In that run the osc deck of
-mismatch sample 7 at tt code 0 stopped with a time step too small, and the mismatch rows of code
-0 cover the other 7 samples; the same deck with the benches' present reference gives 0.984 MHz,
-1.27%, 203.2 mV and 42.9 us.
+on b523f5b (README, Results), with 10 uA x T/300.15 K into IREF. The mismatch rows cover all 8
+samples at both codes from `signoff sim signoff/vsine.toml osc --samples 8` on the osc bench with
+ngspice's own gmin (design notes, item 73); its figures at the corners are those of the check run
+within 0.05 us, 0.03 mV and 0.002 points of THD.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Run, view |
 |---|---|---|---|---|---|---|
 | Frequency, code 0 | corners | 0.828 MHz | 1.014 MHz | 1.230 MHz | at most 1.4 MHz | osc, extracted |
-| Frequency, code 0 | mismatch | 0.974 MHz | | 1.069 MHz | at most 1.4 MHz | osc, extracted |
+| Frequency, code 0 | mismatch | 0.967 MHz | | 1.069 MHz | at most 1.4 MHz | osc, extracted |
 | Frequency, code 15 | corners | 2.847 MHz | 3.499 MHz | 4.100 MHz | at least 2.8 MHz | osc, extracted |
 | Frequency, code 15 | mismatch | 3.375 MHz | | 3.663 MHz | at least 2.8 MHz | osc, extracted |
 | Coil amplitude (peak) | corners, both codes | 180.7 mV | 199.5 mV | 219.5 mV | 150 to 250 mV | osc, extracted |

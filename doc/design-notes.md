@@ -972,6 +972,28 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     without the trim at the corners (slow code 0 1.65%, item 71). The next step is CCCII4's two
     errors together at a trim that keeps the amplitude loop's damping at the crossing.
 
+73. *A mismatch deck stopped on gmin 1e-11.* `.ci/run` on a clean clone of ce6de18 ended red
+    after 97 minutes (exit 2), and `signoff run signoff/vsine.toml` on a clean clone of the same
+    commit showed its one cause: the osc deck of tt code 15, mismatch sample 6, stopped with a
+    time step too small at 12.653 us ("trouble with node iref"), so code_range_high_mismatch,
+    thd_mismatch and coil_amplitude_mismatch had no figure there. It stopped in the start-up's
+    excursion, with COIL at 2.4 V (0.83 V peak on the coil) and i3 about eight times its running
+    amplitude. Run alone, the deck stops at the same instant again. It also stops with a plain
+    10 uA source and no resistor at IREF, or with the 10 Mohm's current cancelled by a linear
+    controlled source (12.94 us), with trap in place of gear (13.13 us), and with 100 in place of
+    ngspice's 10 transient iterations a point (itl4; 12.653 us). It runs through with gmin
+    1e-12, with Sparse 1.3 in place of KLU, or with reltol 1e-3. The osc bench now sets ngspice's
+    own gmin (1e-12 S) in its deck. The other benches keep the configuration's 1e-11, which let
+    their runs through in both check runs, but for the model bench's shortened transistor runs at
+    tt (codes 2, 13 and 14 on b523f5b, code 12 on ce6de18; model_agreement, listed). With it, `signoff sim signoff/vsine.toml osc --samples 8`
+    ran all 22 decks to their end: sample 6 at code 15 gives 3.493 MHz, THD 0.41%, 181.0 mV and
+    t90 39.6 us. Against the runs on 1e-11, no figure moved by more than 0.0001 MHz, 0.002 points
+    of THD, 0.03 mV or 0.05 us. Both decks of the crossed corner
+    (`signoff sim signoff/vsine_crossed.toml osc`) run through with the same figures: THD 2.356 /
+    0.537%, reach90 6.5 / 10.8 us (extracted). Like item 69's gmin, this is a change in the
+    Newton path and not a cure. The stops all come in the start-up's excursion (startup-overshoot,
+    open).
+
 ## Open (listed in signoff/pending)
 
 - **A release during an excursion of COIL** (items 53 and 61): a release while COIL still
@@ -994,14 +1016,14 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
   (20 mV needed); the other runs' smallest margins are 26 mV or more (headroom, schematic).
 - The own budget rows on the CCCII's inner pole (50 x f0) and Z match are not met; the design
   carries the excess phase and is centred on it (loop bench, core_loop).
-- **CI time** (items 52, 59 and 69): 98 minutes on 1882f93; some 50 simulations share the 8
+- **CI time** (items 52, 59 and 69): 97 minutes on ce6de18; some 50 simulations share the 8
   cores at the peak, so the runs themselves have to shrink.
 - **THD over mismatch** (item 55): 2.05% at tt code 0 sample 6 with the benches' former
-  reference; 1.99% there in the check run on b523f5b, and 1.27% at sample 7 (its deck alone),
-  so the row is met by 0.01 points. Its cause is the sections' DC error, most of it from
+  reference; 1.99081% there in the check runs on b523f5b and ce6de18 and on ngspice's own gmin
+  (item 73), so the row is met by 0.01 points. Its cause is the sections' DC error, most of it from
   CCCII4's IB sink (item 72), which also sets the THD of 2.36% at ss, bcs, 3.0 V, -40 C, code 0
   (signoff/vsine_crossed.toml) and the cccii4 balance row.
 - **Start-up where fast hot transistors meet slow passives** (item 71): t90 52.3 us at ff, wcs,
   3.6 V, 125 C, code 15, with the preset about 1.8 times the critical IB4, as at f_lowest.
-- **Start-up over mismatch**: t90 up to 41.0 us over the 8 samples at tt (not a row of the
+- **Start-up over mismatch**: t90 up to 42.8 us over the 8 samples at tt (not a row of the
   check, which judges the corners); it follows the start-up overshoot.
