@@ -40,18 +40,12 @@ R_L, the ib4 capacitor, the AGC, the ready circuit, the buffer and the level shi
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of b523f5b with an empty HOME. The benches
-deliver exactly 10 uA x T/300.15 K into IREF, C1..C3 are 54.0 um, and the amplitude loop steers
-IB4 over 0.2 to 0.8 I4TAIL (doc/design-notes.md, items 70 to 72). That run and the next, on
-ce6de18 (97 minutes), were red, each on one osc deck of the mismatch samples at tt that stopped
-with a time step too small during the start-up's excursion: code 0 sample 7 on b523f5b and code
-15 sample 6 on ce6de18. The osc bench now runs on ngspice's own gmin of 1e-12 S (item 73). On that
-bench `signoff sim signoff/vsine.toml osc --samples 8` ran all 22 decks to their end, and no
-figure of the table moved by more than 0.05 us, 0.03 mV or 0.002 points of THD against the runs
-on 1e-11 (extracted). In the run on b523f5b agc_stb at tt code 15 had not finished after 60
-minutes; in the run on ce6de18 it read 50.7 degrees. vsine_core, vsine_blocks and vsine_crossed
-ended SIGNOFF PASS, OPEN and OPEN on b523f5b, as vsine_core and vsine_crossed did on ce6de18
-(vsine_blocks OPEN there in a `signoff run` on a clean clone).
+The figures below are from `.ci/run` on a clean clone of bea73ea with an empty HOME, which
+ended green (exit 0; `make check` 81 minutes). The benches deliver exactly 10 uA x T/300.15 K
+into IREF, C1..C3 are 54.0 um, the amplitude loop steers IB4 over 0.2 to 0.8 I4TAIL
+(doc/design-notes.md, items 70 to 72), and the osc bench runs on ngspice's own gmin of 1e-12 S
+(item 73). vsine_core ended SIGNOFF PASS, and vsine, vsine_blocks and vsine_crossed SIGNOFF OPEN,
+each with every failure listed in signoff/pending.
 Rows of signoff/vsine.toml and signoff/vsine_crossed.toml are marked **extracted**: the core
 (vsine_core) is simulated from the netlist that Magic extracts from its drawn GDS, with wiring
 capacitance, and the other cells from their schematics. The model rows are **model**
@@ -64,18 +58,18 @@ signoff/vsine_blocks.toml are **schematic**. A blank cell is a case that the row
 | frequency (f_mhz) | 1.014 MHz | 3.499 MHz | 0.828 / 2.847 | 1.230 / 4.100 | code 0 <= 1.4, code 15 >= 2.8 | extracted |
 | THD of i3, 32 cycles (thd_pct) | 0.69% | 0.49% | 1.65 / 0.47 | 0.98 / 0.52 | 2% (0.5% stretch at tt) | extracted |
 | coil amplitude (coil_mv) | 199.5 mV | 199.9 mV | 181.4 / 180.7 | 218.1 / 219.5 | 150 to 250 mV | extracted |
-| start-up, OSC_EN to 90..110% (t90_us) | 37.2 us | 35.4 us | 32.1 / 34.5 | 35.6 / 37.3 | 40 us | extracted |
+| start-up, OSC_EN to 90..110% (t90_us) | 37.2 us | 35.5 us | 32.1 / 34.4 | 35.6 / 37.3 | 40 us | extracted |
 | supply current (idd_ma) |  | 0.763 mA |  |  | 2.5 mA at tt code 15 | extracted |
-| amplitude loop phase margin (agc_stb pm_deg) | 57.2 deg | 50.7 deg (run on ce6de18) | 49.4 / 47.5 | 61.1 / 63.3 | 45 deg | extracted |
+| amplitude loop phase margin (agc_stb pm_deg) | 57.2 deg | 50.7 deg | 49.4 / 47.5 | 61.1 / 63.2 | 45 deg | extracted |
 | buffer phase margin, coil / open / shorted (buf_stb) | 72.2 / 81.4 / 86.9 deg |  | 78.3 / 85.9 / 87.0 | 64.5 / 74.8 / 87.1 | 45 deg | schematic buffer |
 | release kick (i3_kick_ratio) | 0.83 | 0.21 | 0.98 / 0.25 | 1.11 / 0.25 | 1.5 | extracted |
 | IB4 ripple at 2 f0 (ib4_ripple_pct) | 0.559% | 0.0055% | 0.960 / 0.0068 | 0.277 / 0.0055 | 1% | extracted |
 | first power-up, BIAS_EN to 90..110% (sequence power_t90_us) | 56.8 us | 55.1 us | 56.2 / 58.5 | 52.1 / 53.7 | 100 us | extracted |
 | coil short 20 us, recovery (short_t90_us, code 0) | 17.9 us |  | 18.8 | 15.9 | 100 us | extracted |
-| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 72.0 / 29.6 us |  | 17.0 / 19.7 | 91.8 / 27.5 | 100 us | extracted |
-| integrator at its maximum-IB4 end (intg_t90_us, code 15) |  | 40.7 us | 41.8 | 41.8 | 100 us | extracted |
-| release with C1 0.5 V off VCM (release_t90_us, code 15) |  | 43.8 us | 41.8 | 45.6 | 100 us | extracted |
-| over 8 mismatch samples at tt (osc): f, THD, coil, t90 | 0.967 to 1.069 MHz, 0.40 to 1.99%, 184.9 to 220.2 mV, 35.0 to 42.8 us (`signoff sim`, gmin 1e-12) | 3.375 to 3.663 MHz, 0.23 to 0.75%, 181.0 to 224.5 mV, 30.6 to 42.6 us |  |  | as above (t90 judged at the corners) | extracted |
+| code step 0 -> 15 / 15 -> 0 (step_up, step_down t90_us) | 72.3 / 29.6 us |  | 17.0 / 19.7 | 91.5 / 27.5 | 100 us | extracted |
+| integrator at its maximum-IB4 end (intg_t90_us, code 15) |  | 40.8 us | 40.8 | 41.8 | 100 us | extracted |
+| release with C1 0.5 V off VCM (release_t90_us, code 15) |  | 43.7 us | 41.8 | 45.6 | 100 us | extracted |
+| over 8 mismatch samples at tt (osc): f, THD, coil, t90 | 0.967 to 1.069 MHz, 0.40 to 1.99%, 184.9 to 220.2 mV, 35.0 to 42.8 us | 3.375 to 3.663 MHz, 0.23 to 0.75%, 181.0 to 224.5 mV, 30.6 to 42.6 us |  |  | as above (t90 judged at the corners) | extracted |
 | ready after a power-up in standby, 8 samples (ready t_rdy_us) |  | 16.1 to 20.7 us |  |  | 60 us | extracted |
 | model's code range (model_range f_code0 / f_code15) | 1.027 MHz | 3.487 MHz | 0.796 / 2.828 | 1.272 / 4.092 | as the frequency | model |
 | model's start-up over 8 phases / THD over 256 cycles | 24.2 us / 0.26% |  | 25.2 us / 0.32% | 23.4 us / 0.17% | 40 us / 2% | model |
@@ -142,14 +136,14 @@ through six transistor-level level shifters, so the check's logic items do not a
 
 ## CI time
 
-`.ci/run` on a clean clone of ce6de18 took 97 minutes on 8 cores, and on b523f5b with an empty
-HOME 104 minutes (734 core-minutes of user time), against 87 min 42 s on 4307f67. signoff/pending lists the time as ci-time:
-the aim is 30 minutes on 8 cores and 200 core-minutes. The four configurations run side by side
-(`make signoff`), and at the peak some 50 simulations share the 8 cores (the model bench runs 8
-at a time at each corner), so every run is slow. In the run on b523f5b agc_stb at tt code 15 had
-not finished after 60 minutes, and the bench now has 90 (`minutes = 45`, doubled by the
-configuration's patience); the sequence and headroom benches have 90 minutes a run, and the
-crossed corner's two runs 90.
+`.ci/run` on a clean clone of bea73ea with an empty HOME spent 81 minutes in `make check` on 8
+cores (97 minutes on ce6de18, 104 on b523f5b with 734 core-minutes of user time).
+signoff/pending lists the time as ci-time: the aim is 30 minutes on 8 cores and 200
+core-minutes. The four configurations run side by side (`make signoff`), and at the peak some 50
+simulations share the 8 cores (the model bench runs 8 at a time at each corner), so every run is
+slow. agc_stb has 90 minutes a run (`minutes = 45`, doubled by the configuration's patience),
+because at tt code 15 it had not finished after 60 minutes in the run on b523f5b. The sequence
+and headroom benches have 90 minutes a run, and the crossed corner's two runs 90.
 
 ## Documents
 

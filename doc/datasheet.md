@@ -49,7 +49,7 @@ the amplitude loop. PTAT bias keeps RX = U_T/(2 IB), and so the frequency, flat 
 |---|---|---|---|---|
 | off | low | any | nothing but the level shifters' leakage; IREF still draws its 10 uA | 11.6 uA, 10 uA of it the reference (sequence, tt, run 1, its operating point, extracted) |
 | standby | high | low | bias, VCM, buffer (COIL at VCM), sections at their operating point, IB4 at its floor | 0.69 mA at code 0, 0.73 mA at code 15 (osc, tt, before the release, extracted) |
-| running | high | high | everything | 1.05 mA at code 0, 0.78 mA at code 15 (osc, tt, last 20 us, extracted; the spec's row: 0.763 mA at tt code 15 in the check run on b523f5b, 2.5 mA allowed) |
+| running | high | high | everything | 1.05 mA at code 0, 0.78 mA at code 15 (osc, tt, last 20 us, extracted; the spec's row: 0.763 mA at tt code 15 in the check run on bea73ea, 2.5 mA allowed) |
 
 Standby holds the sections at their own operating point, the amplitude loop at its floor and COIL
 at VCM (plus the core's offset through R_L, up to 253 mV over the 8 samples at tt code 15, ready, extracted), so the release starts
@@ -72,10 +72,7 @@ one with 10 Mohm and 5 pF at the pin.
 
 Over the three corners (tt, slow, fast) and, where named, the 8 mismatch samples at tt; min, typ
 (tt) and max, extracted core unless the view says otherwise. The figures are from the check run
-on b523f5b (README, Results), with 10 uA x T/300.15 K into IREF. The mismatch rows cover all 8
-samples at both codes from `signoff sim signoff/vsine.toml osc --samples 8` on the osc bench with
-ngspice's own gmin (design notes, item 73); its figures at the corners are those of the check run
-within 0.05 us, 0.03 mV and 0.002 points of THD.
+on bea73ea (README, Results), with 10 uA x T/300.15 K into IREF.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -91,7 +88,7 @@ within 0.05 us, 0.03 mV and 0.002 points of THD.
 | Start-up, OSC_EN to 90..110% | corners, both codes | 32.1 us | 37.2 us (code 0) | 37.3 us | at most 40 us | osc, extracted |
 | First power-up, BIAS_EN to 90..110% | tt, code 0 | | 56.8 us | | at most 100 us | sequence, extracted |
 | Supply current, running | tt, code 15 | | 0.76 mA | | at most 2.5 mA | osc, extracted |
-| Amplitude loop phase margin | corners, both codes | 47.5 deg (slow, code 15) | 57.2 deg (code 0) | 63.3 deg (fast, code 15) | at least 45 deg | agc_stb, extracted |
+| Amplitude loop phase margin | corners, both codes | 47.5 deg (slow, code 15) | 57.2 deg (code 0) | 63.2 deg (fast, code 15) | at least 45 deg | agc_stb, extracted |
 | Buffer phase margin, with the coil | corners | 64.5 deg | 72.2 deg | 78.3 deg | at least 45 deg | buf_stb, schematic buffer |
 | IB4 ripple at 2 f0 | corners, both codes | 0.0055% | 0.56% (code 0) | 0.96% | at most 1% | osc, extracted |
 | Release kick of i3 | corners, both codes | 0.21 | 0.83 (code 0) | 1.11 | at most 1.5 | osc, extracted |
@@ -143,16 +140,16 @@ time from the OSC_EN edge until every coil cycle stays within 90 to 110% of its 
 
 ![start-up envelope](startup.png)
 
-Recovery from large events (sequence bench, extracted; t90 from the event into 90..110% for good; check run on b523f5b):
+Recovery from large events (sequence bench, extracted; t90 from the event into 90..110% for good; check run on bea73ea):
 
 | Event | tt | slow | fast |
 |---|---|---|---|
 | first power-up, code 0 / code 15 (from BIAS_EN, C_DC empty) | 56.8 / 55.1 us | 56.2 / 58.5 us | 52.1 / 53.7 us |
 | a 20 us short of the coil, code 0 (from the end of the short) | 17.9 us | 18.8 us | 15.9 us |
-| code step 0 -> 15 | 72.0 us | 17.0 us | 91.8 us |
+| code step 0 -> 15 | 72.3 us | 17.0 us | 91.5 us |
 | code step 15 -> 0 | 29.6 us | 19.7 us | 27.5 us |
-| integrator forced to its maximum-IB4 end, code 15 | 40.7 us | 41.8 us | 41.8 us |
-| release from standby with C1 0.5 V off VCM, code 15 | 43.8 us | 41.8 us | 45.6 us |
+| integrator forced to its maximum-IB4 end, code 15 | 40.8 us | 40.8 us | 41.8 us |
+| release from standby with C1 0.5 V off VCM, code 15 | 43.7 us | 41.8 us | 45.6 us |
 
 In the last case COIL falls 1.4 V at the release and settles over about 13 us (sequence, slow,
 run 3, extracted); the amplitude
@@ -164,9 +161,9 @@ loop holds its preset until COIL has been still for 3 us, and then starts.
 
 The amplitude loop's gain is measured on the transistors by injecting seven tones of 1 mV at the
 odd multiples of 25 kHz (25 to 325 kHz) in series with the steering gate while the oscillator
-runs (agc_stb, extracted, check run on b523f5b); its crossover lies between 49 and 95 kHz
-and its phase margin is 57.2 degrees at tt code 0, 50.7 at tt code 15 (`signoff sim`, the same cells), 49.4 and 47.5 at slow codes 0 and
-15, and 61.1 and 63.3 at fast. At tt with 3.0 V and -40 C, code 0, it is 48.4 degrees at 57.6
+runs (agc_stb, extracted, check run on bea73ea); its crossover lies between 49 and 100 kHz
+and its phase margin is 57.2 degrees at tt code 0, 50.7 at tt code 15, 49.4 and 47.5 at slow
+codes 0 and 15, and 61.1 and 63.2 at fast. At tt with 3.0 V and -40 C, code 0, it is 48.4 degrees at 57.6
 kHz (`signoff sim` with --at vdd=3.0 and temp=-40, C1..C3 then at 54.7 um). The plot below is from an earlier loop and
 injection (CI run on 49881ef) until it is redrawn from a green run. The coil buffer's loop gain is an AC run of
 the buffer with the coil, with the coil open and with it shorted (buf_stb, schematic buffer):
@@ -178,7 +175,7 @@ the buffer with the coil, with the coil open and with it shorted (buf_stb, schem
 
 The spectrum of i3 (the third section's output current, the oscillator's own sine) over 32
 cycles at tt (osc, extracted): HD2 and HD3 are the largest; THD 0.69% at code 0 and 0.49% at
-code 15 in the check run on b523f5b (the plot is from the run on 49881ef, 0.73% at code 0). The
+code 15 in the check run on bea73ea (the plot is from the run on 49881ef, 0.73% at code 0). The
 stretch goal of 0.5% at tt is met at code 15 and missed at code 0.
 
 ## Layout
@@ -195,12 +192,13 @@ wide-metal spacing rules in the project's own script (largest N+ to tie distance
 
 Listed in signoff/pending with causes and attempts in doc/design-notes.md: the model's frequency
 against the transistors (no figure with the present loop: its shortened transistor runs are not
-steady at slow and fast); the block rows on RX, the sections' inner pole, Z match and one
-saturation margin (17.9 mV at fast code 15); the start-up at the crossing of slow process with
+steady at slow and fast, and one stops at tt); the block rows on RX, the sections' inner pole, Z match and one
+saturation margin (16.3 mV at fast code 15); the start-up at the crossing of slow process with
 125 C and 3.0 V at code 15 (48.9 us), and it also misses at code 0 there, and with slow
 transistors at 3.6 V and -40 C at code 0; the start-up where fast hot transistors meet slow passives (ff, wcs, 3.6 V, 125 C:
 52.3 us at code 15); the THD of 2.36% at code 0 where slow cold transistors at 3.0 V meet fast
 passives, and the gain stage's IB balance, both from the sections' DC error; the start-up
 overshoot at fast, where COIL reaches the gain stage's limit during the hold (5 to 7 times the
 setpoint); and two cases not run: a coil short of 100 us, and a release while COIL still settles
-from a large excursion. The last check run of the whole project was red (README, Results).
+from a large excursion. The last check run of the whole project, on bea73ea, was green with
+these items listed (README, Results).

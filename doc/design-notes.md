@@ -992,7 +992,9 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
     (`signoff sim signoff/vsine_crossed.toml osc`) run through with the same figures: THD 2.356 /
     0.537%, reach90 6.5 / 10.8 us (extracted). Like item 69's gmin, this is a change in the
     Newton path and not a cure. The stops all come in the start-up's excursion (startup-overshoot,
-    open).
+    open). `.ci/run` on a clean clone of bea73ea with an empty HOME then ended green (exit 0,
+    `make check` 81 minutes): every osc deck ran to its end, and of the model bench's transistor
+    runs only code 12 at tt stopped again (listed).
 
 ## Open (listed in signoff/pending)
 
@@ -1016,11 +1018,10 @@ y1..y4, zp3, zp4, iref, b0..b3, bias_en, ib4, i4tail, ivcm, iagc, ibuf, vcm, avd
   (20 mV needed); the other runs' smallest margins are 26 mV or more (headroom, schematic).
 - The own budget rows on the CCCII's inner pole (50 x f0) and Z match are not met; the design
   carries the excess phase and is centred on it (loop bench, core_loop).
-- **CI time** (items 52, 59 and 69): 97 minutes on ce6de18; some 50 simulations share the 8
+- **CI time** (items 52, 59 and 69): 81 minutes of `make check` on bea73ea; some 50 simulations share the 8
   cores at the peak, so the runs themselves have to shrink.
 - **THD over mismatch** (item 55): 2.05% at tt code 0 sample 6 with the benches' former
-  reference; 1.99081% there in the check runs on b523f5b and ce6de18 and on ngspice's own gmin
-  (item 73), so the row is met by 0.01 points. Its cause is the sections' DC error, most of it from
+  reference; 1.99081% there in the check runs on b523f5b, ce6de18 and bea73ea (item 73), so the row is met by 0.01 points. Its cause is the sections' DC error, most of it from
   CCCII4's IB sink (item 72), which also sets the THD of 2.36% at ss, bcs, 3.0 V, -40 C, code 0
   (signoff/vsine_crossed.toml) and the cccii4 balance row.
 - **Start-up where fast hot transistors meet slow passives** (item 71): t90 52.3 us at ff, wcs,
