@@ -52,9 +52,8 @@ Ccoil lc 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
-* ngspice's own gmin (1e-12 S) in this bench: with the configuration's 1e-11 the deck of tt
-* code 15, mismatch sample 6, stopped with a time step too small in the start-up's excursion
-* (design notes, item 73)
+* ngspice's own gmin (1e-12 S) in this bench: on it every corner and mismatch sample runs
+* through the start-up's excursion (design notes, item 73)
 option gmin=1e-12
 save v(coil) v(lc) v(xip.xagc.vint) v(xip.xagc.run) v(xip.oei) v(xip.xagc.dnf) v(xip.xagc.dpf) v(xip.xrdy.tm) v(xip.xrdy.tf) v(xip.vcm) i(vavdd) i(vdvdd) i(v.xip.vi3) v(xip.ib4) v(oe)
 tran 10n $&trun
